@@ -1,0 +1,280 @@
+#!/usr/bin/env python3
+"""Divider bench: counts every output period against the P in force."""
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+# Top band at vctrl 0.5 V, the highest clock that band search can visit.
+BAND_SEARCH_TOP_GHZ = {"tt": 7.0, "ss": 5.0, "ff": 9.6}
+
+# Crosses 7/8 and 15/16 both ways, jumps across both at once and covers 7 to 24.
+SEQUENCE = [15, 16, 15, 16, 12, 19, 16, 7, 8, 7, 24, 23, 8, 15, 16, 17, 18, 20, 21, 22,
+            9, 24, 7, 16]
+
+# The first periods start from whatever state the flops power up in, and a
+# bypassed cell reaches its held state only at its first clock edge.
+SETTLE_PERIODS = 4
+
+COLUMNS = ["ck", "out", "p0", "p1", "p2", "p3", "p4"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def rising_edges(time, value, level):
+    """Times where value crosses level going up, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.size != value.size:
+        raise BenchError("waveform too short for edge detection")
+    above = value >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def period_counts(ck_edges, out_edges):
+    """Clock edges in (out[j], out[j+1]] for every output period j."""
+    ck_edges = np.asarray(ck_edges, dtype=float)
+    out_edges = np.asarray(out_edges, dtype=float)
+    if out_edges.size < 2:
+        raise BenchError("fewer than two output edges")
+    if np.any(np.diff(out_edges) <= 0) or np.any(np.diff(ck_edges) <= 0):
+        raise BenchError("edge times are not strictly increasing")
+    upper = np.searchsorted(ck_edges, out_edges, side="right")
+    return np.diff(upper)
+
+
+def check_periods(ck_edges, out_edges, p_in_force, skip=0):
+    """Return (miscounts, periods checked).
+
+    p_in_force[j] is the ratio that the divider must apply to period j, the
+    one that starts at out_edges[j]; None leaves a period unchecked.
+    """
+    counts = period_counts(ck_edges, out_edges)
+    if len(p_in_force) < counts.size:
+        raise BenchError("no P for every output period")
+    miscounts = checked = 0
+    for index in range(skip, counts.size):
+        expected = p_in_force[index]
+        if expected is None:
+            continue
+        checked += 1
+        if counts[index] != expected:
+            miscounts += 1
+    return miscounts, checked
+
+
+def p_from_pins(time, bits, level, out_edges):
+    """P in force for each output period, read from the p pins.
+
+    The divider samples P late in a period and applies it to the next one,
+    so the ratio of the period that starts at out[j] is the value put on the
+    pins after out[j-1]. We read it late in that period, so that a modulator
+    delay of most of a period still reads right.
+    """
+    result = [None]
+    for earlier, later in zip(out_edges[:-1], out_edges[1:]):
+        when = earlier + 0.9 * (later - earlier)
+        value = 0
+        for weight, column in enumerate(bits):
+            if np.interp(when, time, column) > level:
+                value |= 1 << weight
+        result.append(value)
+    return result
+
+
+def read_columns(path, names, t_stop):
+    """Read a wrdata file written with a single time scale."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no waveform file")
+    try:
+        data = np.loadtxt(path, ndmin=2, skiprows=1)
+    except ValueError as error:
+        raise BenchError(f"{path}: unreadable waveform ({error})") from error
+    if data.shape[0] < 10 or data.shape[1] != len(names) + 1:
+        raise BenchError(f"{path}: expected {len(names) + 1} columns and data, got {data.shape}")
+    if data[-1, 0] < 0.999 * t_stop:
+        raise BenchError(f"{path}: waveform ends at {data[-1, 0]:.4g} s, before {t_stop:.4g} s")
+    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
+
+
+def header_vdd(header):
+    """Supply of the corner, from the header's .param vdd line."""
+    text = pathlib.Path(header).read_text()
+    match = re.search(r"^\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", text, re.M | re.I)
+    if not match:
+        raise BenchError(f"{header}: no .param vdd")
+    return float(match.group(1))
+
+
+def state_file(sequence):
+    """d_state table that steps through the sequence on each edge of out."""
+    lines = []
+    for index, ratio in enumerate(sequence):
+        outputs = " ".join("1s" if ratio >> bit & 1 else "0s" for bit in range(5))
+        following = (index + 1) % len(sequence)
+        lines.append(f"{index} {outputs} 0 -> {following}")
+        lines.append(f"1 -> {following}")
+    return "\n".join(lines) + "\n"
+
+
+DECK = """* divider bench, clock {f_ghz} GHz
+.include {header}
+.include {netlist}
+.param fck={f_hz}
+
+Vsup vdd 0 {{vdd}}
+Vdiv vdiv 0 {{vdd}}
+
+* clock with real edges: an overdriven sine, then two kit-size inverters.
+* A pulse source put its breakpoints next to the modulator's events and
+* the time step collapsed at ss and ff.
+Vck ckin 0 SIN({{vdd/2}} {{vdd}} {{fck}})
+N1 ck1 ckin vdd vdd pmos_lvt l=20n nfin=2 nf=1
+N2 ck1 ckin 0 0 nmos_lvt l=20n nfin=2 nf=1
+N3 ck ck1 vdd vdd pmos_lvt l=20n nfin=2 nf=1
+N4 ck ck1 0 0 nmos_lvt l=20n nfin=2 nf=1
+
+Xdut vdiv 0 ck p0 p1 p2 p3 p4 out divider
+
+* loads on out: the PFD input inverter and a logic input
+N5 pfdin out vdd vdd pmos_lvt l=20n nfin=2 nf=1
+N6 pfdin out 0 0 nmos_lvt l=20n nfin=2 nf=1
+Clogic out 0 1f
+
+* wire load on the bench's own nets, which the ff models need to converge
+Cw1 ckin 0 {{cwire}}
+Cw2 ck1 0 {{cwire}}
+Cw3 ck 0 {{cwire}}
+Cw4 out 0 {{cwire}}
+Cw5 pfdin 0 {{cwire}}
+Cw6 p0 0 {{cwire}}
+Cw7 p1 0 {{cwire}}
+Cw8 p2 0 {{cwire}}
+Cw9 p3 0 {{cwire}}
+Cw10 p4 0 {{cwire}}
+
+* modulator stand-in: steps P a set delay after each rising edge of out
+Aout [out] [outd] bridge_in
+Ahold [0] [zerod] bridge_in
+.model bridge_in adc_bridge(in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=1p fall_delay=1p)
+Aseq [zerod] outd zerod [q0 q1 q2 q3 q4] sequencer
+.model sequencer d_state(clk_delay={p_delay} reset_delay=1p state_file="sequence.txt" reset_state=0)
+Adac [q0 q1 q2 q3 q4] [p0 p1 p2 p3 p4] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={{vdd}} t_rise=20p t_fall=20p)
+
+.options method=trap klu minbreak=2e-13
+.tran 1p {t_stop} 0 {step} uic
+.meas tran idiv AVG i(Vdiv) FROM={t_power} TO={t_stop}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {wave} v(ck) v(out) v(p0) v(p1) v(p2) v(p3) v(p4)
+echo divider bench done
+quit
+.endc
+.end
+"""
+
+
+def run_case(args, header, netlist, f_ghz, sequence, tag):
+    workdir = pathlib.Path(args.workdir)
+    f_hz = f_ghz * 1e9
+    cycles = sum(sequence) + 2 * max(sequence) + 20
+    t_stop = cycles / f_hz
+    t_power = (sum(sequence[:SETTLE_PERIODS]) + 2 * max(sequence)) / f_hz
+    step = min(2e-12, 1 / (50 * f_hz))
+    wave = f"wave_{tag}.txt"
+    (workdir / "sequence.txt").write_text(state_file(sequence))
+    deck = workdir / f"divider_{tag}.sp"
+    deck.write_text(DECK.format(f_ghz=f_ghz, header=header, netlist=netlist, f_hz=f_hz,
+                                t_stop=f"{t_stop:.6g}", t_power=f"{t_power:.6g}",
+                                step=f"{step:.3g}", wave=wave, p_delay=f"{args.p_delay_ps}p"))
+    log = workdir / f"divider_{tag}.log"
+    for stale in (workdir / wave, log):
+        stale.unlink(missing_ok=True)
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    if status != 0 or "divider bench done" not in text or re.search(r"aborted|doAnalyses", text):
+        raise BenchError(f"{log}: simulation failed")
+
+    vdd = header_vdd(header)
+    time, columns = read_columns(workdir / wave, COLUMNS, t_stop)
+    level = 0.5 * vdd
+    ck_edges = rising_edges(time, columns["ck"], level)
+    out_edges = rising_edges(time, columns["out"], level)
+    expected_periods = len(sequence) - SETTLE_PERIODS
+    if out_edges.size - 1 - SETTLE_PERIODS < expected_periods // 2:
+        raise BenchError(f"{wave}: only {out_edges.size} output edges")
+    p_in_force = p_from_pins(time, [columns[f"p{bit}"] for bit in range(5)], level, out_edges)
+    miscounts, checked = check_periods(ck_edges, out_edges, p_in_force, skip=SETTLE_PERIODS)
+
+    match = re.search(r"^idiv\s*=\s*([-+0-9.eE]+)\s", text, re.M)
+    if not match:
+        raise BenchError(f"{log}: no supply current")
+    power_uw = -float(match.group(1)) * vdd * 1e6
+    return miscounts, checked, power_uw
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--freq", type=float, default=5.0, help="clock in GHz")
+    parser.add_argument("--p-delay-ps", type=float, default=30.0,
+                        help="delay from the rising edge of out to the P step")
+    parser.add_argument("--no-top", dest="top", action="store_false",
+                        help="skip the run at the corner's highest band-search clock")
+    parser.add_argument("--power", action="store_true",
+                        help="also run at 4.8125 GHz with N = 19.25 for the supply power")
+    args = parser.parse_args()
+    if not args.header or not args.netlist:
+        parser.error("a header and a netlist are needed (--header/--netlist or SIGNOFF_*)")
+    header = pathlib.Path(args.header).resolve()
+    netlist = pathlib.Path(args.netlist).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            parser.error(f"{path}: no such file")
+    pathlib.Path(args.workdir).mkdir(parents=True, exist_ok=True)
+
+    try:
+        miscounts, periods, _ = run_case(args, header, netlist, args.freq, SEQUENCE, "main")
+        print(f"divider_miscounts_main = {miscounts}")
+        if args.top:
+            if args.corner not in BAND_SEARCH_TOP_GHZ:
+                raise BenchError(f"no band-search top for corner {args.corner!r}")
+            top_ghz = BAND_SEARCH_TOP_GHZ[args.corner]
+        if args.top and top_ghz != args.freq:
+            top_miscounts, top_periods, _ = run_case(args, header, netlist, top_ghz, SEQUENCE, "top")
+            print(f"divider_top_ghz = {top_ghz}")
+            print(f"divider_miscounts_top = {top_miscounts}")
+            miscounts += top_miscounts
+            periods += top_periods
+        print(f"divider_miscounts = {miscounts}")
+        print(f"divider_periods = {periods}")
+        if args.power:
+            fractional = [19, 19, 19, 20] * 3
+            power_miscounts, _, power_uw = run_case(args, header, netlist, 4.8125, fractional, "power")
+            print(f"divider_miscounts_power = {power_miscounts}")
+            print(f"divider_power_uw = {power_uw:.1f}")
+    except BenchError as error:
+        print(f"divider bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,381 @@
+#!/usr/bin/env python3
+"""Ring oscillator bench: frequency over bands and vctrl from short ngspice transients."""
+import argparse
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BANDS = 16
+WINDOW = (0.2, 0.5)
+RANGE_HZ = (2.5e9, 5.0e9)
+TOP_HZ = 7.0e9
+BANK_STEP = 0.17
+MAX_STEP_S = 4e-12
+REFINE_V = 0.015
+
+
+class RingError(RuntimeError):
+    pass
+
+
+# waveform measurement
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RingError(f"{path}: no waveform file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise RingError(f"{path}: waveform file is empty or truncated")
+    names = lines[0].split()
+    if len(names) != columns:
+        raise RingError(f"{path}: {len(names)} columns named, expected {columns}")
+    try:
+        table = np.array([[float(item) for item in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise RingError(f"{path}: garbled waveform data") from error
+    if table.ndim != 2 or table.shape[1] != columns:
+        raise RingError(f"{path}: rows of unequal length")
+    return table
+
+
+def rising_crossings(time, value, hysteresis):
+    """Times where value rises through zero, linearly interpolated.
+
+    An edge is armed only after the value has been below -hysteresis, so a slow
+    or noisy crossing is counted once.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) != len(value) or len(time) < 2:
+        raise RingError("waveform too short or columns of unequal length")
+    edges = []
+    armed = False
+    for index in range(1, len(value)):
+        if value[index - 1] < -hysteresis:
+            armed = True
+        if armed and value[index - 1] < 0.0 <= value[index]:
+            fraction = -value[index - 1] / (value[index] - value[index - 1])
+            edges.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+            armed = False
+    return np.array(edges)
+
+
+def oscillation(time, ckp, ckn, swing_min, skip=3, edges_min=4):
+    """Frequency, rising edges and duty of ckp - ckn after skipping start-up edges.
+
+    Raises when the ring does not oscillate with full swing or has too few edges.
+    """
+    difference = np.asarray(ckp, dtype=float) - np.asarray(ckn, dtype=float)
+    if np.ptp(difference) < 2 * swing_min:
+        raise RingError(f"differential swing {np.ptp(difference):.3g} V below {2 * swing_min:.3g} V")
+    rising = rising_crossings(time, difference, swing_min / 2)
+    falling = rising_crossings(time, -difference, swing_min / 2)
+    rising = rising[skip:]
+    if len(rising) < edges_min + 1:
+        raise RingError(f"only {len(rising)} rising edges after start-up")
+    periods = np.diff(rising)
+    frequency = (len(rising) - 1) / (rising[-1] - rising[0])
+    if np.ptp(periods) > 0.05 * np.mean(periods):
+        raise RingError(f"period not settled, spread {np.ptp(periods) / np.mean(periods):.1%}")
+    highs = []
+    for start, stop in zip(rising[:-1], rising[1:]):
+        after = falling[(falling > start) & (falling < stop)]
+        if len(after) != 1:
+            raise RingError("edges out of order")
+        highs.append(after[0] - start)
+    duty = float(np.mean(highs) * frequency)
+    return frequency, rising, duty
+
+
+def average_power(time, current, vdd, edges):
+    """Supply power over the whole cycles between the first and last edge."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    if inside.sum() < 10:
+        raise RingError("too few samples for the power average")
+    charge = np.trapezoid(current[inside], time[inside])
+    return abs(charge / (time[inside][-1] - time[inside][0])) * vdd
+
+
+def measure_point(path, stop):
+    """Frequency (Hz), ring power (W) and duty from one wrdata file of ckp, ckn, i(vsup), vdd."""
+    time, ckp, ckn, current, vdd = read_wrdata(path, 5).T
+    if time[-1] < stop * 0.999:
+        raise RingError(f"{path}: transient ended at {time[-1]:.4g} s, expected {stop:.4g} s")
+    supply = float(np.median(vdd))
+    frequency, edges, duty = oscillation(time, ckp, ckn, swing_min=0.5 * supply)
+    return frequency, average_power(time, current, supply, edges), duty
+
+
+# band tables
+
+def band_edges(table, window=WINDOW):
+    """Each band's (low, high) frequency at the window's ends from {(band, vctrl): hz}."""
+    bands = sorted({band for band, _ in table})
+    return {band: (table[(band, window[0])], table[(band, window[1])]) for band in bands}
+
+
+def least_overlap(edges, frange=RANGE_HZ):
+    """Least overlap of adjacent bands within frange, in percent of the wider span.
+
+    edges maps band to (f at 0.2 V, f at 0.5 V). Bands may run up or down in
+    frequency. A pair counts when its overlap (or gap) reaches into frange,
+    and a gap is negative.
+    """
+    ordered = sorted(edges.values(), key=lambda pair: min(pair))
+    if len(ordered) < 2:
+        raise RingError("need at least two bands")
+    worst = None
+    for lower, upper in zip(ordered[:-1], ordered[1:]):
+        low_a, high_a = min(lower), max(lower)
+        low_b, high_b = min(upper), max(upper)
+        if max(high_a, low_b) < frange[0] or min(high_a, low_b) > frange[1]:
+            continue
+        span = max(high_a - low_a, high_b - low_b)
+        if span <= 0:
+            raise RingError("band with no tuning span")
+        share = 100.0 * (high_a - low_b) / span
+        worst = share if worst is None else min(worst, share)
+    if worst is None:
+        raise RingError("no adjacent bands inside the range")
+    return worst
+
+
+# decks
+
+def bits(band):
+    return [(band >> k) & 1 for k in range(4)]
+
+
+def run_times(band, periods=8, steps=50):
+    """Time step and stop time for one band, from its expected frequency at tt, 0.5 V.
+
+    The stop time holds the given number of periods at 0.4 times that frequency
+    (below ss at 0.2 V), and the step gives the given number of steps a period
+    at 1.5 times it (above ff at 0.5 V). Trap integration with BSIM-CMG stalled
+    here ("timestep too small") at a 6.8 ps step in the bottom band at ff, so
+    the step is capped.
+    """
+    expected = TOP_HZ / (1 + BANK_STEP * (BANDS - 1 - band))
+    return min(1 / (steps * 1.5 * expected), MAX_STEP_S), 0.2e-9 + periods / (0.4 * expected)
+
+
+def deck_text(header, netlists, points, workdir):
+    """One deck that runs a transient for each (band, vctrl) point."""
+    lines = ["* ring bench", f".include {header}"]
+    lines += [f".include {netlist}" for netlist in netlists]
+    lines += [
+        ".param vc=0.35 bit0=0 bit1=0 bit2=0 bit3=0",
+        "vsup vdd 0 {vdd}",
+        "vload vddl 0 {vdd}",
+        "vctl vctrl 0 {vc}",
+        "vb0 b0 0 {bit0*vdd}",
+        "vb1 b1 0 {bit1*vdd}",
+        "vb2 b2 0 {bit2*vdd}",
+        "vb3 b3 0 {bit3*vdd}",
+        "* en with real edges: pulse through two kit inverters",
+        "ven enraw 0 pulse(0 {vdd} 100p 20p 20p 1 2)",
+        "Nde1 enm enraw 0 0 nmos_lvt l=20n nfin=2 nf=1",
+        "Nde2 enm enraw vddl vddl pmos_lvt l=20n nfin=2 nf=1",
+        "Nde3 en enm 0 0 nmos_lvt l=20n nfin=2 nf=1",
+        "Nde4 en enm vddl vddl pmos_lvt l=20n nfin=2 nf=1",
+        "* bias contract: 10 uA into diode-connected unit devices",
+        "ibn vddl vbn 10u",
+        "Nbn vbn vbn 0 0 nmos_lvt l=40n nfin=4 nf=1",
+        "ibp vbp 0 10u",
+        "Nbp vbp vbp vddl vddl pmos_lvt l=40n nfin=4 nf=1",
+        "xring vdd 0 vctrl b0 b1 b2 b3 en vbn vbp ckp ckn ring",
+        "* first stage of clock buffer and divider, and the output wires",
+        "Nlp1 lp ckp 0 0 nmos_lvt l=20n nfin=2 nf=1",
+        "Nlp2 lp ckp vddl vddl pmos_lvt l=20n nfin=2 nf=1",
+        "Nln1 ln ckn 0 0 nmos_lvt l=20n nfin=2 nf=1",
+        "Nln2 ln ckn vddl vddl pmos_lvt l=20n nfin=2 nf=1",
+        "cwp ckp 0 {cwire}",
+        "cwn ckn 0 {cwire}",
+        "cwlp lp 0 {cwire}",
+        "cwln ln 0 {cwire}",
+        ".options method=trap",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+    ]
+    for index, (band, vctrl) in enumerate(points):
+        values = " ".join(f"bit{k}={bit}" for k, bit in enumerate(bits(band)))
+        lines += [
+            f"alterparam vc={vctrl:.6g}",
+            *[f"alterparam {item}" for item in values.split()],
+            "reset",
+            "tran {0:.4g} {1:.4g} 0 {0:.4g}".format(*run_times(band)),
+            f"wrdata {workdir}/point{index}.txt v(ckp) v(ckn) i(vsup) v(vdd)",
+            f"echo RING_POINT_DONE {index}",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(header, netlists, points, workdir, tag="sweep"):
+    """Run one deck over points and return {(band, vctrl): (hz, watts, duty)}."""
+    workdir = pathlib.Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    run = workdir / tag
+    run.mkdir(exist_ok=True)
+    for old in run.glob("point*.txt"):
+        old.unlink()
+    deck = run / "ring.sp"
+    deck.write_text(deck_text(pathlib.Path(header).resolve(),
+                              [pathlib.Path(n).resolve() for n in netlists], points, run))
+    env = dict(os.environ)
+    env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "build" / "spice"))
+    log = run / "ring.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, env=env,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise RingError(f"ngspice exit {result.returncode}, see {log}")
+    results = {}
+    for index, (band, vctrl) in enumerate(points):
+        if f"RING_POINT_DONE {index}" not in text:
+            raise RingError(f"point {index} (band {band}, vctrl {vctrl}) did not finish, see {log}")
+        results[(band, vctrl)] = measure_point(run / f"point{index}.txt", run_times(band)[1])
+    return results
+
+
+def sweep(header, netlists, workdir, bands=range(BANDS), vctrls=(0.2, 0.35, 0.5)):
+    """f(band, vctrl) in Hz as {(band, vctrl): hz}, from one ngspice run."""
+    points = [(band, vctrl) for band in bands for vctrl in vctrls]
+    return {key: value[0] for key, value in simulate(header, netlists, points, workdir).items()}
+
+
+def place_vctrl(vctrls, frequencies, target_hz):
+    """vctrl, frequency and Kvco at target_hz by interpolating log f between sweep points.
+
+    Outside the swept span vctrl is extrapolated along the end segment.
+    """
+    order = np.argsort(vctrls)
+    volts = np.asarray(vctrls, dtype=float)[order]
+    logs = np.log(np.asarray(frequencies, dtype=float)[order])
+    if len(volts) < 2 or np.any(np.diff(logs) <= 0):
+        raise RingError("frequency does not rise with vctrl at every sweep point")
+    goal = math.log(target_hz)
+    segment = int(np.clip(np.searchsorted(logs, goal) - 1, 0, len(volts) - 2))
+    slope = (logs[segment + 1] - logs[segment]) / (volts[segment + 1] - volts[segment])
+    vctrl = volts[segment] + (goal - logs[segment]) / slope
+    return float(vctrl), target_hz, target_hz * float(slope)
+
+
+def find_operating_point(target_hz, header, netlists, workdir):
+    """Band and vctrl that put target_hz nearest the middle of the control window.
+
+    header is a corner header (models, .temp, .param vdd rscale cscale cwire),
+    netlists the list of netlist files that define the ring subcircuit, workdir
+    a scratch folder. A successive-approximation search over the bands at
+    vctrl 0.35 V (four runs, then one neighbour) picks the band whose midpoint
+    frequency is nearest target_hz in ratio. A run at five points from 0.2 to
+    0.5 V in that band places vctrl by interpolating log f, and a last run at
+    that vctrl +-15 mV refines it and gives the local Kvco.
+
+    Returns a dict with band (0 to 15, 15 the highest frequency), vctrl (V,
+    may lie outside 0.2 to 0.5 V when the target is out of the band's reach),
+    f_hz (the frequency interpolated at vctrl) and kvco_hz_per_v (the local
+    slope of f at vctrl). Raises RingError when a simulation or measure fails.
+    """
+    middle = 0.5 * (WINDOW[0] + WINDOW[1])
+    seen = {}
+
+    def midpoint(band):
+        if band not in seen:
+            tag = f"search{len(seen)}"
+            seen[band] = sweep(header, netlists, pathlib.Path(workdir) / tag,
+                               bands=[band], vctrls=[middle])[(band, middle)]
+        return seen[band]
+
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if midpoint(band | bit) <= target_hz:
+            band |= bit
+    if band < BANDS - 1 and midpoint(band) < target_hz:
+        if abs(math.log(midpoint(band + 1) / target_hz)) < abs(math.log(midpoint(band) / target_hz)):
+            band += 1
+
+    vctrls = tuple(np.linspace(WINDOW[0], WINDOW[1], 5))
+    table = sweep(header, netlists, pathlib.Path(workdir) / "place", bands=[band], vctrls=vctrls)
+    estimate, _, _ = place_vctrl(vctrls, [table[(band, v)] for v in vctrls], target_hz)
+
+    near = (round(estimate - REFINE_V, 4), round(estimate + REFINE_V, 4))
+    table = sweep(header, netlists, pathlib.Path(workdir) / "refine", bands=[band], vctrls=near)
+    vctrl, f_hz, kvco = place_vctrl(near, [table[(band, v)] for v in near], target_hz)
+    return {"band": band, "vctrl": float(vctrl), "f_hz": float(f_hz), "kvco_hz_per_v": float(kvco)}
+
+
+# command line
+
+def default_paths(corner):
+    header = os.environ.get("SIGNOFF_HEADER") or str(ROOT / "build" / "header" / f"{corner}.spice")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    netlists = netlist.split() if netlist else [str(ROOT / "build" / "netlist" / "ring.spice")]
+    return header, netlists
+
+
+def bench(header, netlists, workdir):
+    """Bench figures: f_low_ghz, f_high_ghz and overlap_pct."""
+    table = sweep(header, netlists, workdir, vctrls=WINDOW)
+    edges = band_edges(table)
+    return {
+        "f_low_ghz": edges[0][0] / 1e9,
+        "f_high_ghz": edges[BANDS - 1][1] / 1e9,
+        "overlap_pct": least_overlap(edges),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--header")
+    parser.add_argument("--netlist", action="append")
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "/tmp/ring_bench"))
+    parser.add_argument("--bench", action="store_true", help="print the ring bench figures")
+    parser.add_argument("--target", type=float, help="find the band and vctrl for this frequency in Hz")
+    parser.add_argument("--vctrl", type=float, nargs="+", default=[0.2, 0.35, 0.5])
+    parser.add_argument("--bands", type=int, nargs="+", default=list(range(BANDS)))
+    parser.add_argument("--power", action="store_true", help="also print ring power per point")
+    args = parser.parse_args(argv)
+    header, netlists = default_paths(args.corner)
+    header = args.header or header
+    netlists = args.netlist or netlists
+
+    if args.bench:
+        for name, value in bench(header, netlists, args.workdir).items():
+            print(f"{name} = {value:.4f}")
+        return 0
+
+    if args.target:
+        point = find_operating_point(args.target, header, netlists, args.workdir)
+        for name, value in point.items():
+            print(f"{name} = {value:.6g}")
+        return 0
+
+    points = [(band, v) for band in args.bands for v in args.vctrl]
+    results = simulate(header, netlists, points, args.workdir)
+    print("band " + " ".join(f"{v:>8.3f}" for v in args.vctrl) + "   (GHz)")
+    for band in args.bands:
+        row = " ".join(f"{results[(band, v)][0] / 1e9:8.3f}" for v in args.vctrl)
+        print(f"{band:4d} {row}")
+    if args.power:
+        for (band, v), (hz, watts, duty) in results.items():
+            print(f"band {band} vctrl {v:.3f}: {hz / 1e9:.3f} GHz {watts * 1e3:.3f} mW duty {duty:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

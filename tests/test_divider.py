@@ -1,0 +1,135 @@
+import numpy as np
+import pytest
+
+import divider_bench as bench
+
+PERIOD = 200e-12
+DELAY = 37e-12
+
+
+def edge_lists(ratios, start=3):
+    """Clock edges, and out edges a fixed delay after the clock edge that ends each period."""
+    total = start + sum(ratios) + 5
+    ck = np.arange(total) * PERIOD
+    positions = start + np.concatenate(([0], np.cumsum(ratios)))
+    out = ck[positions] + DELAY
+    return ck, out
+
+
+def test_correct_sequence_counts_nothing():
+    ratios = [15, 16, 15, 16, 7, 8, 24, 23]
+    ck, out = edge_lists(ratios)
+    assert bench.check_periods(ck, out, ratios) == (0, len(ratios))
+
+
+def test_short_cycle_is_one_miscount():
+    ratios = [15, 16, 15, 16, 7, 8]
+    actual = list(ratios)
+    actual[3] = 8
+    ck, out = edge_lists(actual)
+    assert bench.check_periods(ck, out, ratios) == (1, len(ratios))
+
+
+def test_each_wrong_period_counts_once():
+    ratios = [16, 8, 16, 8]
+    ck, out = edge_lists([8, 16, 16, 8])
+    assert bench.check_periods(ck, out, ratios) == (2, 4)
+
+
+def test_missing_out_edge_is_caught():
+    ratios = [15, 16, 15, 16]
+    ck, out = edge_lists(ratios)
+    out = np.delete(out, 2)
+    miscounts, checked = bench.check_periods(ck, out, ratios)
+    assert miscounts >= 1 and checked == 3
+
+
+def test_missing_clock_edge_is_caught():
+    ratios = [15, 16, 15, 16]
+    ck, out = edge_lists(ratios)
+    ck = np.delete(ck, 3 + 15 + 4)
+    assert bench.check_periods(ck, out, ratios) == (1, 4)
+
+
+def test_swapped_edges_raise():
+    ratios = [15, 16, 15, 16]
+    ck, out = edge_lists(ratios)
+    out[[1, 2]] = out[[2, 1]]
+    with pytest.raises(bench.BenchError):
+        bench.check_periods(ck, out, ratios)
+
+
+def test_skip_and_unknown_periods_are_not_counted():
+    ratios = [15, 16, 15, 16]
+    ck, out = edge_lists([4, 16, 15, 16])
+    assert bench.check_periods(ck, out, [None] + ratios[1:], skip=0) == (0, 3)
+    assert bench.check_periods(ck, out, ratios, skip=1) == (0, 3)
+
+
+def test_rising_edges_interpolate_and_ignore_falling():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    value = np.array([0.0, 0.7, 0.7, 0.0, 0.0, 0.7])
+    assert np.allclose(bench.rising_edges(time, value, 0.35), [0.5, 4.5])
+    assert np.allclose(bench.rising_edges(time, 0.7 - value, 0.35), [2.5])
+
+
+def test_p_from_pins_reads_the_previous_period():
+    time = np.linspace(0, 10, 1001)
+    ratio = np.where(time < 5, 16, 7)
+    bits = [np.where(ratio >> bit & 1, 0.7, 0.0) for bit in range(5)]
+    out = [1.0, 4.0, 6.0, 9.0]
+    assert bench.p_from_pins(time, bits, 0.35, out) == [None, 16, 7, 7]
+
+
+def test_p_from_pins_reads_a_late_step():
+    time = np.linspace(0, 10, 1001)
+    ratio = np.where(time < 5.5, 23, 8)
+    bits = [np.where(ratio >> bit & 1, 0.7, 0.0) for bit in range(5)]
+    assert bench.p_from_pins(time, bits, 0.35, [1.0, 4.0, 6.0]) == [None, 23, 8]
+
+
+def write_wave(path, rows):
+    header = " time v(ck) v(out) v(p0) v(p1) v(p2) v(p3) v(p4)\n"
+    body = "".join(" ".join(f"{x:.6e}" for x in row) + "\n" for row in rows)
+    path.write_text(header + body)
+
+
+def test_missing_waveform_raises(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.read_columns(tmp_path / "absent.txt", bench.COLUMNS, 1e-9)
+
+
+def test_truncated_waveform_raises(tmp_path):
+    path = tmp_path / "wave.txt"
+    write_wave(path, [[k * 1e-11] + [0.0] * 7 for k in range(50)])
+    with pytest.raises(bench.BenchError):
+        bench.read_columns(path, bench.COLUMNS, 1e-9)
+    time, columns = bench.read_columns(path, bench.COLUMNS, 4.9e-10)
+    assert time.size == 50 and set(columns) == set(bench.COLUMNS)
+
+
+def test_garbled_waveform_raises(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(ck)\n 0.0 nonsense\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_columns(path, bench.COLUMNS, 1e-9)
+
+
+def test_too_few_out_edges_raise():
+    with pytest.raises(bench.BenchError):
+        bench.check_periods(np.arange(10) * PERIOD, [DELAY], [16])
+
+
+def test_state_file_steps_through_the_sequence():
+    lines = bench.state_file([16, 7]).splitlines()
+    assert lines[0] == "0 0s 0s 0s 0s 1s 0 -> 1"
+    assert lines[2] == "1 1s 1s 1s 0s 0s 0 -> 0"
+
+
+def test_header_vdd(tmp_path):
+    header = tmp_path / "ss.spice"
+    header.write_text("* ss\n.temp 125\n.param vdd=0.665\n.param cwire=1.5e-16\n")
+    assert bench.header_vdd(header) == 0.665
+    header.write_text("* ss\n.temp 125\n")
+    with pytest.raises(bench.BenchError):
+        bench.header_vdd(header)

@@ -1,0 +1,213 @@
+import math
+
+import numpy as np
+import pytest
+
+import ring
+
+VDD = 0.7
+FREQUENCY = 4.8125e9
+DUTY = 0.3
+
+
+def waveform(frequency=FREQUENCY, duty=DUTY, stop=4e-9, step=1e-12):
+    """Complementary outputs, high for duty of each period, with the first rise at a known time."""
+    time = np.arange(0.0, stop, step)
+    level = math.cos(math.pi * duty)
+    shape = np.tanh(8 * (np.sin(2 * math.pi * frequency * time) - level))
+    ckp = VDD / 2 * (1 + shape)
+    return time, ckp, VDD - ckp
+
+
+def rise_times(frequency=FREQUENCY, duty=DUTY):
+    first = math.asin(math.cos(math.pi * duty)) / (2 * math.pi * frequency)
+    return first + np.arange(20) / frequency
+
+
+def write_point(path, time, ckp, ckn, current=-1e-3, rows=None):
+    lines = [" time v(ckp) v(ckn) i(vsup) v(vdd)"]
+    for t, p, n in zip(time, ckp, ckn):
+        lines.append(f" {t:.9e} {p:.9e} {n:.9e} {current:.9e} {VDD:.9e}")
+    if rows is not None:
+        lines = lines[:rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# frequency from edges
+
+def test_known_frequency():
+    time, ckp, ckn = waveform()
+    frequency, _, _ = ring.oscillation(time, ckp, ckn, swing_min=VDD / 2)
+    assert frequency == pytest.approx(FREQUENCY, rel=1e-3)
+
+
+def test_half_frequency_is_not_mistaken():
+    time, ckp, ckn = waveform(frequency=FREQUENCY / 2, stop=8e-9)
+    frequency, _, _ = ring.oscillation(time, ckp, ckn, swing_min=VDD / 2)
+    assert frequency == pytest.approx(FREQUENCY / 2, rel=1e-3)
+    assert abs(frequency / FREQUENCY - 1) > 0.4
+
+
+def test_edges_are_rising_edges_of_ckp():
+    time, ckp, ckn = waveform()
+    _, edges, duty = ring.oscillation(time, ckp, ckn, swing_min=VDD / 2)
+    expected = rise_times()[3:3 + len(edges)]
+    assert np.max(np.abs(edges - expected)) < 1e-13
+    assert duty == pytest.approx(DUTY, abs=0.01)
+
+
+def test_swapped_outputs_move_the_edges():
+    time, ckp, ckn = waveform()
+    _, edges, duty = ring.oscillation(time, ckn, ckp, swing_min=VDD / 2)
+    assert duty == pytest.approx(1 - DUTY, abs=0.01)
+    expected = rise_times()[3:3 + len(edges)]
+    assert np.min(np.abs(edges - expected)) > 0.1 / FREQUENCY
+
+
+def test_stopped_ring_raises():
+    time = np.arange(0.0, 4e-9, 1e-12)
+    with pytest.raises(ring.RingError):
+        ring.oscillation(time, np.full_like(time, VDD), np.zeros_like(time), swing_min=VDD / 2)
+
+
+def test_small_swing_raises():
+    time, ckp, ckn = waveform()
+    with pytest.raises(ring.RingError):
+        ring.oscillation(time, 0.3 + 0.1 * ckp, 0.3 + 0.1 * ckn, swing_min=VDD / 2)
+
+
+def test_too_few_edges_raise():
+    time, ckp, ckn = waveform(stop=1e-9)
+    with pytest.raises(ring.RingError):
+        ring.oscillation(time, ckp, ckn, swing_min=VDD / 2)
+
+
+# waveform files
+
+def test_point_file(tmp_path):
+    time, ckp, ckn = waveform()
+    path = tmp_path / "point0.txt"
+    write_point(path, time, ckp, ckn, current=-1e-3)
+    frequency, power, duty = ring.measure_point(path, stop=time[-1])
+    assert frequency == pytest.approx(FREQUENCY, rel=1e-3)
+    assert power == pytest.approx(1e-3 * VDD, rel=1e-6)
+    assert duty == pytest.approx(DUTY, abs=0.01)
+
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(ring.RingError):
+        ring.measure_point(tmp_path / "point0.txt", stop=4e-9)
+
+
+def test_truncated_file_raises(tmp_path):
+    time, ckp, ckn = waveform()
+    path = tmp_path / "point0.txt"
+    write_point(path, time, ckp, ckn, rows=len(time) // 2)
+    with pytest.raises(ring.RingError):
+        ring.measure_point(path, stop=time[-1])
+
+
+def test_cut_line_raises(tmp_path):
+    time, ckp, ckn = waveform()
+    path = tmp_path / "point0.txt"
+    write_point(path, time, ckp, ckn)
+    text = path.read_text()
+    path.write_text(text[:len(text) - 30])
+    with pytest.raises(ring.RingError):
+        ring.measure_point(path, stop=time[-1])
+
+
+def test_header_only_raises(tmp_path):
+    path = tmp_path / "point0.txt"
+    path.write_text(" time v(ckp) v(ckn) i(vsup) v(vdd)\n")
+    with pytest.raises(ring.RingError):
+        ring.measure_point(path, stop=4e-9)
+
+
+# band overlap
+
+def table_from(edges):
+    table = {}
+    for band, (low, high) in edges.items():
+        table[(band, 0.2)] = low
+        table[(band, 0.5)] = high
+    return table
+
+
+def test_overlap_of_uniform_bands():
+    edges = {0: (2.0e9, 3.0e9), 1: (2.8e9, 3.8e9), 2: (3.6e9, 4.6e9), 3: (4.4e9, 5.4e9)}
+    assert ring.least_overlap(edges) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("worst_at_top", [False, True])
+def test_overlap_picks_the_worst_pair_in_either_place(worst_at_top):
+    edges = {0: (2.0e9, 3.0e9), 1: (2.8e9, 3.8e9), 2: (3.6e9, 4.6e9), 3: (4.4e9, 5.4e9)}
+    if worst_at_top:
+        edges[3] = (4.55e9, 5.55e9)
+    else:
+        edges[0] = (1.85e9, 2.85e9)
+    assert ring.least_overlap(edges) == pytest.approx(5.0)
+
+
+def test_overlap_uses_the_wider_span():
+    edges = {0: (2.0e9, 3.0e9), 1: (2.9e9, 4.9e9)}
+    assert ring.least_overlap(edges) == pytest.approx(5.0)
+    assert ring.least_overlap({0: edges[1], 1: edges[0]}) == pytest.approx(5.0)
+
+
+def test_gap_is_negative():
+    edges = {0: (2.0e9, 3.0e9), 1: (3.1e9, 4.1e9), 2: (4.0e9, 5.2e9)}
+    assert ring.least_overlap(edges) == pytest.approx(-10.0)
+
+
+def test_pairs_outside_the_range_do_not_count():
+    edges = {0: (1.0e9, 1.5e9), 1: (1.6e9, 2.4e9), 2: (2.3e9, 3.3e9), 3: (3.0e9, 5.2e9)}
+    assert ring.least_overlap(edges) == pytest.approx(100 * 0.3 / 2.2)
+
+
+def test_band_edges_from_a_sweep_table():
+    edges = {0: (2.0e9, 3.0e9), 1: (2.8e9, 3.8e9)}
+    assert ring.band_edges(table_from(edges)) == edges
+
+
+def test_single_band_raises():
+    with pytest.raises(ring.RingError):
+        ring.least_overlap({0: (2.0e9, 3.0e9)})
+
+
+# operating point
+
+def test_place_vctrl_on_an_exponential_curve():
+    vctrls = (0.2, 0.275, 0.35, 0.425, 0.5)
+    frequencies = [FREQUENCY * math.exp(1.0 * (v - 0.3)) for v in vctrls]
+    vctrl, f_hz, kvco = ring.place_vctrl(vctrls, frequencies, FREQUENCY)
+    assert vctrl == pytest.approx(0.3, abs=1e-6)
+    assert f_hz == pytest.approx(FREQUENCY, rel=1e-6)
+    assert kvco == pytest.approx(FREQUENCY, rel=1e-3)
+
+
+def test_place_vctrl_uses_the_local_slope():
+    vctrls = (0.2, 0.35, 0.5)
+    frequencies = [4.0e9, 4.4e9, 6.0e9]
+    vctrl, _, kvco = ring.place_vctrl(vctrls, frequencies, 4.8e9)
+    slope = math.log(6.0 / 4.4) / 0.15
+    assert vctrl == pytest.approx(0.35 + math.log(4.8 / 4.4) / slope, abs=1e-9)
+    assert kvco == pytest.approx(4.8e9 * slope, rel=1e-9)
+    vctrl, _, kvco = ring.place_vctrl(vctrls[::-1], frequencies[::-1], 4.2e9)
+    assert kvco == pytest.approx(4.2e9 * math.log(1.1) / 0.15, rel=1e-9)
+
+
+def test_place_vctrl_outside_the_window_extrapolates():
+    vctrls = (0.2, 0.35, 0.5)
+    frequencies = [FREQUENCY * math.exp(2.0 * (v - 0.35)) for v in vctrls]
+    vctrl, _, _ = ring.place_vctrl(vctrls, frequencies, FREQUENCY * math.exp(0.4))
+    assert vctrl == pytest.approx(0.55, abs=1e-9)
+    vctrl, _, _ = ring.place_vctrl(vctrls, frequencies, FREQUENCY * math.exp(-0.5))
+    assert vctrl == pytest.approx(0.10, abs=1e-9)
+
+
+def test_falling_tuning_raises():
+    with pytest.raises(ring.RingError):
+        ring.place_vctrl((0.2, 0.35, 0.5), [5e9, 4.5e9, 4e9], 4.8e9)
+    with pytest.raises(ring.RingError):
+        ring.place_vctrl((0.2, 0.35, 0.5), [4e9, 4.5e9, 4.4e9], 4.8e9)

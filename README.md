@@ -1,0 +1,65 @@
+# tupelo-tile
+
+tupelo-tile is a fractional-N clock generator IP for the per-tile clocks of a
+many-core accelerator, designed on the ASAP7 FinFET kit. It multiplies a
+250 MHz reference to any frequency from 2.5 to 5.0 GHz. A third-order MASH
+1-1-1 modulator dithers the divide value in steps of 250 MHz / 2^16, and an
+integer mode holds it at zero. The loop is a charge-pump PLL with a
+three-stage current-starved ring whose coarse frequency comes from a 4-bit
+capacitor bank. In fractional mode the pump adds a fixed DN pulse at each
+reference edge, so the loop settles with UP pulses of that width and the
+pump never works across the point where UP and DN swap. That keeps pump
+mismatch from folding the modulator's shaped noise back into the band.
+
+The supply is 0.7 V ±5% over -40 to 125 °C. This is a pre-layout design on
+predictive models.
+
+## Block diagram
+
+```
+            +-------+  up/dn  +------+ ipump +--------+ vctrl +------------------+  ckp/ckn  +--------+
+ ref_in --->|  pfd  |-------->|  cp  |------>|   lf   |------>| ring (4-bit bank)|---------->| clkbuf |--> clk_out (20 fF)
+            +-------+         +------+       +--------+       +------------------+     |     +--------+
+                ^             ofs, gear ^    gear, preset ^          ^ band[3:0]       |
+                |  div_out     +----------------------------------------------+   +-----------+
+                +--------------|  logic: sequencer, registers, MASH 1-1-1     |<--|  divider  |
+                               |  (band search, lock detect to come)          |-->|  7 to 24  |
+                               +----------------------------------------------+ P +-----------+
+  bias (beta multiplier) feeds cp, ring and the vmid preset
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+Two commands do all the set-up on a fresh machine of this kind (the EDA tools
+come with the machine image; `make` creates a Python venv in `build/`):
+
+| Command | What it does |
+|---|---|
+| `make loop` | builds everything and runs the closed loop on transistors at the typical corner, fractional N = 19.25, writing `doc/plots/lock_tt.png` |
+| `make test` | builds everything, runs the pytest suite and `signoff run signoff/tupelo.toml`, and prints `signoff/pending` (this is what `.ci/run` calls) |
+
+The project needs the `signoff` command of this machine. It is the project's
+sign-off: only a last line of `SIGNOFF PASS` means signed off. While rows of
+the specification are still open, the run ends in `SIGNOFF OPEN` and every
+open item stands in `signoff/pending` with its reason.
+
+Other targets: `make netlist` (xschem leaf cells to `build/netlist/`, with the
+estimated wire load on every local net), `make rtl` (Icarus builds of the
+logic for `d_cosim`), `make va` (the model's Verilog-A ring), `make schematics`
+(regenerates the leaf-cell schematics from `analog/draw/`).
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `analog/` | leaf cells as xschem schematics, `pll.spice` (the loop above them), project FinFET symbols |
+| `rtl/` | SystemVerilog logic: modulator, registers, sequencer, and the `d_cosim` wrapper |
+| `model/` | bench scripts (`run.py`, `ring.py`, `divider_bench.py`), the behavioural loop, the linear loop model and measurements |
+| `signoff/` | the locked limits, the project configuration and the pending list |
+| `tests/` | pytest tests, with the project's own test inputs in `tests/cases/` |
+| `doc/` | design review table, design failures, plots |
+| `runs/attempts/` | recorded attempts at limits still missed |
