@@ -338,6 +338,25 @@ def bench(header, netlists, workdir):
     }
 
 
+def plot_tuning(results, bands, vctrls, path, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 4.5), dpi=100)
+    for band in bands:
+        axes.plot(vctrls, [results[(band, v)][0] / 1e9 for v in vctrls], linewidth=0.9,
+                  label=str(band) if band in (bands[0], bands[-1]) else None)
+    axes.axhspan(RANGE_HZ[0] / 1e9, RANGE_HZ[1] / 1e9, color="grey", alpha=0.15)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"Ring tuning curves, schematic, {corner}, bands 0 to 15")
+    axes.legend(title="band", fontsize=8)
+    figure.tight_layout()
+    pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -349,6 +368,7 @@ def main(argv=None):
     parser.add_argument("--vctrl", type=float, nargs="+", default=[0.2, 0.35, 0.5])
     parser.add_argument("--bands", type=int, nargs="+", default=list(range(BANDS)))
     parser.add_argument("--power", action="store_true", help="also print ring power per point")
+    parser.add_argument("--plot", help="write the tuning curves of the swept points to this PNG")
     args = parser.parse_args(argv)
     header, netlists = default_paths(args.corner)
     header = args.header or header
@@ -371,6 +391,8 @@ def main(argv=None):
     for band in args.bands:
         row = " ".join(f"{results[(band, v)][0] / 1e9:8.3f}" for v in args.vctrl)
         print(f"{band:4d} {row}")
+    if args.plot:
+        plot_tuning(results, args.bands, args.vctrl, args.plot, args.corner)
     if args.power:
         for (band, v), (hz, watts, duty) in results.items():
             print(f"band {band} vctrl {v:.3f}: {hz / 1e9:.3f} GHz {watts * 1e3:.3f} mW duty {duty:.3f}")
