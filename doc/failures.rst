@@ -63,3 +63,105 @@ edges. Every bench node now carries a load (the next stage's gate, or 0.5 fF).
 **Quadrature oscillator under trap integration.** A Verilog-A ring written as
 two coupled integrators ran 0.12% slow at 4 ps steps, the frequency warping of
 trapezoidal integration. The ring integrates its phase instead.
+
+Ring
+----
+
+**Stalled at the window's low edge.** With vctrl alone on an lvt footer the
+ring barely oscillated at 0.2 V (about 0.6 V of differential swing), because
+the footer sits below threshold there. A fixed footer in parallel (gate at vdd,
+l = 130 nm) keeps every stage running.
+
+**Top band too fast.** With l = 40 nm inverters the top band ran at 12 GHz,
+which wastes bank ratio. The main inverters are l = 75 nm, giving 7.35 GHz at
+tt.
+
+**Bottom band above 2.5 GHz at ff.** Scaling the ring up shrank its own
+capacitance against the bank, and a 4.3 fF LSB left the bottom band at
+2.547 GHz at ff. The LSB is 5.04 fF (2.385 GHz).
+
+**Enable fought the latch.** The first enable forced stage 0's outputs through
+its shared rails and drew 55 µA with the ring stopped. Stage 0's halves are
+now NAND and NOR gates with en, and the stopped ring leaks about 3 µA.
+
+**A three-point fit hid the S-shaped tuning curve.** A quadratic through 0.2,
+0.35 and 0.5 V put 4.8125 GHz at 0.393 V, where the ring ran at 4.93 GHz. The
+operating point is found by interpolating log f over five points and refining
+with runs at ±15 mV.
+
+**Time step at ff.** Trap integration at a 6.8 ps step failed in the bottom
+band at ff. Ring runs cap the step at 4 ps. The same holds for the whole loop:
+a 7 ps cap failed within 2 ns at tt.
+
+Divider
+-------
+
+**No operating point.** The dynamic TSPC nodes have no usable DC solution,
+so divider benches and the loop start from rest (``uic``) with the supply
+ramping from 0 V.
+
+**Bench clock breakpoints.** A pulse source's breakpoints next to XSPICE
+events aborted a run at ss. The bench clock is a sine through two inverters,
+with ``minbreak`` set.
+
+**First crossing after power-up.** The first 15 to 16 crossing after power-up
+counted 8 instead of 16, because the bypassed fourth cell had seen no clock
+edge yet and so was not yet held in its start state. Every later crossing is
+right. The bench skips the first four output periods.
+
+Pump and PFD
+------------
+
+**Bare FinFET sources.** A single FinFET source changes about 13% over 0.15 to
+0.5 V of drain voltage, and a longer channel does not help. The pump's sources
+are set by a replica loop that holds the replica node at vctrl.
+
+**Replica amplifier swing.** The first amplifier's output sat on its input
+pairs' drains and could not reach 0.5 V, giving 1.7% mismatch at tt. Folding
+both input pairs onto near-rail output mirrors brought it to 0.15%.
+
+**Replica loop too slow.** A 5 pF compensation capacitor on 2.5 µA would take
+about 800 ns to settle at ff. It is 1 pF with a ×2 output mirror.
+
+**Reset delay short at ff.** Five l = 40 nm inverters gave a 35 ps reset delay at
+ff. Seven give 45 ps.
+
+**Unequal output edges.** Drivers of 4 N and 6 P fins shortened upb's low pulse
+by 10 ps. Equal fins bring the skew under 4 ps.
+
+**Operating point of the PFD state.** A node held only by an NMOS keeper
+floated and the ff operating point failed. A weak PMOS keeper makes it static.
+
+**MOS capacitors in the delay chain.** They made the ff operating point
+singular. The chain uses capacitors scaled by cscale.
+
+**Enable on the amplifiers.** Turning the amplifiers and the delay chain off
+with en left nodes floating. en and gear switch only the output sources'
+gates.
+
+Bias, filter and buffer
+-----------------------
+
+**CTAT resistor across the core diode.** It steepened the temperature slope,
+since it feeds the logarithmic term. The CTAT share is a separate Vgs/R branch
+behind a follower, summed with half the PTAT current.
+
+**Start-up oscillated.** Sensing the diode node with a NOR gate whose trip
+point sat near the operating point made a relaxation oscillation with a
+114 ns period. The start-up senses a mirrored copy of the core current.
+
+**Start-up formed a ring.** Pulling the PMOS gate down while sensing the same
+gate made three inversions in a loop. The start-up injects into the NMOS diode
+node instead, gated by en.
+
+**Long channels are not weak here.** An rvt device at l = 200 nm with one fin
+still sinks 15 µA. The start-up pull-down is a 500 kΩ resistor.
+
+**Preset window edges off by 18 to 37 mV.** The tap switches dropped voltage and
+the follower's replica ran out of headroom. Larger switches, half the replica
+density, and edge taps moved outward fixed it.
+
+**Filter leakage of 7.3 nA at ss.** The vmid follower's junction leakage holds
+the idle vmid near mid-rail, and lvt preset switches conduct across the
+difference. SRAM-threshold preset switches bring it to 0.85 nA, at the cost of
+preset settling (80 ns at ss against a 30 ns aim).

@@ -16,9 +16,15 @@ BAND_SEARCH_TOP_GHZ = {"tt": 7.0, "ss": 5.0, "ff": 9.6}
 SEQUENCE = [15, 16, 15, 16, 12, 19, 16, 7, 8, 7, 24, 23, 8, 15, 16, 17, 18, 20, 21, 22,
             9, 24, 7, 16]
 
-# The first periods start from whatever state the flops power up in, and a
-# bypassed cell reaches its held state only at its first clock edge.
-SETTLE_PERIODS = 4
+# The divider starts from rest: every node at 0 and its supply ramping up, as
+# in the loop. The first output period runs on whatever P the latch held
+# during the ramp, and a cell that powered up bypassed and stopped reaches its
+# held state only at its first clock edge, so two periods go unchecked.
+SETTLE_PERIODS = 2
+SUPPLY_RAMP = "1n"
+
+# The late case steps P this many clock periods after out, at the top clock.
+LATE_PERIODS = 3.0
 
 COLUMNS = ["ck", "out", "p0", "p1", "p2", "p3", "p4"]
 
@@ -132,7 +138,7 @@ DECK = """* divider bench, clock {f_ghz} GHz
 .param fck={f_hz}
 
 Vsup vdd 0 {{vdd}}
-Vdiv vdiv 0 {{vdd}}
+Vdiv vdiv 0 PWL(0 0 {ramp} {{vdd}})
 
 * clock with real edges: an overdriven sine, then two kit-size inverters.
 * A pulse source put its breakpoints next to the modulator's events and
@@ -186,7 +192,29 @@ quit
 """
 
 
-def run_case(args, header, netlist, f_ghz, sequence, tag):
+def plan(corner, f_ghz, p_delay_ps, top=True, late_periods=LATE_PERIODS):
+    """Cases to run as (tag, clock in GHz, P step after out in ps).
+
+    The top case runs at the corner's highest band-search clock. The late
+    case steps P late_periods clock periods after out at that clock, where
+    the time left before the next P is read is shortest.
+    """
+    cases = [("main", f_ghz, p_delay_ps)]
+    if not top and not late_periods:
+        return cases
+    if corner not in BAND_SEARCH_TOP_GHZ:
+        raise BenchError(f"no band-search top for corner {corner!r}")
+    top_ghz = BAND_SEARCH_TOP_GHZ[corner]
+    if top and top_ghz != f_ghz:
+        cases.append(("top", top_ghz, p_delay_ps))
+    if late_periods:
+        cases.append(("late", top_ghz, 1e3 * late_periods / top_ghz))
+    return cases
+
+
+def run_case(args, header, netlist, f_ghz, sequence, tag, p_delay_ps=None):
+    if p_delay_ps is None:
+        p_delay_ps = args.p_delay_ps
     workdir = pathlib.Path(args.workdir)
     f_hz = f_ghz * 1e9
     cycles = sum(sequence) + 2 * max(sequence) + 20
@@ -197,8 +225,8 @@ def run_case(args, header, netlist, f_ghz, sequence, tag):
     (workdir / "sequence.txt").write_text(state_file(sequence))
     deck = workdir / f"divider_{tag}.sp"
     deck.write_text(DECK.format(f_ghz=f_ghz, header=header, netlist=netlist, f_hz=f_hz,
-                                t_stop=f"{t_stop:.6g}", t_power=f"{t_power:.6g}",
-                                step=f"{step:.3g}", wave=wave, p_delay=f"{args.p_delay_ps}p"))
+                                t_stop=f"{t_stop:.6g}", t_power=f"{t_power:.6g}", ramp=SUPPLY_RAMP,
+                                step=f"{step:.3g}", wave=wave, p_delay=f"{p_delay_ps:.4g}p"))
     log = workdir / f"divider_{tag}.log"
     for stale in (workdir / wave, log):
         stale.unlink(missing_ok=True)
@@ -238,6 +266,8 @@ def main():
                         help="delay from the rising edge of out to the P step")
     parser.add_argument("--no-top", dest="top", action="store_false",
                         help="skip the run at the corner's highest band-search clock")
+    parser.add_argument("--late-periods", type=float, default=LATE_PERIODS,
+                        help="clock periods from out to the P step in the late case (0 skips it)")
     parser.add_argument("--power", action="store_true",
                         help="also run at 4.8125 GHz with N = 19.25 for the supply power")
     args = parser.parse_args()
@@ -251,18 +281,18 @@ def main():
     pathlib.Path(args.workdir).mkdir(parents=True, exist_ok=True)
 
     try:
-        miscounts, periods, _ = run_case(args, header, netlist, args.freq, SEQUENCE, "main")
-        print(f"divider_miscounts_main = {miscounts}")
-        if args.top:
-            if args.corner not in BAND_SEARCH_TOP_GHZ:
-                raise BenchError(f"no band-search top for corner {args.corner!r}")
-            top_ghz = BAND_SEARCH_TOP_GHZ[args.corner]
-        if args.top and top_ghz != args.freq:
-            top_miscounts, top_periods, _ = run_case(args, header, netlist, top_ghz, SEQUENCE, "top")
-            print(f"divider_top_ghz = {top_ghz}")
-            print(f"divider_miscounts_top = {top_miscounts}")
-            miscounts += top_miscounts
-            periods += top_periods
+        miscounts = periods = 0
+        for tag, f_ghz, p_delay_ps in plan(args.corner, args.freq, args.p_delay_ps, args.top,
+                                           args.late_periods):
+            case_miscounts, case_periods, _ = run_case(args, header, netlist, f_ghz, SEQUENCE, tag,
+                                                       p_delay_ps)
+            if tag != "main":
+                print(f"divider_{tag}_ghz = {f_ghz}")
+            if tag == "late":
+                print(f"divider_late_ps = {p_delay_ps:.1f}")
+            print(f"divider_miscounts_{tag} = {case_miscounts}")
+            miscounts += case_miscounts
+            periods += case_periods
         print(f"divider_miscounts = {miscounts}")
         print(f"divider_periods = {periods}")
         if args.power:

@@ -346,6 +346,7 @@ def plot_tuning(results, bands, vctrls, path, corner):
     figure, axes = plt.subplots(figsize=(6, 4.5), dpi=100)
     for band in bands:
         axes.plot(vctrls, [results[(band, v)][0] / 1e9 for v in vctrls], linewidth=0.9,
+                  color=plt.cm.viridis(band / (BANDS - 1)),
                   label=str(band) if band in (bands[0], bands[-1]) else None)
     axes.axhspan(RANGE_HZ[0] / 1e9, RANGE_HZ[1] / 1e9, color="grey", alpha=0.15)
     axes.set_xlabel("vctrl (V)")

@@ -24,8 +24,12 @@ TOS_CODE = 1
 TOS_NOMINAL = 0.67e-9
 PHASE_STEP = 0.5e-9
 RESET_CYCLES = 2
-PRE_RUN = 125e-9
-CLOSED_LOOP = 1.0e-6
+REF_DELAY = 0.5e-9
+# reference edge on which the sequencer starts the pump: two reset cycles, the
+# register writes and 16 cycles of bias wait (checked after every run)
+RUN_EDGE = 25
+# CI's lock run; make loop runs 1 us (see the pending list for the reason)
+CLOSED_LOOP = 0.5e-6
 POWER_WINDOW = 100e-9
 SUPPLY_RAMP = 1e-9
 STEPS_PER_CYCLE = 50
@@ -117,18 +121,40 @@ adac_out [{events}]
 """
 
 
-def reference_source(delay, shift_edge, shift, edge=20e-12):
-    """250 MHz reference, as two pulse trains in series, whose edges from
-    shift_edge on come later by shift. A long PWL stalled the time step."""
+def reference_source(delay, shift_edge, edge=20e-12):
+    """250 MHz reference as two pulse trains in series. The first gives the
+    edges before shift_edge; the second is parked far away until the run
+    stops and moves it (see phase_step_control)."""
     tref = 1 / FREF
     width = tref / 2 - edge
     first = f"vref ref_src ref_mid pulse(0 {{vdd}} {delay:.6e} {edge:g} {edge:g} {width:.6e} {tref:.6e} {shift_edge})"
-    start = delay + shift_edge * tref + shift
-    second = f"vref_late ref_mid 0 pulse(0 {{vdd}} {start:.6e} {edge:g} {edge:g} {width:.6e} {tref:.6e})"
+    second = f"vref_late ref_mid 0 pulse(0 {{vdd}} 1 {edge:g} {edge:g} {width:.6e} {tref:.6e})"
     return first + "\n" + second
 
 
-def loop_deck(s, v0, stop, reference, vvp_link, plusargs, probes, model=None):
+def phase_step_control(delay, vdd, edge=20e-12):
+    """Control lines that stop the run before the reference moves, place its
+    later edges so that the first closed-loop reference edge leads a divider
+    edge by tos plus the phase step, and resume. The divider edges ahead are
+    extrapolated from the last one at the reference period, which is within
+    the modulator's own wander of about two VCO periods."""
+    tref = 1 / FREF
+    shift_edge = RUN_EDGE - 2
+    stop = delay + (shift_edge - 0.5) * tref
+    wanted = delay + (RUN_EDGE + 1) * tref + TOS_NOMINAL + PHASE_STEP
+    width = tref / 2 - edge
+    return f"""stop when time > {stop:.6e}
+run
+meas tran divider_last when v(div_out)={vdd / 2} rise=LAST
+let ahead = divider_last - {wanted:.6e}
+let shift = ahead - {tref:.6e} * floor(ahead / {tref:.6e})
+let late_start = {delay + shift_edge * tref:.6e} + shift
+alter @vref_late[pulse] = [ 0 {vdd} $&late_start {edge:g} {edge:g} {width:.6e} {tref:.6e} ]
+delete all
+resume"""
+
+
+def loop_deck(s, v0, stop, vvp_link, plusargs, probes, model=None):
     tref = 1 / FREF
     reset_release = RESET_CYCLES * tref
     step = 1 / (RATIO * FREF) / STEPS_PER_CYCLE
@@ -160,7 +186,7 @@ vbench vdd_bench 0 pwl(0 0 {SUPPLY_RAMP:g} {{vdd}})
 nn out in 0 0 nmos_lvt l=20n nfin=4
 np out in vdd vdd pmos_lvt l=20n nfin=4
 .ends
-{reference}
+{reference_source(REF_DELAY, RUN_EDGE - 2)}
 rref ref_src ref_a 200
 xref1 ref_a ref_b vdd_bench bench_inverter
 xref2 ref_b ref_in vdd_bench bench_inverter
@@ -176,7 +202,7 @@ cload clk_out 0 {CLOCK_LOAD}
 .tran {step / 4:.3e} {stop:.6e} 0 {step:.3e} uic
 .control
 save {saved}
-run
+{phase_step_control(REF_DELAY, s.vdd)}
 rusage all
 write loop.raw {saved}
 .endc
@@ -211,13 +237,13 @@ def link(workdir, target, name):
     return name
 
 
-def simulate_loop(s, name, v0, stop, reference, plusargs, probes, model=None):
+def simulate_loop(s, name, v0, stop, plusargs, probes, model=None):
     deck = s.workdir / f"{name}.sp"
     if model is None:
         logic = link(s.workdir, BUILD / "rtl" / "tupelo_cosim.vvp", "tupelo.vvp")
     else:
         logic = link(s.workdir, BUILD / "model" / "tupelo_model.vvp", "tupelo_model.vvp")
-    deck.write_text(loop_deck(s, v0, stop, reference, logic, plusargs, probes, model))
+    deck.write_text(loop_deck(s, v0, stop, logic, plusargs, probes, model))
     log = run_ngspice(deck, s.workdir)
     raw = s.workdir / "loop.raw"
     columns = measure.read_raw(raw)
@@ -239,45 +265,33 @@ def bench_loop(args):
 def bench_model_loop(args):
     """The behavioural loop with the plan's nominal block values, preset 0.1% slow."""
     s = setup(args, cells=False)
-    model = {"f0": RATIO * FREF * 0.999, "f1": 4.8e9, "f2": 0.0}
+    model = {"f0": RATIO * FREF * 0.999, "f1": 7.7e9, "f2": 0.0, "tos": TOS_NOMINAL, "treset": 59e-12}
     closed_loop(s, 0, 0.35, model, args.plot, args.closed_loop)
 
 
 def closed_loop(s, band, v0, model, plot, duration):
     tref = 1 / FREF
     level = s.vdd / 2
-    plusargs = plusargs_for(band)
-    delay = tref / 8
-
-    # pre-run: find when the pump starts and where the divider edges lie
-    pre_stop = PRE_RUN
-    columns, _ = simulate_loop(s, "prerun", v0, pre_stop, reference_source(delay, 10**6, 0.0),
-                               plusargs, ["v(div_out)", "v(pump_en)", "v(ref_in)"], model)
-    time = columns["time"]
-    pump_on = measure.rising_edges(time, columns["v(pump_en)"], level)
-    divider = measure.rising_edges(time, columns["v(div_out)"], level)
-    if len(pump_on) != 1 or len(divider) < 8:
-        raise BenchError("pre-run: pump enable or divider edges not found")
-    run_edge = int(np.floor((pump_on[0] - delay) / tref))
-    wanted = delay + (run_edge + 1) * tref + TOS_NOMINAL + PHASE_STEP
-    later = divider[divider >= wanted]
-    if len(later) == 0:
-        raise BenchError("pre-run ended before the first closed-loop divider edge")
-    shift = float(later[0] - wanted)
-
-    # main run: the reference moves two cycles before the pump starts
-    stop = pump_on[0] + duration
-    reference = reference_source(delay, run_edge - 2, shift)
-    probes = ["v(clk_out)", "v(vctrl)", "v(div_out)", "v(ref_in)", "i(vsupply)"]
-    columns, log = simulate_loop(s, "loop", v0, stop, reference, plusargs, probes, model)
+    run_start = REF_DELAY + RUN_EDGE * tref
+    stop = run_start + tref + duration
+    probes = ["v(clk_out)", "v(vctrl)", "v(div_out)", "v(ref_in)", "v(pump_en)", "i(vsupply)"]
+    columns, log = simulate_loop(s, "loop", v0, stop, plusargs_for(band), probes, model)
     time = columns["time"]
     steps, cpu = run_statistics(log)
 
+    # the sequencer must start the pump on the reference edge the bench planned for
+    reference_edges = measure.rising_edges(time, columns["v(ref_in)"], level)
+    pump_on = measure.rising_edges(time, columns["v(pump_en)"], level)
+    if len(pump_on) != 1:
+        raise BenchError(f"pump enable rose {len(pump_on)} times")
+    run_edge = int(np.count_nonzero(reference_edges < pump_on[0])) - 1
+    if run_edge != RUN_EDGE:
+        raise BenchError(f"pump started after reference edge {run_edge}, the bench planned {RUN_EDGE}")
+
     error = measure.lock_error_ppm(time, columns["v(clk_out)"], level, FREF, RATIO)
     power = measure.average_power(time, columns["i(vsupply)"], s.vdd, POWER_WINDOW)
-    reference_edges = measure.rising_edges(time, columns["v(ref_in)"], level)
     divider_edges = measure.rising_edges(time, columns["v(div_out)"], level)
-    closed = divider_edges[divider_edges > pump_on[0] + tref]
+    closed = divider_edges[divider_edges > reference_edges[RUN_EDGE + 1]]
     offsets = pair_offsets(reference_edges, closed)
     settled = float(np.mean(offsets[-64:]))
     step = float(offsets[0] - settled)

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -133,3 +135,36 @@ def test_header_vdd(tmp_path):
     header.write_text("* ss\n.temp 125\n")
     with pytest.raises(bench.BenchError):
         bench.header_vdd(header)
+
+
+def test_plan_runs_top_and_late_cases_at_the_band_search_top():
+    cases = bench.plan("tt", 5.0, 30.0)
+    assert [(tag, f_ghz) for tag, f_ghz, _ in cases] == [("main", 5.0), ("top", 7.0), ("late", 7.0)]
+    assert [delay for _, _, delay in cases] == pytest.approx([30.0, 30.0, 3e3 / 7.0])
+
+
+def test_plan_late_case_is_three_periods_of_the_top_clock():
+    assert bench.plan("ff", 5.0, 30.0)[-1] == ("late", 9.6, pytest.approx(312.5))
+    assert bench.plan("ff", 5.0, 30.0, late_periods=1.0)[-1] == ("late", 9.6, pytest.approx(104.17, abs=0.01))
+
+
+def test_plan_skips_a_top_case_equal_to_main():
+    assert bench.plan("ss", 5.0, 30.0) == [("main", 5.0, 30.0), ("late", 5.0, pytest.approx(600.0))]
+    assert bench.plan("ss", 5.0, 30.0, top=False, late_periods=0) == [("main", 5.0, 30.0)]
+
+
+def test_plan_needs_a_known_corner():
+    with pytest.raises(bench.BenchError):
+        bench.plan("nokit", 5.0, 30.0)
+    with pytest.raises(bench.BenchError):
+        bench.plan(None, 5.0, 30.0, top=False)
+    assert bench.plan(None, 5.0, 30.0, top=False, late_periods=0) == [("main", 5.0, 30.0)]
+
+
+def test_deck_ramps_the_divider_supply_from_zero():
+    deck = bench.DECK.format(f_ghz=5.0, header="h.spice", netlist="n.spice", f_hz=5e9, t_stop="1e-8",
+                             t_power="5e-9", ramp=bench.SUPPLY_RAMP, step="2e-12", wave="w.txt",
+                             p_delay="30p")
+    assert "Vdiv vdiv 0 PWL(0 0 1n {vdd})" in deck
+    assert re.search(r"^\.tran .* uic$", deck, re.M)
+    assert "clk_delay=30p" in deck

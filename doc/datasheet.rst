@@ -1,0 +1,139 @@
+tupelo-tile datasheet
+=====================
+
+tupelo-tile takes a 250 MHz reference and makes a tile clock from 2.5 to
+5.0 GHz. The divide value is N = NINT + NFRAC/2^16, with NINT from 10 to 20.
+In fractional mode a MASH 1-1-1 modulator dithers the instantaneous divide
+value between NINT - 3 and NINT + 4, and the pump's offset pulse keeps the
+phase detector away from the point where UP and DN swap. In integer mode the
+modulator is held at zero and the offset is off.
+
+Every figure below names the run that made it. "Schematic" means the xschem
+netlists with estimated wire loads, simulated in ngspice with the kit's
+BSIM-CMG models. Nothing here comes from an extracted layout, since the IP
+has none yet.
+
+Ports
+-----
+
+The analog top is ``tupelo_pll`` in ``analog/pll.spice``. Logic controls
+arrive at 0 or vdd and enter each block through an inverter of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 0.7 V ±5%
+   * - ref_in
+     - in
+     - 250 MHz reference
+   * - clk_out
+     - out
+     - tile clock, drives 20 fF
+   * - div_out
+     - out
+     - divider output, at the reference rate, to the logic
+   * - vctrl, vc1
+     - analog
+     - loop filter nodes, for test and preset
+   * - p0 to p4
+     - in
+     - instantaneous divide value P, 7 to 24
+   * - b0 to b3
+     - in
+     - ring band, 15 is the highest frequency
+   * - enable
+     - in
+     - bias and ring on
+   * - pump_en, gear, ofs, os0, os1
+     - in
+     - pump on, gear (4× current, half R1), offset pulse on, offset width code
+   * - preset, psel_lo, psel_hi
+     - in
+     - tie vctrl and vc1 to vdd/2, or to the window's low or high edge
+
+Registers
+---------
+
+The registers sit on the reference clock and are written through a
+synchronous port (``addr``, ``wdata``, ``write``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Fields
+   * - 0
+     - CTRL
+     - [0] enable, [1] fractional, [2] dither, [3] restart (reads 0),
+       [4] offset enable, [5] gear enable
+   * - 1
+     - NINT
+     - [4:0] integer part, reset value 19
+   * - 2
+     - NFRAC
+     - [15:0] fraction
+   * - 3
+     - BAND
+     - [3:0] override value, [4] override enable
+   * - 4
+     - OFFSET
+     - [1:0] pump offset code
+   * - 5
+     - LOCKCFG
+     - [15:0] stored, not used yet
+   * - 6
+     - STATUS
+     - [0] locked, [1] search_fail, [2] loss_of_lock, [6:3] band,
+       [9:7] state (0 off, 1 preset, 2 search, 3 run, 4 start)
+
+After enable the sequencer waits 16 reference cycles in START for the bias to
+settle (the bias starts within 9 ns at every corner). With the band override
+it then enables the pump, with the modulator already running on the full N,
+because the host has preset the loop. Band search and lock detection are not
+built yet, so without the override the sequencer stops in SEARCH with the
+filter preset.
+
+Offset width
+------------
+
+The offset pulse must be at least 2.5 VCO periods wide: 520 ps at
+4.8125 GHz and 1 ns at 2.5 GHz. Widths measured on the pump schematic, with
+the pulse started by the rising edge of UP:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss
+     - ff
+   * - 00
+     - 412 ps
+     - 438 ps
+     - 398 ps
+   * - 01
+     - 674 ps
+     - 735 ps
+     - 634 ps
+   * - 10
+     - 990 ps
+     - 1082 ps
+     - 931 ps
+   * - 11
+     - 1236 ps
+     - 1363 ps
+     - 1148 ps
+
+Code 01 serves 4.8125 GHz at every corner. Near 2.5 GHz code 11 is needed at
+tt and ff, and code 10 or 11 at ss.
+
+Block figures
+-------------
+
+BLOCK_TABLE

@@ -30,7 +30,36 @@ predictive models.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic netlists (estimated wire loads, no layout), at
+the typical corner unless noted. Each names the run that made it. The full
+table of every row at every corner is written by `signoff run` to
+`build/signoff/tupelo/spec/table.md`.
+
+| Row | Limit | Figure | Run | Source |
+|---|---|---|---|---|
+| 1. Range, lowest band at 0.2 V | at most 2.5 GHz | 1.364 (tt), 0.799 (ss), 2.385 (ff) GHz | `ring` bench | schematic |
+| 1. Range, highest band at 0.5 V | at least 5.0 GHz | 7.353 (tt), 5.464 (ss), 9.454 (ff) GHz | `ring` bench | schematic |
+| 1. Band overlap | at least 10% | 53.3 (tt), 24.6 (ss), 76.1 (ff) % | `ring` bench | schematic |
+| Lock on transistors, tt | at most 100 ppm | LOCK_TT | `loop` bench in `signoff run` | schematic |
+| 8. Power at 4.8125 GHz, tt | at most 20 mW | POWER_TT | `loop` bench in `signoff run` | schematic |
+| Divider counts across 7/8 and 15/16 | 0 miscounts | 0 at tt, ss and ff | `divider` bench | schematic |
+| Logic outputs unknown after reset | 0 | 0 | `logic` bench (Icarus) | RTL |
+| 2 to 7, model agreement, lock at every corner, logic bench, flow | | not built yet | see `signoff/pending` | |
+
+The lock run starts from the band and vctrl that its own ring sweep finds
+(band 13, 0.378 V at tt), presets vctrl and vc1 there, and starts the
+reference 0.5 ns away from the settled phase, with tos included. An earlier
+run with 0.4 µs of closed loop (736 FinFETs, before the divider and pump were
+trimmed) still read 543 ppm: the pump's enable then gated its source bias,
+which settled in 20 to 40 ns with DN ahead of UP, and the loop spent its first
+100 ns recovering from the dip. That run took 3888 CPU seconds for 170,523
+time steps, about 23 ms a step. The pump now steers both currents to its dummy
+branch while disabled, with its sources always biased.
+
+A transistor lock run takes more than 30 minutes a corner, so CI's run has
+0.5 µs of closed loop and `make loop` has 1 µs at tt; both facts stand in
+`signoff/pending`.
+
 
 ## Using it
 
