@@ -136,4 +136,56 @@ tt and ff, and code 10 or 11 at ss.
 Block figures
 -------------
 
-BLOCK_TABLE
+Figures from each block's own testbench on its schematic, at tt unless noted.
+The ring figures come from ``model/ring.py``, the others from block decks run
+while the blocks were designed (not part of CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Figure
+     - tt
+     - ss
+     - ff
+   * - ring
+     - lowest band at 0.2 V, highest band at 0.5 V
+     - 1.364, 7.353 GHz
+     - 0.799, 5.464 GHz
+     - 2.385, 9.454 GHz
+   * - ring
+     - band and vctrl for 4.8125 GHz, Kvco there
+     - 13, 0.378 V, 7.73 GHz/V
+     - 15, 0.345 V, 6.94 GHz/V
+     - 10, 0.339 V, 9.78 GHz/V
+   * - ring
+     - power at 4.8125 GHz
+     - 0.565 mW
+     -
+     -
+   * - bias
+     - unit current, start-up from en, power
+     - 10.0 µA, 0.7 ns, 53 µW
+     - 8.38 µA, 0.7 ns, 46 µW
+     - 12.6 µA, 0.6 ns, 68 µW
+   * - bias
+     - unit current times rscale (flat within ±1.3%)
+     - 10.01 µA
+     - 10.06 µA
+     - 10.07 µA
+   * - lf
+     - preset switch leakage at 0.5 V, 125 °C
+     -
+     - 0.85 nA
+     -
+   * - clkbuf
+     - rise and fall into 20 fF, duty, power
+     - 5.1, 4.5 ps, 50.6%, 0.092 mW
+     - 7.5, 6.5 ps, 50.9% (5 GHz)
+     - 3.6, 3.3 ps, 50.5% (5 GHz)
+
+The Kvco at the lock point is about 1.6 times the plan's 4.8 GHz/V, because
+the tuning curve is S-shaped (see ``doc/plots/tuning_tt.png``). The loop's
+bandwidth must be judged from the measured Kvco; the ``model`` bench that does
+so is not built yet.
+

@@ -98,7 +98,9 @@ that test or run exists in the project today.
      - serious
      - Bypassed cells are held in the state that begins a full cycle. The
        ``divider`` bench checks every output period while P alternates
-       across 7/8 and 15/16.
+       across 7/8 and 15/16. On transistors, a copy without the hold gave 3
+       miscounts a run at every corner (7 to 24 counted as 16, 8 to 16 as 8);
+       the divider as built gives none.
      - ``divider`` bench, row ``divider_count``
      - yes
    * - R2

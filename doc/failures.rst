@@ -44,6 +44,28 @@ exact error-cancellation check, which both fail for either missing delay.
 NFRAC = 16384 periodic, with no low-frequency spectrum to fit. It is added at
 stage 1.
 
+Loop simulation
+---------------
+
+**CPU time of the transistor loop.** The BSIM-CMG OSDI model costs about 7 µs
+a device evaluation, and the loop needs about four Newton iterations a time
+step at steps of 3 to 4 ps. At 736 FinFETs a time step cost 23 ms, so 1 µs of
+closed loop would have taken over two hours a corner. The divider went from
+360 FinFETs to 174 and the pump and PFD from 212 to 144. A 7 ps step limit
+failed to converge within 2 ns at tt, and looser tolerances saved under 10%,
+so the step stays at 50 points a VCO period.
+
+**A pre-run to place the reference.** The first lock bench ran the loop once
+to find the divider's phase at the moment the pump starts, then again with
+the reference shifted. The bench now stops the single run before the
+reference moves, extrapolates the divider edges, moves the reference source
+with ``alter`` and resumes. ``stop when`` must be cleared with ``delete all``
+before ``resume``, or the run stops again at once. At ff the resumed run
+failed with "time step too small" 2 ns later, at the first edge of the moved
+pulse train. The suspected cause, not yet checked, is that the altered
+source's edges never entered the breakpoint table, so the step met a 20 ps
+edge unprepared. This is open. The tt and ss runs passed the same point.
+
 Model
 -----
 
@@ -107,7 +129,21 @@ with ``minbreak`` set.
 **First crossing after power-up.** The first 15 to 16 crossing after power-up
 counted 8 instead of 16, because the bypassed fourth cell had seen no clock
 edge yet and so was not yet held in its start state. Every later crossing is
-right. The bench skips the first four output periods.
+right. In the trimmed divider the first output period after the supply ramp
+lasts 27 to 28 clock periods and every later one is right, so the bench skips
+the first two output periods.
+
+**Charge sharing in a TSPC first stage.** The first trimmed netlist miscounted
+22 of 37 periods at tt. In cell 2 a stacked pull-down turned on just after the
+edge, and its middle node lifted the floating first-stage node to 0.3 V, so Q1
+flipped back. In every stack the P and bypass inputs now sit next to that node
+and the flop outputs next to the rail.
+
+**P latch written too slowly at high clock.** At 13.5 GHz (tt) and 12 GHz (ss)
+a 16 to 7 step counted 23. The latch nodes also drove 100 nm keepers, and the
+input inverter was a single fin. The keepers are 20 nm, the input inverters
+2/2, and the enable gate stronger, which raised the limits to 17, 12 and
+20 GHz at tt, ss and ff.
 
 Pump and PFD
 ------------
@@ -128,6 +164,16 @@ ff. Seven give 45 ps.
 
 **Unequal output edges.** Drivers of 4 N and 6 P fins shortened upb's low pulse
 by 10 ps. Equal fins bring the skew under 4 ps.
+
+**Pump enable gated the source bias.** The first pump switched en on the gates
+of its output sources. At en rising, the NMOS gates settled in about 20 ns and
+the PMOS gates, behind the replica amplifier, in about 40 ns, so DN ran ahead
+of UP. In the first transistor loop (tt) this pulled vctrl from 0.378 V to
+0.29 V within 30 ns of closing the loop, and after 0.4 µs of closed loop the
+frequency was still 543 ppm high. The sources now stay biased, and en steers
+both currents to the dummy branch through one NAND or NOR gate per switch. A
+pump, PFD, filter and bias deck at tt shows the first pulse after en at full
+current and no dip.
 
 **Operating point of the PFD state.** A node held only by an NMOS keeper
 floated and the ff operating point failed. A weak PMOS keeper makes it static.

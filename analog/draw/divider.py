@@ -35,7 +35,7 @@ def network(kind, expression, top, bottom, tag, fins):
         network(kind, part, upper, lower, tag, fins)
 
 
-def flop(name, ck, q, pull_down, pull_up, stage3=2):
+def flop(name, ck, q, pull_down, pull_up):
     """Positive-edge TSPC flop: q takes the complement of the pull-down function at the rising edge."""
     x, y = f"x_{name}", f"y_{name}"
     network("p", pull_up, "vdd", f"u_{name}", f"s_{name}_", 2)
@@ -44,9 +44,9 @@ def flop(name, ck, q, pull_down, pull_up, stage3=2):
     s.pfet(y, ck, "vdd", nfin=1)
     s.nfet(y, x, f"m_{name}", nfin=2)
     s.nfet(f"m_{name}", ck, "vss", nfin=2)
-    s.pfet(q, y, "vdd", nfin=stage3)
-    s.nfet(q, ck, f"n_{name}", nfin=stage3)
-    s.nfet(f"n_{name}", y, "vss", nfin=stage3)
+    s.pfet(q, y, "vdd", nfin=2)
+    s.nfet(q, ck, f"n_{name}", nfin=2)
+    s.nfet(f"n_{name}", y, "vss", nfin=2)
 
 
 # clock and P inputs
