@@ -41,7 +41,7 @@ def labels(drawing):
 
 # committed schematics
 def test_every_block_has_a_script():
-    assert {"bias", "lf", "clkbuf", "pfd", "cp", "ring"} <= set(BLOCKS)
+    assert {"bias", "lf", "clkbuf", "pfd", "cp", "ring", "divider"} <= set(BLOCKS)
 
 
 @pytest.mark.parametrize("block", BLOCKS)
@@ -78,6 +78,27 @@ def test_labels_sit_on_the_pins_of_both_transistors():
     found = labels(text)
     assert len(found) == 8
     assert set(found) == expected
+
+
+def devices(text):
+    """(kind, drain, gate, source) of every transistor, read back from the labels on its pins."""
+    at = {(x, y): net for x, y, net in labels(text)}
+    found = []
+    for symbol, kind in (("sym/nfet.sym", "n"), ("sym/pfet.sym", "p")):
+        for x, y, _, _, _ in placements(text, symbol):
+            top, bottom = at[(x + 20, y - 30)], at[(x + 20, y + 30)]
+            drain, source = (top, bottom) if kind == "n" else (bottom, top)
+            found.append((kind, drain, at[(x - 20, y)], source))
+    return sorted(found)
+
+
+def test_gates_wire_series_and_parallel_stacks():
+    drawing = sch.Schematic("example")
+    drawing.nand2("a", "b", "y", "m")
+    drawing.nor2("c", "d", "z", "k")
+    assert devices(drawing.render()) == sorted([
+        ("p", "y", "a", "vdd"), ("p", "y", "b", "vdd"), ("n", "y", "a", "m"), ("n", "m", "b", "vss"),
+        ("p", "k", "c", "vdd"), ("p", "z", "d", "k"), ("n", "z", "c", "vss"), ("n", "z", "d", "vss")])
 
 
 def test_passive_value_carries_the_corner_spread():

@@ -144,6 +144,12 @@ class Schematic:
         self.nfet(y, a, middle)
         self.nfet(middle, b, "vss")
 
+    def nor2(self, a, b, y, middle):
+        self.pfet(middle, a, "vdd")
+        self.pfet(y, b, middle)
+        self.nfet(y, a, "vss")
+        self.nfet(y, b, "vss")
+
     def instance_name(self, name, prefix):
         if name is None:
             self.counts[prefix] = self.counts.get(prefix, 0) + 1
