@@ -56,6 +56,11 @@ which settled in 20 to 40 ns with DN ahead of UP, and the loop spent its first
 time steps, about 23 ms a step. The pump now steers both currents to its dummy
 branch while disabled, with its sources always biased.
 
+Plots: `doc/plots/tuning_tt.png` shows the ring's 16 tuning curves on the
+schematic at tt, made by `python3 model/ring.py --corner tt --vctrl 0.2 0.25
+0.3 0.35 0.4 0.45 0.5 --plot doc/plots/tuning_tt.png`. `make loop` writes the
+lock transient to `doc/plots/lock_tt.png`; no such run has been committed yet.
+
 A transistor lock run takes more than 30 minutes a corner, so CI's run has
 0.5 µs of closed loop and `make loop` has 1 µs at tt; both facts stand in
 `signoff/pending`.
