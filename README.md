@@ -40,8 +40,8 @@ table of every row at every corner is written by `signoff run` to
 | 1. Range, lowest band at 0.2 V | at most 2.5 GHz | 1.364 (tt), 0.799 (ss), 2.385 (ff) GHz | `ring` bench | schematic |
 | 1. Range, highest band at 0.5 V | at least 5.0 GHz | 7.353 (tt), 5.464 (ss), 9.454 (ff) GHz | `ring` bench | schematic |
 | 1. Band overlap | at least 10% | 53.3 (tt), 24.6 (ss), 76.1 (ff) % | `ring` bench | schematic |
-| Lock on transistors, tt | at most 100 ppm | LOCK_TT | `loop` bench in `signoff run` | schematic |
-| 8. Power at 4.8125 GHz, tt | at most 20 mW | POWER_TT | `loop` bench in `signoff run` | schematic |
+| Lock on transistors, tt | at most 100 ppm | -28.4 ppm (ss 328 ppm, tt with wires doubled 214 ppm) | `loop` bench in `signoff run`, 0.5 µs of closed loop | schematic |
+| 8. Power at 4.8125 GHz, tt | at most 20 mW | 0.803 mW (0.821 with wires doubled) | `loop` bench in `signoff run` | schematic |
 | Divider counts across 7/8 and 15/16 | 0 miscounts | 0 at tt, ss and ff | `divider` bench | schematic |
 | Logic outputs unknown after reset | 0 | 0 | `logic` bench (Icarus) | RTL |
 | 2 to 7, model agreement, lock at every corner, logic bench, flow | | not built yet | see `signoff/pending` | |
@@ -54,7 +54,11 @@ trimmed) still read 543 ppm: the pump's enable then gated its source bias,
 which settled in 20 to 40 ns with DN ahead of UP, and the loop spent its first
 100 ns recovering from the dip. That run took 3888 CPU seconds for 170,523
 time steps, about 23 ms a step. The pump now steers both currents to its dummy
-branch while disabled, with its sources always biased.
+branch while disabled, with its sources always biased, and the CI run at tt
+(464 FinFETs) took 2922 CPU seconds for 205,655 time steps. Its phase step at
+loop closure came out at 0.18 ns rather than 0.5 ns, because the bench
+extrapolates the divider edges across the modulator's wander. At ff the run
+aborts 2 ns after the reference is moved; both are in `signoff/pending`.
 
 Plots: `doc/plots/tuning_tt.png` shows the ring's 16 tuning curves on the
 schematic at tt, made by `python3 model/ring.py --corner tt --vctrl 0.2 0.25

@@ -1,0 +1,14 @@
+# Lock at every corner on transistors (row lock), at most 100 ppm
+
+Attempt 1. Loop of 736 FinFETs, pump enable gating its source bias, tt only,
+0.4 us of closed loop (`model/run.py loop --closed-loop 0.4e-6`, exploratory,
+not committed as a run file). 542.95 ppm: vctrl dipped from 0.378 V to 0.29 V
+when the pump started, and the loop was still recovering. 3888 CPU seconds for
+170,523 time steps.
+
+Attempt 2. Loop of 464 FinFETs (trimmed divider and pump, pump enable by
+steering), 0.5 us of closed loop, the `loop` bench in `signoff run` from a
+clean clone. tt -28.36 ppm (row lock_tt met), tt with wires doubled
+213.83 ppm, ss 328.01 ppm, ff aborted 2 ns after the reference source was
+moved (time step too small). tt 2922 s for 205,655 steps, ss 2611 s for
+182,711 steps.
