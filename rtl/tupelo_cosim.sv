@@ -3,7 +3,7 @@
 
 module tupelo_cosim (
   input  logic [2:0]  din,
-  output logic [15:0] dout
+  output logic [20:0] dout
 );
 
   logic        ref_clk, div_clk, rst_n;
@@ -28,7 +28,8 @@ module tupelo_cosim (
   assign ref_clk = din[2];
   assign div_clk = din[1];
   assign rst_n   = power_on || din[0];
-  assign dout    = {p, band, enable, pump_en, preset, gear, ofs, os};
+  assign dout    = {p, band, enable, pump_en, preset, gear, ofs, os,
+                    psel_lo, psel_hi, locked, search_fail, loss_of_lock};
 
   tupelo_logic logic_top (.*);
 
@@ -43,6 +44,9 @@ module tupelo_cosim (
   integer override   = 1;
   integer gear_on    = 0;
   integer enable_on  = 1;
+  integer hop_wait   = 0;
+  integer hop_nint   = 19;
+  integer hop_nfrac  = 0;
 
   task automatic write_register(input logic [2:0] address, input logic [15:0] data);
     @(negedge ref_clk);
@@ -68,8 +72,12 @@ module tupelo_cosim (
     void'($value$plusargs("override=%d", override));
     void'($value$plusargs("gear=%d", gear_on));
     void'($value$plusargs("enable=%d", enable_on));
-    $display("tupelo_cosim: nint=%0d nfrac=%0d fractional=%0d dither=%0d offset=%0d os=%0d band=%0d override=%0d gear=%0d enable=%0d",
-             nint, nfrac, fractional, dither, offset, os_code, band_code, override, gear_on, enable_on);
+    void'($value$plusargs("hop_wait=%d", hop_wait));
+    void'($value$plusargs("hop_nint=%d", hop_nint));
+    void'($value$plusargs("hop_nfrac=%d", hop_nfrac));
+    $display("tupelo_cosim: nint=%0d nfrac=%0d fractional=%0d dither=%0d offset=%0d os=%0d band=%0d override=%0d gear=%0d enable=%0d hop_wait=%0d hop_nint=%0d hop_nfrac=%0d",
+             nint, nfrac, fractional, dither, offset, os_code, band_code, override, gear_on, enable_on,
+             hop_wait, hop_nint, hop_nfrac);
 
     wait (din[0] === 1'b1);
     repeat (2) @(posedge ref_clk);
@@ -80,6 +88,17 @@ module tupelo_cosim (
     write_register(3'd0, {10'd0, gear_on[0], offset[0], 1'b0, dither[0], fractional[0], enable_on[0]});
     @(negedge ref_clk);
     write = 1'b0;
+
+    // hop, counted from the first rise of LOCKED
+    if (hop_wait > 0) begin
+      wait (locked === 1'b1);
+      repeat (hop_wait) @(posedge ref_clk);
+      $display("tupelo_cosim: hop at %0t ps to nint=%0d nfrac=%0d", $time, hop_nint, hop_nfrac);
+      write_register(3'd1, 16'(hop_nint));
+      write_register(3'd2, 16'(hop_nfrac));
+      @(negedge ref_clk);
+      write = 1'b0;
+    end
   end
 
 endmodule

@@ -21,6 +21,7 @@ module tupelo_regs #(
   output logic        override,
   output logic [1:0]  offset_code,
   output logic [15:0] lock_config,
+  output logic        n_written,
 
   input  logic        locked,
   input  logic        search_fail,
@@ -37,6 +38,10 @@ module tupelo_regs #(
   localparam logic [2:0] LOCKCFG = 3'd5;
   localparam logic [2:0] STATUS  = 3'd6;
 
+  // LOCKCFG holds the count tolerance in [3:0] and the good windows that
+  // raise LOCKED in [7:4]
+  localparam logic [15:0] LOCKCFG_RESET = 16'h0021;
+
   // write port
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -51,10 +56,12 @@ module tupelo_regs #(
       band_override <= '0;
       override      <= 1'b0;
       offset_code   <= '0;
-      lock_config   <= '0;
+      lock_config   <= LOCKCFG_RESET;
+      n_written     <= 1'b0;
     end else begin
       // CTRL.restart reads back as 0 and lasts one cycle
-      restart <= 1'b0;
+      restart   <= 1'b0;
+      n_written <= write && (addr == NINT || addr == NFRAC);
       if (write) begin
         case (addr)
           CTRL: begin

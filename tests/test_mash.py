@@ -186,12 +186,15 @@ def test_held_modulator_is_zero(mash_bench):
 
 # tupelo_logic through the cosimulation wrapper
 
+COSIM_FIELDS = ["time", "p", "band", "enable", "pump_en", "preset", "gear", "ofs", "os",
+                "psel_lo", "psel_hi", "locked", "search_fail", "loss_of_lock", "state"]
+
+
 def cosim_rows(bench, cycles, **settings):
-    rows = numeric_rows(run_bench(bench, cycles=cycles, **settings), 10)
+    rows = numeric_rows(run_bench(bench, cycles=cycles, **settings), len(COSIM_FIELDS))
     if len(rows) != cycles:
         raise ValueError(f"expected {cycles} cycles, got {len(rows)}")
-    names = ["time", "p", "band", "enable", "pump_en", "preset", "gear", "ofs", "os", "state"]
-    return {name: rows[:, k] for k, name in enumerate(names)}
+    return {name: rows[:, k] for k, name in enumerate(COSIM_FIELDS)}
 
 
 def test_override_runs_fractional(cosim_bench):
@@ -202,11 +205,29 @@ def test_override_runs_fractional(cosim_bench):
     assert np.all(settled["state"] == 3)
     assert np.all(settled["band"] == 9)
     assert np.all(settled["enable"] == 1) and np.all(settled["pump_en"] == 1)
-    assert np.all(settled["preset"] == 0) and np.all(settled["gear"] == 1)
+    assert np.all(settled["preset"] == 0)
+    assert np.all(settled["psel_lo"] == 0) and np.all(settled["psel_hi"] == 0)
     assert np.all(settled["ofs"] == 1) and np.all(settled["os"] == 2)
+    # gear for 128 reference cycles after the pump starts, then off
+    assert np.all(settled["gear"][:32] == 1) and np.all(settled["gear"][256:] == 0)
+    assert np.all(settled["search_fail"] == 0)
     y = settled["p"] - 19
     assert y.min() >= -3 and y.max() <= 4
     assert abs(y.mean() - 0.25) <= 4 / len(y)
+
+
+def test_hop_through_host_port(cosim_bench):
+    # The hop is written 50 reference cycles after LOCKED first rises, and
+    # takes gear and the new NINT without leaving RUN.
+    rows = cosim_rows(cosim_bench, 1200, nint=19, fractional=0, override=1, band=9, gear=1,
+                      hop_wait=50, hop_nint=17, hop_nfrac=0)
+    assert rows["locked"].any()
+    first_lock = int(np.argmax(rows["locked"] == 1))
+    assert np.all(rows["p"][:first_lock + 45] == 19)
+    assert np.all(rows["p"][first_lock + 70:] == 17)
+    assert rows["gear"][first_lock + 40] == 0
+    assert np.all(rows["gear"][first_lock + 70:first_lock + 150] == 1)
+    assert np.all(rows["state"][first_lock:] == 3) and np.all(rows["band"][first_lock:] == 9)
 
 
 def test_integer_mode_gives_zero(cosim_bench):
@@ -217,15 +238,17 @@ def test_integer_mode_gives_zero(cosim_bench):
     assert np.all(rows["ofs"] == 0)
 
 
-def test_no_override_waits_in_search(cosim_bench):
-    rows = cosim_rows(cosim_bench, 256, nint=15, nfrac=16384, fractional=1, override=0,
+def test_no_override_searches_with_pump_off(cosim_bench):
+    # The bench's divider clock ignores the band, so the search runs but its
+    # first window (band 8) must come with the preset on and the pump off.
+    rows = cosim_rows(cosim_bench, 140, nint=15, nfrac=16384, fractional=1, override=0,
                       band=3, gear=1, enable=1)
-    settled = {name: values[64:] for name, values in rows.items()}
-    assert np.all(settled["state"] == 2)
-    assert np.all(settled["preset"] == 1) and np.all(settled["pump_en"] == 0)
-    assert np.all(settled["gear"] == 0) and np.all(settled["ofs"] == 0)
-    assert np.all(settled["band"] == 8)
-    assert np.all(settled["p"] == 15)
+    window = {name: values[80:140] for name, values in rows.items()}
+    assert np.all(window["state"] == 2)
+    assert np.all(window["preset"] == 1) and np.all(window["pump_en"] == 0)
+    assert np.all(window["gear"] == 0) and np.all(window["ofs"] == 0)
+    assert np.all(window["band"] == 8)
+    assert np.all(window["p"] == 15)
 
 
 def test_disabled_holds_everything_off(cosim_bench):
@@ -248,12 +271,13 @@ def test_reset_leaves_no_unknown_output(reset_bench):
 
 
 def test_register_read_back(reset_bench):
-    # CTRL is written as 0x3b, and its restart bit must read back as 0. STATUS
-    # shows RUN (3) and the override band 5.
+    # CTRL is written as 0x3b, and its restart bit must read back as 0. LOCKCFG
+    # keeps its reset value (tolerance 1, two windows). STATUS shows RUN (3)
+    # and the override band 5.
     text = run_bench(reset_bench)
     reads = {}
     for line in text.splitlines():
         fields = line.split()
         if len(fields) == 4 and fields[0] == "read" and fields[2] == "=":
             reads[int(fields[1])] = int(fields[3])
-    assert reads == {0: 0x33, 1: 13, 2: 16384, 3: 0x15, 4: 0, 5: 0, 6: (3 << 7) | (5 << 3)}
+    assert reads == {0: 0x33, 1: 13, 2: 16384, 3: 0x15, 4: 0, 5: 0x21, 6: (3 << 7) | (5 << 3)}

@@ -6,7 +6,7 @@ module cosim_tb;
   logic        ref_clk = 1'b0;
   logic        div_clk = 1'b0;
   logic        rst_n = 1'b0;
-  logic [15:0] dout;
+  logic [20:0] dout;
 
   integer cycles = 256;
 
@@ -25,9 +25,9 @@ module cosim_tb;
     #10000 rst_n = 1'b1;
     repeat (cycles) begin
       @(posedge div_clk);
-      #500 $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", $time,
-                    dout[15:11], dout[10:7], dout[6], dout[5], dout[4], dout[3], dout[2], dout[1:0],
-                    dut.logic_top.state);
+      #500 $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", $time,
+                    dout[20:16], dout[15:12], dout[11], dout[10], dout[9], dout[8], dout[7], dout[6:5],
+                    dout[4], dout[3], dout[2], dout[1], dout[0], dut.logic_top.state);
     end
     $finish;
   end

@@ -1,4 +1,4 @@
-// tupelo_logic reset test, counts output bits that are x or z
+// tupelo_logic reset test, counts output bits that are ever x or z
 `timescale 1ps/1ps
 
 module reset_tb;
@@ -48,6 +48,11 @@ module reset_tb;
     write = 1'b0;
   endtask
 
+  // Sampling goes on through the register tests and a search that ends in
+  // SEARCH_FAIL, so every state's outputs are covered.
+  logic sampling = 1'b0;
+  always #700 if (sampling) sample_outputs();
+
   // The reset is asserted before any clock edge, so the first sample sees
   // the asynchronous reset alone.
   initial begin
@@ -55,17 +60,10 @@ module reset_tb;
     #1000 sample_outputs();
     clocks_on = 1'b1;
     #20000 rst_n = 1'b1;
-    repeat (200) begin
-      #700 sample_outputs();
-    end
-    count = 0;
-    for (int i = 0; i < 40; i++)
-      count += ever_unknown[i];
-    $display("samples = %0d", samples);
-    $display("unknown_bits = %b", ever_unknown);
-    $display("reset_unknowns = %0d", count);
+    sampling = 1'b1;
+    repeat (200) @(posedge ref_clk);
 
-    // register write and read back
+    // register write and read back, with the band override
     write_register(3'd1, 16'd13);
     write_register(3'd2, 16'd16384);
     write_register(3'd3, 16'h0015);
@@ -75,6 +73,22 @@ module reset_tb;
       @(negedge ref_clk) addr = a[2:0];
       @(negedge ref_clk) $display("read %0d = %0d", a, rdata);
     end
+
+    // The fixed divider clock counts short of NINT = 13 on every band, so
+    // the search goes through the top band's edge recount to SEARCH_FAIL.
+    write_register(3'd3, 16'h0000);
+    write_register(3'd0, 16'h003b);
+    repeat (800) @(posedge ref_clk);
+    @(negedge ref_clk) addr = 3'd6;
+    @(negedge ref_clk) $display("status = %0d", rdata);
+
+    sampling = 1'b0;
+    count = 0;
+    for (int i = 0; i < 40; i++)
+      count += ever_unknown[i];
+    $display("samples = %0d", samples);
+    $display("unknown_bits = %b", ever_unknown);
+    $display("reset_unknowns = %0d", count);
     $finish;
   end
 
