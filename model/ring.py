@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 """Ring oscillator bench: frequency over bands and vctrl from short ngspice transients."""
 import argparse
+import concurrent.futures
 import math
 import os
 import pathlib
+import re
+import resource
 import subprocess
 import sys
 
@@ -13,10 +16,13 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 BANDS = 16
 WINDOW = (0.2, 0.5)
 RANGE_HZ = (2.5e9, 5.0e9)
-TOP_HZ = 7.0e9
-BANK_STEP = 0.17
+TOP_HZ = 6.9e9
+BANK_STEP = 0.215
 MAX_STEP_S = 4e-12
 REFINE_V = 0.015
+TARGET_HZ = 4.8125e9
+BENCH_VCTRLS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
+WORKERS = 3
 
 
 class RingError(RuntimeError):
@@ -155,20 +161,26 @@ def bits(band):
     return [(band >> k) & 1 for k in range(4)]
 
 
-def run_times(band, periods=8, steps=50):
-    """Time step and stop time for one band, from its expected frequency at tt, 0.5 V.
+def run_times(band, periods=8, steps=50, span_hz=None):
+    """Time step and stop time for one band.
 
-    The stop time holds the given number of periods at 0.4 times that frequency
-    (below ss at 0.2 V), and the step gives the given number of steps a period
-    at 1.5 times it (above ff at 0.5 V). Trap integration with BSIM-CMG stalled
-    here ("timestep too small") at a 6.8 ps step in the bottom band at ff, so
-    the step is capped.
+    Without span_hz the band's frequency is guessed from its number. The stop
+    time then holds the given number of periods at half that guess (below
+    ss at 0.2 V), and the step gives the given number of steps a period at
+    1.5 times it (above ff at 0.5 V). span_hz, the band's measured
+    (lowest, highest) frequency, tightens both to 0.9 and 1.1 times those.
+    Trap integration with BSIM-CMG stalled here ("timestep too small") at a
+    6.8 ps step in the bottom band at ff, so the step is capped.
     """
-    expected = TOP_HZ / (1 + BANK_STEP * (BANDS - 1 - band))
-    return min(1 / (steps * 1.5 * expected), MAX_STEP_S), 0.2e-9 + periods / (0.4 * expected)
+    if span_hz is None:
+        expected = TOP_HZ / (1 + BANK_STEP * (BANDS - 1 - band))
+        low, high = 0.5 * expected, 1.5 * expected
+    else:
+        low, high = 0.9 * min(span_hz), 1.1 * max(span_hz)
+    return min(1 / (steps * high), MAX_STEP_S), 0.2e-9 + (periods + 3) / low if span_hz else 0.2e-9 + periods / low
 
 
-def deck_text(header, netlists, points, workdir):
+def deck_text(header, netlists, points, workdir, spans=None):
     """One deck that runs a transient for each (band, vctrl) point."""
     lines = ["* ring bench", f".include {header}"]
     lines += [f".include {netlist}" for netlist in netlists]
@@ -181,17 +193,25 @@ def deck_text(header, netlists, points, workdir):
         "vb1 b1 0 {bit1*vdd}",
         "vb2 b2 0 {bit2*vdd}",
         "vb3 b3 0 {bit3*vdd}",
-        "* en with real edges: pulse through two kit inverters",
-        "ven enraw 0 pulse(0 {vdd} 100p 20p 20p 1 2)",
+        "* en with real edges: a pulse through 2 kohm and two kit inverters, the second sized for the ring's",
+        "* enable input. Sharper edges made the step collapse at the edge in some points.",
+        "ven ensrc 0 pulse(0 {vdd} 100p 50p 50p 1 2)",
+        "ren ensrc enraw 2k",
+        "cenraw enraw 0 2f",
         "Nde1 enm enraw 0 0 nmos_lvt l=20n nfin=2 nf=1",
         "Nde2 enm enraw vddl vddl pmos_lvt l=20n nfin=2 nf=1",
-        "Nde3 en enm 0 0 nmos_lvt l=20n nfin=2 nf=1",
-        "Nde4 en enm vddl vddl pmos_lvt l=20n nfin=2 nf=1",
-        "* bias contract: 10 uA into diode-connected unit devices",
-        "ibn vddl vbn 10u",
-        "Nbn vbn vbn 0 0 nmos_lvt l=40n nfin=4 nf=1",
-        "ibp vbp 0 10u",
-        "Nbp vbp vbp vddl vddl pmos_lvt l=40n nfin=4 nf=1",
+        "cenm enm 0 0.5f",
+        "cen en 0 {cwire}",
+        "Nde3 en enm 0 0 nmos_lvt l=20n nfin=4 nf=2",
+        "Nde4 en enm vddl vddl pmos_lvt l=20n nfin=4 nf=2",
+        "* the bias cell, on from the start, with the pump's bias inputs as its other load",
+        "vbias_en bias_en 0 {vdd}",
+        "xbias vddl 0 bias_en 0 0 0 vbn_cp vbp_cp vbn vbp vmid bias",
+        "cbn_cp vbn_cp 0 2f",
+        "cbp_cp vbp_cp 0 2f",
+        "cvmid vmid 0 2f",
+        "cwbn vbn 0 {cwire}",
+        "cwbp vbp 0 {cwire}",
         "xring vdd 0 vctrl b0 b1 b2 b3 en vbn vbp ckp ckn ring",
         "* first stage of clock buffer and divider, and the output wires",
         "Nlp1 lp ckp 0 0 nmos_lvt l=20n nfin=2 nf=1",
@@ -214,7 +234,7 @@ def deck_text(header, netlists, points, workdir):
             f"alterparam vc={vctrl:.6g}",
             *[f"alterparam {item}" for item in values.split()],
             "reset",
-            "tran {0:.4g} {1:.4g} 0 {0:.4g}".format(*run_times(band)),
+            "tran {0:.4g} {1:.4g} 0 {0:.4g}".format(*run_times(band, span_hz=(spans or {}).get(band))),
             f"wrdata {workdir}/point{index}.txt v(ckp) v(ckn) i(vsup) v(vdd)",
             f"echo RING_POINT_DONE {index}",
             "destroy all",
@@ -223,8 +243,22 @@ def deck_text(header, netlists, points, workdir):
     return "\n".join(lines) + "\n"
 
 
-def simulate(header, netlists, points, workdir, tag="sweep"):
+def require_cells(netlists, cells=("ring", "bias")):
+    """Raise unless the netlist files define every cell the deck instantiates."""
+    defined = set()
+    for netlist in netlists:
+        path = pathlib.Path(netlist)
+        if not path.is_file():
+            raise RingError(f"{path}: no netlist file")
+        defined |= {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", path.read_text(), re.M | re.I)}
+    missing = [cell for cell in cells if cell not in defined]
+    if missing:
+        raise RingError("netlists define no " + ", ".join(missing) + " cell; the ring bench needs the ring and the bias")
+
+
+def simulate(header, netlists, points, workdir, tag="sweep", spans=None):
     """Run one deck over points and return {(band, vctrl): (hz, watts, duty)}."""
+    require_cells(netlists)
     workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     run = workdir / tag
@@ -233,7 +267,7 @@ def simulate(header, netlists, points, workdir, tag="sweep"):
         old.unlink()
     deck = run / "ring.sp"
     deck.write_text(deck_text(pathlib.Path(header).resolve(),
-                              [pathlib.Path(n).resolve() for n in netlists], points, run))
+                              [pathlib.Path(n).resolve() for n in netlists], points, run, spans))
     env = dict(os.environ)
     env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "build" / "spice"))
     log = run / "ring.log"
@@ -247,14 +281,141 @@ def simulate(header, netlists, points, workdir, tag="sweep"):
     for index, (band, vctrl) in enumerate(points):
         if f"RING_POINT_DONE {index}" not in text:
             raise RingError(f"point {index} (band {band}, vctrl {vctrl}) did not finish, see {log}")
-        results[(band, vctrl)] = measure_point(run / f"point{index}.txt", run_times(band)[1])
+        stop = run_times(band, span_hz=(spans or {}).get(band))[1]
+        results[(band, vctrl)] = measure_point(run / f"point{index}.txt", stop)
     return results
 
 
-def sweep(header, netlists, workdir, bands=range(BANDS), vctrls=(0.2, 0.35, 0.5)):
-    """f(band, vctrl) in Hz as {(band, vctrl): hz}, from one ngspice run."""
+def sweep(header, netlists, workdir, bands=range(BANDS), vctrls=(0.2, 0.35, 0.5), workers=1, spans=None):
+    """f(band, vctrl) in Hz as {(band, vctrl): hz}.
+
+    With workers above 1 the points are dealt out to that many ngspice runs
+    side by side, each in its own folder. spans maps a band to its measured
+    (lowest, highest) frequency, which sets shorter runs.
+    """
     points = [(band, vctrl) for band in bands for vctrl in vctrls]
-    return {key: value[0] for key, value in simulate(header, netlists, points, workdir).items()}
+    shares = [points[index::workers] for index in range(workers) if points[index::workers]]
+    if len(shares) == 1:
+        return {key: value[0] for key, value in simulate(header, netlists, points, workdir, spans=spans).items()}
+    table = {}
+    with concurrent.futures.ThreadPoolExecutor(len(shares)) as pool:
+        runs = [pool.submit(simulate, header, netlists, share, workdir, f"sweep{index}", spans)
+                for index, share in enumerate(shares)]
+        for run in runs:
+            table.update({key: value[0] for key, value in run.result().items()})
+    return table
+
+
+def window_sweep(header, netlists, workdir, vctrls=BENCH_VCTRLS, workers=WORKERS, frange=RANGE_HZ):
+    """Every band at the window's middle, then at its ends, then the other points in the bands
+    that reach into frange.
+
+    Each pass sets its run lengths from the frequencies the previous one
+    measured, which keeps the runs short without knowing the corner.
+    """
+    workdir = pathlib.Path(workdir)
+    middle = vctrls[len(vctrls) // 2]
+    ends = (vctrls[0], vctrls[-1])
+    table = sweep(header, netlists, workdir / "middle", vctrls=(middle,), workers=workers)
+    guess = {band: (0.7 * table[(band, middle)], 1.3 * table[(band, middle)]) for band in range(BANDS)}
+    table.update(sweep(header, netlists, workdir / "ends", vctrls=ends, workers=workers, spans=guess))
+    spans = {band: (table[(band, ends[0])], table[(band, ends[1])]) for band in range(BANDS)}
+    inside = [band for band, (low, high) in spans.items() if high >= frange[0] and low <= frange[1]]
+    rest = [v for v in vctrls if v not in (middle, *ends)]
+    if inside and rest:
+        table.update(sweep(header, netlists, workdir / "inside", bands=inside, vctrls=rest,
+                           workers=workers, spans=spans))
+    return table
+
+
+# tuning slope
+
+def log_slopes(vctrls, frequencies):
+    """Kvco/f (1/V) of each interval between sweep points, as the rise of ln f over the interval.
+
+    vctrls must rise. Raises when a frequency is missing or not positive,
+    or when f does not rise across an interval.
+    """
+    volts = np.asarray(vctrls, dtype=float)
+    hz = np.asarray(frequencies, dtype=float)
+    if len(volts) < 2 or len(volts) != len(hz):
+        raise RingError("need at least two sweep points with a frequency each")
+    if np.any(np.diff(volts) <= 0):
+        raise RingError("sweep points must rise in vctrl")
+    if not np.all(np.isfinite(hz)) or np.any(hz <= 0):
+        raise RingError("missing or non-positive frequency in the sweep")
+    slopes = np.diff(np.log(hz)) / np.diff(volts)
+    if np.any(slopes <= 0):
+        raise RingError("frequency does not rise with vctrl at every sweep point")
+    return slopes
+
+
+def log_slope_at(vctrls, frequencies, vctrl):
+    """Kvco/f (1/V) at vctrl from a parabola in ln f through the three nearest sweep points."""
+    volts = np.asarray(vctrls, dtype=float)
+    log_slopes(volts, frequencies)
+    if len(volts) < 3:
+        raise RingError("need three sweep points for a local slope")
+    nearest = np.sort(np.argsort(np.abs(volts - vctrl), kind="stable")[:3])
+    coefficients = np.polyfit(volts[nearest], np.log(np.asarray(frequencies, dtype=float)[nearest]), 2)
+    return float(2 * coefficients[0] * vctrl + coefficients[1])
+
+
+def band_curve(table, band, vctrls):
+    """Frequencies of one band at vctrls from {(band, vctrl): hz}; a missing point raises."""
+    missing = [v for v in vctrls if (band, v) not in table]
+    if missing:
+        raise RingError(f"band {band} has no point at vctrl {missing[0]}")
+    return [table[(band, v)] for v in vctrls]
+
+
+def bands_in_range(table, vctrls, frange=RANGE_HZ):
+    """Bands whose span between the window's ends reaches into frange."""
+    bands = []
+    for band in sorted({band for band, _ in table}):
+        low, high = band_curve(table, band, (vctrls[0], vctrls[-1]))
+        if max(low, high) >= frange[0] and min(low, high) <= frange[1]:
+            bands.append(band)
+    if not bands:
+        raise RingError("no band reaches into the range")
+    return bands
+
+
+def kvco_ratio(table, vctrls, frange=RANGE_HZ):
+    """Largest over smallest Kvco/f along the window, in the worst band that reaches into frange.
+
+    Returns (ratio, band).
+    """
+    worst = None
+    for band in bands_in_range(table, vctrls, frange):
+        slopes = log_slopes(vctrls, band_curve(table, band, vctrls))
+        ratio = float(slopes.max() / slopes.min())
+        if worst is None or ratio > worst[0]:
+            worst = (ratio, band)
+    return worst
+
+
+def kvco_near_target(table, vctrls, target_hz=TARGET_HZ, vctrl=0.35):
+    """Kvco/f (1/V) at vctrl in the band whose frequency there is nearest target_hz.
+
+    vctrl must be a sweep point. Returns (kvco_per_f, band).
+    """
+    at = [(abs(math.log(hz / target_hz)), band) for (band, v), hz in table.items() if abs(v - vctrl) < 1e-9]
+    if not at:
+        raise RingError(f"no sweep point at vctrl {vctrl}")
+    if any(not math.isfinite(distance) for distance, _ in at):
+        raise RingError("non-finite frequency in the sweep")
+    _, band = min(at)
+    return log_slope_at(vctrls, band_curve(table, band, vctrls), vctrl), band
+
+
+def least_span(table, vctrls, frange=RANGE_HZ):
+    """Least band span over its centre frequency, in percent, among bands reaching into frange."""
+    spans = []
+    for band in bands_in_range(table, vctrls, frange):
+        low, high = band_curve(table, band, (vctrls[0], vctrls[-1]))
+        spans.append(200.0 * (high - low) / (high + low))
+    return min(spans)
 
 
 def place_vctrl(vctrls, frequencies, target_hz):
@@ -274,21 +435,11 @@ def place_vctrl(vctrls, frequencies, target_hz):
     return float(vctrl), target_hz, target_hz * float(slope)
 
 
-def find_operating_point(target_hz, header, netlists, workdir):
-    """Band and vctrl that put target_hz nearest the middle of the control window.
+def search_band(target_hz, header, netlists, workdir):
+    """Band that the logic's search settles on for target_hz.
 
-    header is a corner header (models, .temp, .param vdd rscale cscale cwire),
-    netlists the list of netlist files that define the ring subcircuit, workdir
-    a scratch folder. A successive-approximation search over the bands at
-    vctrl 0.35 V (four runs, then one neighbour) picks the band whose midpoint
-    frequency is nearest target_hz in ratio. A run at five points from 0.2 to
-    0.5 V in that band places vctrl by interpolating log f, and a last run at
-    that vctrl +-15 mV refines it and gives the local Kvco.
-
-    Returns a dict with band (0 to 15, 15 the highest frequency), vctrl (V,
-    may lie outside 0.2 to 0.5 V when the target is out of the band's reach),
-    f_hz (the frequency interpolated at vctrl) and kvco_hz_per_v (the local
-    slope of f at vctrl). Raises RingError when a simulation or measure fails.
+    Four successive-approximation runs at the middle of the window, then the
+    nearer in ratio of the final band and the one above it.
     """
     middle = 0.5 * (WINDOW[0] + WINDOW[1])
     seen = {}
@@ -307,7 +458,26 @@ def find_operating_point(target_hz, header, netlists, workdir):
     if band < BANDS - 1 and midpoint(band) < target_hz:
         if abs(math.log(midpoint(band + 1) / target_hz)) < abs(math.log(midpoint(band) / target_hz)):
             band += 1
+    return band
 
+
+def find_operating_point(target_hz, header, netlists, workdir):
+    """Band and vctrl that put target_hz nearest the middle of the control window.
+
+    header is a corner header (models, .temp, .param vdd rscale cscale cwire),
+    netlists the list of netlist files that define the ring and bias cells, workdir
+    a scratch folder. A successive-approximation search over the bands at
+    vctrl 0.35 V (four runs, then one neighbour) picks the band whose midpoint
+    frequency is nearest target_hz in ratio. A run at five points from 0.2 to
+    0.5 V in that band places vctrl by interpolating log f, and a last run at
+    that vctrl +-15 mV refines it and gives the local Kvco.
+
+    Returns a dict with band (0 to 15, 15 the highest frequency), vctrl (V,
+    may lie outside 0.2 to 0.5 V when the target is out of the band's reach),
+    f_hz (the frequency interpolated at vctrl) and kvco_hz_per_v (the local
+    slope of f at vctrl). Raises RingError when a simulation or measure fails.
+    """
+    band = search_band(target_hz, header, netlists, workdir)
     vctrls = tuple(np.linspace(WINDOW[0], WINDOW[1], 5))
     table = sweep(header, netlists, pathlib.Path(workdir) / "place", bands=[band], vctrls=vctrls)
     estimate, _, _ = place_vctrl(vctrls, [table[(band, v)] for v in vctrls], target_hz)
@@ -323,19 +493,85 @@ def find_operating_point(target_hz, header, netlists, workdir):
 def default_paths(corner):
     header = os.environ.get("SIGNOFF_HEADER") or str(ROOT / "build" / "header" / f"{corner}.spice")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    netlists = netlist.split() if netlist else [str(ROOT / "build" / "netlist" / "ring.spice")]
+    netlists = netlist.split() if netlist else [str(ROOT / "build" / "netlist" / f"{cell}.spice") for cell in ("ring", "bias")]
     return header, netlists
 
 
-def bench(header, netlists, workdir):
-    """Bench figures: f_low_ghz, f_high_ghz and overlap_pct."""
-    table = sweep(header, netlists, workdir, vctrls=WINDOW)
-    edges = band_edges(table)
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def bench(header, netlists, workdir, vctrls=BENCH_VCTRLS):
+    """Bench figures: range, overlap and tuning slope over every band, and the sweep's CPU time."""
+    start = child_cpu_seconds()
+    table = window_sweep(header, netlists, workdir, vctrls)
+    edges = band_edges(table, (vctrls[0], vctrls[-1]))
+    ratio, _ = kvco_ratio(table, vctrls)
+    slope, _ = kvco_near_target(table, vctrls)
     return {
         "f_low_ghz": edges[0][0] / 1e9,
         "f_high_ghz": edges[BANDS - 1][1] / 1e9,
         "overlap_pct": least_overlap(edges),
-    }
+        "kvco_ratio": ratio,
+        "kvco_per_f_035": slope,
+        "span_min_pct": least_span(table, vctrls),
+        "cpu_s": child_cpu_seconds() - start,
+    }, table
+
+
+def write_table(table, path, corner):
+    """Sweep table as text, one band a line and nan where a band was not swept, for later plots."""
+    vctrls = sorted({v for _, v in table})
+    lines = [f"# generated by model/ring.py --bench --table, schematic, {corner}",
+             "band " + " ".join(f"{v:.3f}" for v in vctrls)]
+    for band in sorted({band for band, _ in table}):
+        lines.append(f"{band} " + " ".join(f"{table.get((band, v), math.nan):.6e}" for v in vctrls))
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_table(path):
+    """Corner name and {(band, vctrl): hz} from a file that write_table made."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RingError(f"{path}: no sweep table")
+    lines = path.read_text().splitlines()
+    match = re.match(r"# generated by .*, (\w+)$", lines[0]) if lines else None
+    if not match or len(lines) < 3:
+        raise RingError(f"{path}: not a sweep table")
+    try:
+        vctrls = [float(item) for item in lines[1].split()[1:]]
+        table = {}
+        for line in lines[2:]:
+            band, *values = line.split()
+            if len(values) != len(vctrls):
+                raise ValueError(line)
+            table.update({(int(band), v): float(f) for v, f in zip(vctrls, values) if math.isfinite(float(f))})
+    except ValueError as error:
+        raise RingError(f"{path}: garbled sweep table") from error
+    return match.group(1), table
+
+
+def plot_corners(paths, out):
+    """Tuning curves of every band at each corner, one panel a corner, from sweep tables."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, panels = plt.subplots(1, len(paths), figsize=(3.2 * len(paths), 3.4), dpi=100, sharey=True)
+    for axes, path in zip(np.atleast_1d(panels), paths):
+        corner, table = read_table(path)
+        for band in sorted({band for band, _ in table}):
+            points = sorted((v, f) for (b, v), f in table.items() if b == band)
+            axes.plot([v for v, _ in points], [f / 1e9 for _, f in points], linewidth=0.8,
+                      color=plt.cm.viridis(band / (BANDS - 1)))
+        axes.axhspan(RANGE_HZ[0] / 1e9, RANGE_HZ[1] / 1e9, color="grey", alpha=0.15)
+        axes.set_title(f"{corner}, schematic", fontsize=9)
+        axes.set_xlabel("vctrl (V)")
+    np.atleast_1d(panels)[0].set_ylabel("frequency (GHz), bands 0 to 15")
+    figure.tight_layout()
+    pathlib.Path(out).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out)
 
 
 def plot_tuning(results, bands, vctrls, path, corner):
@@ -370,14 +606,28 @@ def main(argv=None):
     parser.add_argument("--bands", type=int, nargs="+", default=list(range(BANDS)))
     parser.add_argument("--power", action="store_true", help="also print ring power per point")
     parser.add_argument("--plot", help="write the tuning curves of the swept points to this PNG")
+    parser.add_argument("--table", help="with --bench, also write the sweep table to this file")
+    parser.add_argument("--plot-tables", nargs="+", help="plot these sweep tables side by side into --plot")
     args = parser.parse_args(argv)
     header, netlists = default_paths(args.corner)
     header = args.header or header
     netlists = args.netlist or netlists
 
+    if args.plot_tables:
+        if not args.plot:
+            parser.error("--plot-tables needs --plot")
+        plot_corners(args.plot_tables, args.plot)
+        return 0
+
     if args.bench:
-        for name, value in bench(header, netlists, args.workdir).items():
+        try:
+            figures, table = bench(header, netlists, args.workdir)
+        except RingError as error:
+            sys.exit(f"ring bench: {error}")
+        for name, value in figures.items():
             print(f"{name} = {value:.4f}")
+        if args.table:
+            write_table(table, args.table, args.corner)
         return 0
 
     if args.target:

@@ -211,3 +211,151 @@ def test_falling_tuning_raises():
         ring.place_vctrl((0.2, 0.35, 0.5), [5e9, 4.5e9, 4e9], 4.8e9)
     with pytest.raises(ring.RingError):
         ring.place_vctrl((0.2, 0.35, 0.5), [4e9, 4.5e9, 4.4e9], 4.8e9)
+
+
+# tuning slope along the window
+
+WINDOW_POINTS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
+
+
+def sweep_table(curves):
+    return {(band, v): f for band, frequencies in curves.items() for v, f in zip(WINDOW_POINTS, frequencies)}
+
+
+def exponential(f35, per_volt):
+    return [f35 * math.exp(per_volt * (v - 0.35)) for v in WINDOW_POINTS]
+
+
+def affine(f02, f05):
+    return [f02 + (f05 - f02) * (v - 0.2) / 0.3 for v in WINDOW_POINTS]
+
+
+def test_exponential_tuning_has_ratio_one():
+    table = sweep_table({3: exponential(3.5e9, 1.1), 4: exponential(4.4e9, 1.1)})
+    ratio, _ = ring.kvco_ratio(table, WINDOW_POINTS)
+    assert ratio == pytest.approx(1.0, abs=1e-9)
+    slope, band = ring.kvco_near_target(table, WINDOW_POINTS)
+    assert band == 4
+    assert slope == pytest.approx(1.1, rel=1e-6)
+
+
+def test_affine_tuning_ratio_is_that_of_its_end_intervals():
+    table = sweep_table({0: affine(3.0e9, 4.2e9)})
+    ratio, _ = ring.kvco_ratio(table, WINDOW_POINTS)
+    frequencies = affine(3.0e9, 4.2e9)
+    expected = math.log(frequencies[1] / frequencies[0]) / math.log(frequencies[6] / frequencies[5])
+    assert ratio == pytest.approx(expected, rel=1e-9)
+    assert 1.3 < ratio < 1.45
+
+
+@pytest.mark.parametrize("worst", [2, 5])
+def test_worst_band_is_found_in_either_place(worst):
+    curves = {band: exponential(2.0e9 * 1.15**band, 1.0) for band in range(2, 6)}
+    curves[worst] = affine(2.0e9 * 1.15**worst * 0.86, 2.0e9 * 1.15**worst * 1.2)
+    ratio, band = ring.kvco_ratio(sweep_table(curves), WINDOW_POINTS)
+    assert band == worst
+    assert ratio > 1.3
+
+
+def test_bands_outside_the_range_do_not_count():
+    curves = {0: affine(1.0e9, 2.0e9), 1: exponential(3.5e9, 1.0), 2: affine(5.5e9, 9.0e9)}
+    ratio, band = ring.kvco_ratio(sweep_table(curves), WINDOW_POINTS)
+    assert band == 1
+    assert ratio == pytest.approx(1.0, abs=1e-9)
+
+
+def test_only_window_ends_are_needed_outside_the_range():
+    table = sweep_table({1: exponential(3.5e9, 1.0)})
+    table[(0, 0.2)], table[(0, 0.5)] = 1.0e9, 1.5e9
+    assert ring.kvco_ratio(table, WINDOW_POINTS)[1] == 1
+
+
+def test_slope_at_035_of_an_affine_band():
+    frequencies = affine(4.0e9, 5.5e9)
+    slope = ring.log_slope_at(WINDOW_POINTS, frequencies, 0.35)
+    assert slope == pytest.approx(5e9 / frequencies[3], rel=2e-3)
+
+
+def test_band_nearest_the_target_at_035():
+    table = sweep_table({10: exponential(4.3e9, 0.8), 11: exponential(4.75e9, 1.2), 12: exponential(5.3e9, 0.6)})
+    slope, band = ring.kvco_near_target(table, WINDOW_POINTS)
+    assert band == 11
+    assert slope == pytest.approx(1.2, rel=1e-6)
+
+
+def test_least_span():
+    table = sweep_table({1: affine(3.0e9, 4.0e9), 2: affine(3.6e9, 5.0e9)})
+    assert ring.least_span(table, WINDOW_POINTS) == pytest.approx(200 * 1.0 / 7.0)
+
+
+def test_missing_point_in_a_band_inside_the_range_fails():
+    table = sweep_table({1: exponential(3.5e9, 1.0)})
+    del table[(1, 0.3)]
+    with pytest.raises(ring.RingError):
+        ring.kvco_ratio(table, WINDOW_POINTS)
+
+
+@pytest.mark.parametrize("bad", [0.0, -3.6e9, math.nan])
+def test_garbled_frequency_fails(bad):
+    frequencies = exponential(3.5e9, 1.0)
+    frequencies[2] = bad
+    with pytest.raises(ring.RingError):
+        ring.kvco_ratio(sweep_table({1: frequencies}), WINDOW_POINTS)
+
+
+def test_falling_band_fails():
+    frequencies = exponential(3.5e9, 1.0)
+    frequencies[4] = frequencies[3] * 0.99
+    with pytest.raises(ring.RingError):
+        ring.kvco_ratio(sweep_table({1: frequencies}), WINDOW_POINTS)
+
+
+def test_no_band_in_range_fails():
+    with pytest.raises(ring.RingError):
+        ring.kvco_ratio(sweep_table({0: affine(1.0e9, 2.0e9)}), WINDOW_POINTS)
+
+
+def test_netlists_without_the_bias_fail(tmp_path):
+    ring_only = tmp_path / "ring.spice"
+    ring_only.write_text(".subckt ring vdd vss\n.ends\n")
+    with pytest.raises(ring.RingError):
+        ring.require_cells([ring_only])
+    bias = tmp_path / "bias.spice"
+    bias.write_text(".SUBCKT bias vdd vss\n.ends\n")
+    ring.require_cells([ring_only, bias])
+    with pytest.raises(ring.RingError):
+        ring.require_cells([ring_only, tmp_path / "missing.spice"])
+
+
+def test_measured_span_sets_the_run():
+    step, stop = ring.run_times(15, span_hz=(5.0e9, 6.5e9))
+    assert step == pytest.approx(1 / (50 * 1.1 * 6.5e9))
+    assert stop == pytest.approx(0.2e-9 + 11 / (0.9 * 5.0e9))
+    assert ring.run_times(0, span_hz=(1.0e9, 1.3e9))[0] == ring.MAX_STEP_S
+
+
+# sweep tables for the plot
+
+def test_table_round_trip(tmp_path):
+    table = sweep_table({1: exponential(3.5e9, 1.0)})
+    table[(0, 0.2)], table[(0, 0.5)] = 1.0e9, 1.5e9
+    path = tmp_path / "table_ss.txt"
+    ring.write_table(table, path, "ss")
+    corner, back = ring.read_table(path)
+    assert corner == "ss"
+    assert back.keys() == table.keys()
+    assert all(back[key] == pytest.approx(value, rel=1e-6) for key, value in table.items())
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "table.txt"
+    ring.write_table(sweep_table({1: exponential(3.5e9, 1.0)}), path, "tt")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1] + [lines[-1].rsplit(" ", 1)[0]]) + "\n")
+    with pytest.raises(ring.RingError):
+        ring.read_table(path)
+    path.write_text("band 0.2 0.5\n0 1e9 2e9\n")
+    with pytest.raises(ring.RingError):
+        ring.read_table(path)
+    with pytest.raises(ring.RingError):
+        ring.read_table(tmp_path / "missing.txt")

@@ -1,0 +1,131 @@
+"""Charge pump output currents over vctrl from DC runs of the cp cell with its bias cell."""
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+MARK = "PUMP_POINT"
+
+
+class PumpError(RuntimeError):
+    pass
+
+
+def deck_text(header, netlists, vctrls, gear):
+    """One deck that holds UP on, then DN on, and solves the operating point at each vctrl."""
+    lines = ["* pump DC currents", f".include {header}"]
+    lines += [f".include {netlist}" for netlist in netlists]
+    lines += [
+        ".param up_on=1 dn_on=0",
+        "vsup vdd 0 {vdd}",
+        "vctl vctrl 0 0.35",
+        "",
+        "* bias cell, enabled, preset off",
+        "xbias vdd 0 vdd 0 0 0 vbn_cp vbp_cp vbn_ring vbp_ring vmid bias",
+        "cbn_ring vbn_ring 0 2f",
+        "cbp_ring vbp_ring 0 2f",
+        "",
+        "* switch drives through inverters sized like the PFD's output stage",
+        ".subckt pump_driver in out vdd",
+        "Np out in vdd vdd pmos_lvt l=20n nfin=5 nf=1",
+        "Nn out in 0 0 nmos_lvt l=20n nfin=5 nf=1",
+        ".ends",
+        "vup_n up_n 0 {(1-up_on)*vdd}",
+        "vup_p up_p 0 {up_on*vdd}",
+        "vdn_n dn_n 0 {(1-dn_on)*vdd}",
+        "vdn_p dn_p 0 {dn_on*vdd}",
+        "xdup up_n up vdd pump_driver",
+        "xdupb up_p upb vdd pump_driver",
+        "xddn dn_n dn vdd pump_driver",
+        "xddnb dn_p dnb vdd pump_driver",
+        "",
+        "* control bits: enabled, offset off",
+        "* Both offset code bits are held high. A released code section floats,",
+        "* which leaves the operating point singular at ff.",
+        "ven en 0 {vdd}",
+        f"vgear gear 0 {'{vdd}' if gear else '0'}",
+        "vofs ofs 0 0",
+        "vos0 os0 0 {vdd}",
+        "vos1 os1 0 {vdd}",
+        "xcp vdd 0 up upb dn dnb en gear ofs os0 os1 vbn_cp vbp_cp vctrl cp",
+        ".control",
+    ]
+    for state, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
+        lines += [f"alterparam up_on={up}", f"alterparam dn_on={dn}", "reset"]
+        for index, vctrl in enumerate(vctrls):
+            lines += [
+                f"alter vctl dc = {vctrl:.6g}",
+                "op",
+                "let pump_current = vctl#branch",
+                f"echo {MARK} {state} {index} $&pump_current",
+                "destroy all",
+            ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_log(text, count):
+    """UP and DN currents (A, current into the vctrl source) for count points, from the log."""
+    found = {}
+    for state, index, value in re.findall(rf"^{MARK} (up|dn) (\d+) (\S+)\s*$", text, re.M):
+        try:
+            found[(state, int(index))] = float(value)
+        except ValueError as error:
+            raise PumpError(f"garbled pump current {value!r}") from error
+    missing = [(state, index) for state in ("up", "dn") for index in range(count) if (state, index) not in found]
+    if missing:
+        raise PumpError(f"no operating point for {missing[0][0]} at point {missing[0][1]}")
+    up = np.array([found[("up", index)] for index in range(count)])
+    dn = np.array([found[("dn", index)] for index in range(count)])
+    return up, dn
+
+
+def currents_from_branch(up_branch, dn_branch):
+    """Magnitudes of the sourced UP and sunk DN currents.
+
+    ngspice gives the branch current of vctl as flowing into its positive
+    node from the circuit, so the pump sourcing charge reads positive. A
+    current of the wrong sign means the switches or the readout are swapped.
+    """
+    up_branch = np.asarray(up_branch, dtype=float)
+    dn_branch = np.asarray(dn_branch, dtype=float)
+    if not (np.all(np.isfinite(up_branch)) and np.all(np.isfinite(dn_branch))):
+        raise PumpError("operating point failed (non-finite current)")
+    if np.any(up_branch <= 0):
+        raise PumpError("UP held on does not source current into vctrl")
+    if np.any(dn_branch >= 0):
+        raise PumpError("DN held on does not sink current from vctrl")
+    return up_branch, -dn_branch
+
+
+def pump_currents(header, netlists, workdir, vctrls, gear=False):
+    """UP and DN output currents in amperes at each vctrl, both positive.
+
+    header is a corner header, netlists the files that define the cp and bias
+    cells. The pump is enabled with its offset off, UP is held on for one
+    set of operating points and DN for another. Raises PumpError when a run
+    fails or a point is missing.
+    """
+    vctrls = [float(v) for v in vctrls]
+    if not vctrls:
+        raise PumpError("no vctrl points")
+    workdir = pathlib.Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / "pump_dc.sp"
+    deck.write_text(deck_text(pathlib.Path(header).resolve(),
+                              [pathlib.Path(n).resolve() for n in netlists], vctrls, gear))
+    environment = dict(os.environ)
+    environment.setdefault("SPICE_USERINIT_DIR", str(ROOT / "build" / "spice"))
+    log = workdir / "pump_dc.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=environment,
+                                stdout=handle, stderr=subprocess.STDOUT, check=False)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise PumpError(f"ngspice exit {result.returncode}, see {log}")
+    if re.search(r"^\s*(Error|ERROR)\b", text, re.M):
+        raise PumpError(f"ngspice reported an error, see {log}")
+    return currents_from_branch(*parse_log(text, len(vctrls)))
