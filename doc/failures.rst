@@ -40,6 +40,15 @@ modulator's first stage is nearly periodic, and a missing carry delay still
 gave 58 to 59.5 dB per decade. The tests add a slope case at NFRAC = 257 and an
 exact error-cancellation check, which both fail for either missing delay.
 
+**Lock detector locked 2% off.** When the first good window ended, the slip
+range was cleared on the same edge, so a slow drift never spread the edge
+counts by two and LOCKED rose on a loop 2% off. The range is now cleared only
+when the run of good windows is broken or empty.
+
+**Logic testbench hung at time zero.** Its behavioural divider spun while P
+and the pump enable were still unknown. It now waits for known values and
+samples on falling edges.
+
 **Dither at the last stage.** Dither added at stage 3 left the sequence at
 NFRAC = 16384 periodic, with no low-frequency spectrum to fit. It is added at
 stage 1.
@@ -86,8 +95,40 @@ edges. Every bench node now carries a load (the next stage's gate, or 0.5 fF).
 two coupled integrators ran 0.12% slow at 4 ps steps, the frequency warping of
 trapezoidal integration. The ring integrates its phase instead.
 
+**d_cosim and wide output ports.** ngspice's d_cosim with Icarus hangs on an
+output port wider than 32 bits. The model's wrapper uses three output ports,
+which d_cosim maps in order, each MSB first.
+
+**d_cosim drops values at time zero.** It passes on changes only, so a word
+set at time zero never reached the analog side and N̄ read 0. N̄ is sent as an
+offset from 19.
+
+**Hard thresholds in Verilog-A.** Sharp thresholds on the enable and band
+inputs collapsed the time step. They go through a smooth step.
+
+**Edge jitter of the ADC bridge.** The bridge samples up to one step late,
+which moved divided edges by up to 0.06 VCO cycles. The module bounds the step
+towards each divided edge and each strobe.
+
+**Error jump into a transistor PFD.** Switching the accumulated error made a
+steep falling edge that stalled a transistor PFD. The error bits ramp over
+400 ps and the step stays short on both sides of each edge.
+
+**OpenVAF and ceil().** OpenVAF crashes on ``ceil()``. The module uses
+``floor()``.
+
+**Bias start-up in the model.** The bias cell's start-up fails with "time step
+too small" above steps of about 50 ps and under trap integration, so runs
+that carry it bound the step for 20 ns after enable.
+
 Ring
 ----
+
+The entries up to the S-shaped tuning curve describe the first ring, whose
+footer was driven by vctrl directly. The ring was then redrawn with a fixed
+share from the bias and a transconductor share from vctrl, and the entries
+after it belong to the redrawn ring.
+
 
 **Stalled at the window's low edge.** With vctrl alone on an lvt footer the
 ring barely oscillated at 0.2 V (about 0.6 V of differential swing), because
@@ -110,6 +151,24 @@ now NAND and NOR gates with en, and the stopped ring leaks about 3 µA.
 0.35 and 0.5 V put 4.8125 GHz at 0.393 V, where the ring ran at 4.93 GHz. The
 operating point is found by interpolating log f over five points and refining
 with runs at ±15 mV.
+
+**Compressed tuning of the redrawn ring.** A starved stage's frequency rises
+only about as its current to the power 0.8, because the head and foot nodes
+act as small charge reservoirs and the sources partly leave saturation. An
+affine tuning current therefore gave a Kvco/f ratio of 1.6 to 2.2 along the
+window. A lightly degenerated slvt transconductor, whose weak-inversion bend
+offsets the compression, brings it to 1.18 to 1.30. Capacitors on the foot
+nodes made the compression worse and were dropped.
+
+**Ideal bias in the ring bench.** With a fixed share mirrored from vbn, ideal
+10 µA bias sources hid the bias's own corner spread (9.0, 10.8 and 13.75 µA
+at ss, tt and ff). The ring bench now runs the bias cell.
+
+**Time step at the ring's enable edge.** Some sweep points stopped with "time
+step too small" at the bench's enable driver. A load on its inner node, a
+source resistance with a small capacitor and a stronger second driver fixed
+it. A switch in the tuning path caused the same at ff and was removed, so the
+stopped ring draws 2 to 15 µA through that path.
 
 **Time step at ff.** Trap integration at a 6.8 ps step failed in the bottom
 band at ff. Ring runs cap the step at 4 ps. The same holds for the whole loop:
@@ -174,6 +233,14 @@ frequency was still 543 ppm high. The sources now stay biased, and en steers
 both currents to the dummy branch through one NAND or NOR gate per switch. A
 pump, PFD, filter and bias deck at tt shows the first pulse after en at full
 current and no dip.
+
+**PFD never released.** The first release flop of the PFD's clear took its
+reset from the PFD's own reset, so it could never let go and no pulses came
+after enable. It now takes its reset from the buffered en.
+
+**Preset settling run aborted at ss.** Trap integration stopped at the preset
+edge with "time step too small". ``model/preset_settle.py`` uses gear
+integration, which needs no oscillator accuracy there.
 
 **Operating point of the PFD state.** A node held only by an NMOS keeper
 floated and the ff operating point failed. A weak PMOS keeper makes it static.

@@ -15,6 +15,8 @@ BUILD = ROOT / "build"
 VCO_OSDI = BUILD / "va" / "vco_divider.osdi"
 MODEL_VVP = BUILD / "model" / "tupelo_model.vvp"
 PFD_MODEL = ROOT / "model" / "pll_model.spice"
+CPU_HEADER = BUILD / "header" / "tt.spice"
+CPU_NETLISTS = [BUILD / "netlist" / f"{cell}.spice" for cell in ("bias", "lf")]
 
 FREF = 250e6
 BANDS = 16
@@ -30,6 +32,8 @@ NBAR_RESET = 19
 # edge releases the PFD's clear.
 PFD_WINDOW = 1.2e-9
 PFD_FALL_WINDOW = 0.2e-9
+STROBE_STEP = 5e-12
+BIAS_DELAY_R = 1e6
 
 LOGIC_OUTPUTS = ("p4 p3 p2 p1 p0 b3 b2 b1 b0 enable pump_en preset gear ofs os1 os0 "
                  "psel_lo psel_hi locked search_fail loss_of_lock").split()
@@ -119,12 +123,37 @@ class Reference:
 
 
 @dataclasses.dataclass
+class Bias:
+    """Measured preset buffer of the bias cell, for the cell's behavioural stand-in.
+
+    mid, low and high hold the current (A) that the buffer drives into vmid
+    at each of the volts points, with preset on and the middle, low or high
+    tap selected. The buffer is half on at startup after the enable and off
+    while preset is. vmid, psel_lo and psel_hi are the tap voltages
+    where the tables cross zero, and settle and settle_model the settling
+    times (preset from rest, to the high tap, to the low tap) of the cell
+    and of the stand-in into the filter.
+    """
+    volts: tuple
+    mid: tuple
+    low: tuple
+    high: tuple
+    startup: float
+    vmid: float = None
+    psel_lo: float = None
+    psel_hi: float = None
+    settle: tuple = None
+    settle_model: tuple = None
+
+
+@dataclasses.dataclass
 class Blocks:
     """Measured PFD and pump parameters for the behavioural PFD and pump.
 
     The tables hold the pump's UP and DN currents (A, both positive) at the
     vctrl points, normal and in gear. The offset pulse sinks the normal DN
-    current for tos.
+    current for tos. bias, a Bias, replaces the bias cell with its stand-in;
+    None keeps the cell on transistors.
     """
     treset: float
     tos: float
@@ -133,6 +162,7 @@ class Blocks:
     idn: tuple
     iup_gear: tuple
     idn_gear: tuple
+    bias: Bias = None
 
 
 def header_vdd(header):
@@ -196,7 +226,47 @@ def pump_lines(blocks, vdd):
     ]
 
 
-def vco_model_line(coefficients, offset, vdd, reference=None, window=0.0):
+def smooth_level(node, vdd):
+    """The VCO module's logic level of a node, a smooth step from 0.3 to 0.7 of vdd."""
+    x = f"min(max((v({node})/{vdd:g}-0.3)/0.4, 0), 1)"
+    return f"({x}*{x}*(3-2*{x}))"
+
+
+def bias_lines(bias, vdd, enable="enable"):
+    """The bias cell's stand-in: the preset buffer's measured drive into vmid.
+
+    The buffer comes on through an RC delay of the enable, half on at the
+    measured start-up delay.
+    """
+    b = bias
+    for name in ("mid", "low", "high"):
+        if len(getattr(b, name)) != len(b.volts) or len(b.volts) < 3:
+            raise ModelError(f"bias table {name} does not match its vmid points")
+    if not b.startup > 0:
+        raise ModelError(f"bias start-up delay {b.startup} s")
+    delay = b.startup / math.log(2) / BIAS_DELAY_R
+    low, high = smooth_level("psel_lo", vdd), smooth_level("psel_hi", vdd)
+
+    def drive(amps):
+        pairs = ", ".join(f"{v:.5g}, {a:.6e}" for v, a in zip(b.volts, amps))
+        return f"pwl(min(max(v(vmid), {b.volts[0]:.5g}), {b.volts[-1]:.5g}), {pairs})"
+
+    # The select inputs carry the cell's gate load. Without it, or with the
+    # delay as an integrator, Newton took 12 iterations a step under KLU
+    # while vctrl was held by a source.
+    return [
+        f"rbias_delay {enable} bias_ready {BIAS_DELAY_R:g}",
+        f"cbias_delay bias_ready 0 {delay:.4e}",
+        "cbias_psel_lo psel_lo 0 1f",
+        "cbias_psel_hi psel_hi 0 1f",
+        f"bbias_buffer 0 vmid i = {smooth_level('bias_ready', vdd)}*{smooth_level('preset', vdd)}",
+        f"+ *((1-{low}-{high})*{drive(b.mid)}",
+        f"+ + {low}*{drive(b.low)}",
+        f"+ + {high}*{drive(b.high)})",
+    ]
+
+
+def vco_model_line(coefficients, offset, vdd, reference=None, window=0.0, bias_start=True):
     if not coefficients:
         raise ModelError("no ring coefficients")
     values = []
@@ -209,6 +279,10 @@ def vco_model_line(coefficients, offset, vdd, reference=None, window=0.0):
     if offset is not None:
         ratio, start = offset
         text += f"\n+ offset_ratio={ratio:.9g} offset_start={start:.6e}"
+    if not bias_start:
+        text += "\n+ start_time=0"
+    if window == 0:
+        text += f"\n+ strobe_step={STROBE_STEP:.3e}"
     if window > 0:
         r = reference
         shift_time = r.delay + (r.step_cycle - 0.5) * r.period if r.step and r.step_cycle > 0 else 1.0
@@ -240,6 +314,7 @@ def deck(header, netlists, coefficients, plusargs, stop, *, blocks=None, vctrl=N
     # the bias started. With the transistor PFD and pump, trap: under gear it
     # collapsed where a DN pulse met the end of the offset pulse.
     method = "trap" if blocks is None else "gear"
+    standin = blocks is not None and blocks.bias is not None
     lines += [".control", f"pre_osdi {VCO_OSDI}", ".endc", f".options method={method} klu", "",
               "* supplies, ramped from rest",
               f"vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP:g} {{vdd}})",
@@ -276,17 +351,17 @@ def deck(header, netlists, coefficients, plusargs, stop, *, blocks=None, vctrl=N
               f"berror error 0 v = ({error_sum}) / {2 ** ERROR_FRACTION}",
               f"bnbar nbar 0 v = {NBAR_RESET} + ({nbar_sum}) / 65536", "",
               "* ring and divider",
-              vco_model_line(coefficients, offset, vdd, reference, PFD_WINDOW if blocks is None else 0.0),
+              vco_model_line(coefficients, offset, vdd, reference, PFD_WINDOW if blocks is None else 0.0,
+                             bias_start=not standin),
               "nvco vctrl b0 b1 b2 b3 enable nbar error phase ckp ckn div_src strobe vco_model",
               "rdiv div_src div_out 200",
-              "cdiv div_out 0 1f", "",
-              "* bias and filter"]
-    bias_ports = subckt_ports(netlists, "bias")
-    lf_ports = subckt_ports(netlists, "lf")
-    lines += [f"xbias {' '.join(bias_nodes(bias_ports))} bias",
-              f"xlf {' '.join(map_nodes(lf_ports, {'vss': '0'}))} lf",
-              "cbias_ring_n vbn_ring 0 1f",
-              "cbias_ring_p vbp_ring 0 1f", ""]
+              "cdiv div_out 0 1f", ""]
+    lf = f"xlf {' '.join(map_nodes(subckt_ports(netlists, 'lf'), {'vss': '0'}))} lf"
+    if standin:
+        lines += ["* bias stand-in and filter"] + bias_lines(blocks.bias, vdd) + [lf, ""]
+    else:
+        lines += ["* bias and filter", f"xbias {' '.join(bias_nodes(subckt_ports(netlists, 'bias')))} bias",
+                  lf, "cbias_ring_n vbn_ring 0 1f", "cbias_ring_p vbp_ring 0 1f", ""]
     if blocks is None:
         pfd_ports = subckt_ports(netlists, "pfd")
         cp_ports = subckt_ports(netlists, "cp")
@@ -295,8 +370,11 @@ def deck(header, netlists, coefficients, plusargs, stop, *, blocks=None, vctrl=N
                   f"xcp {' '.join(map_nodes(cp_ports, {'vss': '0', 'en': 'pump_en', 'vbn': 'vbn_cp', 'vbp': 'vbp_cp'}))} cp"]
     else:
         lines += ["* behavioural PFD and pump"] + pump_lines(blocks, vdd)
-        lines += ["cbias_cp_n vbn_cp 0 1f", "cbias_cp_p vbp_cp 0 1f"]
+        if not standin:
+            lines += ["cbias_cp_n vbn_cp 0 1f", "cbias_cp_p vbp_cp 0 1f"]
     wires = ["vctrl", "vc1", "vmid", "vbn_cp", "vbp_cp", "vbn_ring", "vbp_ring", "ref_in", "div_out"]
+    if standin:
+        wires = [node for node in wires if not node.startswith(("vbn", "vbp"))]
     if blocks is None:
         wires += ["up", "upb", "dn", "dnb"]
     lines += ["* wire loads between blocks"] + [f"cw_{node} {node} 0 {{cwire}}" for node in wires]
@@ -398,12 +476,14 @@ def simulate(workdir, header, netlists, coefficients, plusargs, stop, *, name="m
              max_step=50e-12, probes=PROBES):
     """Write and run one behavioural-loop deck in workdir and return a Run.
 
-    header and netlists are the corner header and the cell netlists (bias and
-    lf always, pfd and cp when they run on transistors). coefficients is
-    fit()'s {band: (f0, f1, f2)}, and bands left out take the nearest fitted
-    band. plusargs go to the logic (["+nint=19", ...]). blocks holds the
-    measured PFD and pump parameters (blocks.measure()) for the behavioural PFD
-    and pump; None runs the PFD and pump on transistors. vctrl and vc1 set the
+    header and netlists are the corner header and the cell netlists (lf
+    always, bias unless blocks carries its stand-in, pfd and cp when they run
+    on transistors). coefficients is fit()'s {band: (f0, f1, f2)}, and bands
+    left out take the nearest fitted band. plusargs go to the logic
+    (["+nint=19", ...]). blocks holds the measured PFD and pump parameters
+    (blocks.measure()) for the behavioural PFD and pump, and in blocks.bias
+    the bias cell's stand-in; None runs the bias, PFD and pump on
+    transistors. vctrl and vc1 set the
     filter's start (.ic), None starts from rest; fixed_vctrl holds vctrl with a
     source instead (open loop). reference is a Reference, offset an optional
     (ratio, start time) that pulls the VCO frequency smoothly. max_step bounds
@@ -563,24 +643,34 @@ def baseline_cpu(commit, workdir, duration):
     return int(figures["time_steps"]), float(figures["cpu_s"]), float(figures["lock_error_ppm"])
 
 
-def model_cpu(workdir, duration):
-    """Steps and CPU seconds of this model over the baseline's run, with the same nominal values."""
+def model_cpu(workdir, duration, bias=None):
+    """Steps and CPU seconds of this model over the baseline's run, with the same nominal values.
+
+    bias, a Bias, runs the bias cell's stand-in; None runs the cell on transistors.
+    """
     ratio = 19 + 16384 / 65536
     tref = 1 / FREF
     stop = 0.5e-9 + 26 * tref + duration
     parts = Blocks(59e-12, 0.67e-9, (0.2, 0.5), (40e-6, 40e-6), (40e-6, 40e-6), (160e-6, 160e-6),
-                   (160e-6, 160e-6))
+                   (160e-6, 160e-6), bias=bias)
     plusargs = ["+nint=19", "+nfrac=16384", "+fractional=1", "+dither=1", "+offset=1", "+os=1",
                 "+band=0", "+override=1", "+gear=0", "+enable=1"]
-    header = BUILD / "header" / "tt.spice"
-    netlists = [BUILD / "netlist" / f"{cell}.spice" for cell in ("bias", "lf")]
-    run = simulate(workdir, header, netlists, {0: (ratio * FREF * 0.999, 7.7e9, 0.0)}, plusargs, stop,
-                   blocks=parts, vctrl=0.35, vc1=0.35, max_step=50e-12)
+    run = simulate(workdir, CPU_HEADER, CPU_NETLISTS, {0: (ratio * FREF * 0.999, 7.7e9, 0.0)}, plusargs,
+                   stop, blocks=parts, vctrl=0.35, vc1=0.35, max_step=50e-12)
     return run.steps, run.cpu_s, stop
+
+
+def children_cpu():
+    import resource
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
     import argparse
+
+    import blocks
 
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("command", choices=["cpu"])
@@ -589,19 +679,30 @@ def main():
     parser.add_argument("--workdir", default=str(BUILD / "runs" / "model_cpu"))
     args = parser.parse_args()
     workdir = pathlib.Path(args.workdir).resolve()
-    steps, cpu, stop = model_cpu(workdir / "model", args.duration)
-    old_steps, old_cpu, old_error = baseline_cpu(args.baseline, workdir, args.duration)
+    start = children_cpu()
+    bias = blocks.measure_bias(CPU_HEADER, CPU_NETLISTS, workdir / "bias")
+    bias_cpu = children_cpu() - start
+    steps, cpu, stop = model_cpu(workdir / "model", args.duration, bias)
+    cell_steps, cell_cpu, _ = model_cpu(workdir / "model_cell", args.duration)
+    old_steps, old_cpu, _ = baseline_cpu(args.baseline, workdir, args.duration)
     print(f"# generated by python3 model/behavioural.py cpu --baseline {args.baseline} --duration {args.duration:g}")
     print(f"# model runs at tt, {stop * 1e6:.4f} us of simulated time each, closed loop, nominal PFD and pump")
-    print("# the baseline is the VCO-rate model (ring.va, Icarus divider) of that commit; CPU seconds")
-    print("# follow the machine's load, time steps do not")
+    print("# the baseline is the VCO-rate model (ring.va, Icarus divider) of that commit, model_cell the")
+    print("# model with the bias cell on transistors, model the model with the bias stand-in measured at tt")
+    print("# in the same run. CPU seconds follow the machine's load, time steps do not")
     print(f"baseline_commit = {args.baseline}")
     print(f"baseline_time_steps = {old_steps}")
     print(f"baseline_cpu_s = {old_cpu:.1f}")
     print(f"baseline_ms_per_step = {1e3 * old_cpu / old_steps:.3f}")
+    print(f"model_cell_time_steps = {cell_steps}")
+    print(f"model_cell_cpu_s = {cell_cpu:.1f}")
+    print(f"model_cell_ms_per_step = {1e3 * cell_cpu / cell_steps:.3f}")
+    print(f"model_cell_cpu_s_per_us = {cell_cpu / (stop * 1e6):.1f}")
+    print(f"bias_measure_cpu_s = {bias_cpu:.1f}")
     print(f"model_time_steps = {steps}")
     print(f"model_cpu_s = {cpu:.1f}")
     print(f"model_ms_per_step = {1e3 * cpu / steps:.3f}")
+    print(f"model_cpu_s_per_us = {cpu / (stop * 1e6):.1f}")
     print(f"step_ratio = {old_steps / steps:.2f}")
     print(f"cpu_ratio = {old_cpu / cpu:.2f}")
 

@@ -1,4 +1,5 @@
-"""PFD and pump parameters of the behavioural loop, measured on transistors at one corner."""
+"""PFD, pump and bias parameters of the behavioural loop, measured on transistors at one corner."""
+import dataclasses
 import os
 import pathlib
 import re
@@ -15,8 +16,8 @@ VHOLD = 0.35
 OS_CODE = 1
 SETTLE = 12e-9
 CYCLES = 4
-# The PFD stalled the time step (time step too small) at a 10 ps bound.
-MAX_STEP = 4e-12
+# The PFD stalled the time step (time step too small) at a 10 ps bound, and at 4 ps at ff.
+MAX_STEP = 3.5e-12
 LAG = 5e-12
 
 
@@ -118,6 +119,8 @@ def deck_text(header, netlists, os_code, raw):
         "xref2 ref_b ref vdd_bench bench_inverter",
         "xdiv1 div_a div_b vdd_bench bench_inverter",
         "xdiv2 div_b div vdd_bench bench_inverter",
+        "cref_a ref_a 0 0.5f",
+        "cdiv_a div_a 0 0.5f",
         "cref_b ref_b 0 0.5f",
         "cdiv_b div_b 0 0.5f",
         "* logic levels from the sequencer, driven like its outputs",
@@ -213,17 +216,245 @@ def pump_tables(header, netlists, workdir, vctrls=PUMP_VCTRLS):
     return tables
 
 
-def measure(header, netlists, workdir, vctrls=PUMP_VCTRLS, os_code=OS_CODE):
-    """The behavioural PFD and pump parameters at the corner of header, as behavioural.Blocks.
+def measure(header, netlists, workdir, vctrls=PUMP_VCTRLS, os_code=OS_CODE, bias=True):
+    """The behavioural PFD, pump and bias parameters at the corner of header, as behavioural.Blocks.
 
-    netlists must define bias, pfd and cp. The pump tables cover vctrls, and
-    tos is taken at the offset code os_code.
+    netlists must define bias, pfd and cp, and lf unless bias is False. The
+    pump tables cover vctrls, and tos is taken at the offset code os_code.
+    With bias False the Blocks carry no bias stand-in, and the model runs the
+    bias cell on transistors.
     """
     workdir = pathlib.Path(workdir)
     tables = pump_tables(header, netlists, workdir / "pump", vctrls)
     idn = float(np.interp(VHOLD, vctrls, tables[False][1]))
     treset, tos = pfd_and_offset(header, netlists, workdir / "pfd", idn, os_code)
+    preset = measure_bias(header, netlists, workdir / "bias") if bias else None
     return behavioural.Blocks(treset=treset, tos=tos, vctrl=tuple(vctrls),
                               iup=tables[False][0], idn=tables[False][1],
-                              iup_gear=tables[True][0], idn_gear=tables[True][1])
+                              iup_gear=tables[True][0], idn_gear=tables[True][1], bias=preset)
+
+
+# bias stand-in
+
+def run_deck(workdir, name, text, end):
+    """Run one deck in workdir; returns the log text. A missing end mark or an error raises."""
+    workdir = pathlib.Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / f"{name}.sp"
+    deck.write_text(text)
+    log = workdir / f"{name}.log"
+    environment = dict(os.environ)
+    environment.setdefault("SPICE_USERINIT_DIR", str(ROOT / "build" / "spice"))
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
+                                stderr=subprocess.STDOUT, env=environment, check=False)
+    output = log.read_text(errors="replace")
+    if result.returncode != 0 or end not in output:
+        raise BlockError(f"ngspice did not finish, see {log}")
+    if re.search(r"^\s*(Error|ERROR)\b", output, re.M) or "simulation(s) aborted" in output:
+        raise BlockError(f"ngspice reported an error, see {log}")
+    return output
+
+
+def read_columns(path, columns):
+    """A wrdata file as an array of the given column count, at least three rows."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BlockError(f"cannot read {path}: {error}") from error
+    if data.shape[1] != columns or len(data) < 3 or not np.all(np.isfinite(data)):
+        raise BlockError(f"{path}: expected {columns} finite columns, got shape {data.shape}")
+    return data
+
+
+def include_lines(header, netlists):
+    lines = [f".include {pathlib.Path(header).resolve()}"]
+    return lines + [f".include {pathlib.Path(path).resolve()}" for path in netlists]
+
+
+def bias_line(netlists):
+    ports = behavioural.subckt_ports(netlists, "bias")
+    return f"xbias {' '.join(behavioural.map_nodes(ports, {'vss': '0'}))} bias"
+
+
+def lf_line(netlists):
+    ports = behavioural.subckt_ports(netlists, "lf")
+    return f"xlf {' '.join(behavioural.map_nodes(ports, {'vss': '0', 'gear': '0'}))} lf"
+
+
+BIAS_LOADS = ["cvbn_cp vbn_cp 0 2f", "cvbp_cp vbp_cp 0 2f", "cvbn_ring vbn_ring 0 2f",
+              "cvbp_ring vbp_ring 0 2f"]
+BIAS_OUTPUTS = ("vbn_cp", "vbp_cp", "vbn_ring", "vbp_ring")
+TAPS = {"mid": (0, 0), "low": (1, 0), "high": (0, 1)}
+DRIVE_STEP = 5e-3
+ENABLE_AT = 2e-9
+STARTUP_STOP = 22e-9
+STARTUP_TOLERANCE = 2e-3
+TAP_TOLERANCE = 2e-3
+# The bias cell's start-up stalled the time step (time step too small) at a
+# 50 ps bound, and passes at 20 ps.
+STARTUP_STEP = 20e-12
+# settling spans: preset from rest, then the high tap, then the low tap
+HIGH_AT = 200e-9
+LOW_AT = 400e-9
+SETTLE_STOP = 600e-9
+SETTLE_STEP = 0.1e-9
+# The stand-in's settling may differ from the cell's by this share before we
+# call it a different model.
+SETTLE_AGREEMENT = 0.1
+
+
+def drive_deck(header, netlists, vdd):
+    """DC sweeps of vmid with preset on at each tap, the bias cell enabled."""
+    lines = ["bias preset buffer drive, written by model/blocks.py"] + include_lines(header, netlists)
+    lines += ["vsupply vdd 0 {vdd}", "ven en 0 {vdd}", "vpreset preset 0 {vdd}",
+              "vpsel_lo psel_lo 0 0", "vpsel_hi psel_hi 0 0", bias_line(netlists)] + BIAS_LOADS
+    lines += ["vforce vmid 0 0", ".control"]
+    for tap, (low, high) in TAPS.items():
+        lines += [f"alter vpsel_lo dc={low * vdd:g}", f"alter vpsel_hi dc={high * vdd:g}",
+                  f"dc vforce 0 {vdd:g} {DRIVE_STEP:g}", f"wrdata drive_{tap}.txt i(vforce)"]
+    lines += ["echo TUPELO_BIAS_DONE", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def crossing(volts, amps):
+    """The vmid at which the buffer drives no current, where its current falls through zero.
+
+    The buffer sources current below its tap and sinks it above, so the
+    current must fall with vmid and cross zero once.
+    """
+    volts = np.asarray(volts, dtype=float)
+    amps = np.asarray(amps, dtype=float)
+    if volts.shape != amps.shape or len(volts) < 3 or np.any(np.diff(volts) <= 0):
+        raise BlockError("drive table too short or its voltages out of order")
+    if not np.all(np.isfinite(amps)):
+        raise BlockError("drive table holds a non-finite current")
+    signs = np.sign(amps)
+    changes = np.flatnonzero(signs[:-1] != signs[1:])
+    if len(changes) != 1 or signs[0] <= 0:
+        raise BlockError("the buffer current does not fall through zero exactly once")
+    k = changes[0]
+    if amps[k + 1] == 0:
+        return float(volts[k + 1])
+    return float(volts[k] + amps[k] / (amps[k] - amps[k + 1]) * (volts[k + 1] - volts[k]))
+
+
+def drive_tables(header, netlists, workdir, vdd):
+    """(volts, {tap: amps into vmid}) of the preset buffer."""
+    run_deck(workdir, "drive", drive_deck(header, netlists, vdd), "TUPELO_BIAS_DONE")
+    tables = {}
+    volts = None
+    for tap in TAPS:
+        data = read_columns(pathlib.Path(workdir) / f"drive_{tap}.txt", 2)
+        if volts is None:
+            volts = data[:, 0]
+        elif data.shape[0] != len(volts) or np.any(data[:, 0] != volts):
+            raise BlockError(f"drive table {tap} has other vmid points")
+        # the forcing source's branch current is the current the buffer drives into vmid
+        tables[tap] = data[:, 1]
+    return volts, tables
+
+
+def startup_deck(header, netlists):
+    lines = ["bias start-up, written by model/blocks.py"] + include_lines(header, netlists)
+    lines += [".options method=gear",
+              "vsupply vdd 0 pwl(0 0 1n {vdd})",
+              f"ven en 0 pwl(0 0 {ENABLE_AT:.6e} 0 {ENABLE_AT + 20e-12:.6e} {{vdd}})",
+              "vpreset preset 0 0", "vpsel_lo psel_lo 0 0", "vpsel_hi psel_hi 0 0",
+              bias_line(netlists), "cvmid vmid 0 1f"] + BIAS_LOADS
+    saved = " ".join(f"v({node})" for node in ("en",) + BIAS_OUTPUTS)
+    lines += [f".tran 1e-12 {STARTUP_STOP:.6e} 0 {STARTUP_STEP:.3e} uic", ".control", "run",
+              f"wrdata startup.txt {saved}", "echo TUPELO_BIAS_DONE", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def startup_delay(time, enable, outputs, level, tolerance=STARTUP_TOLERANCE, hold=5e-9):
+    """Time from the enable's rise until every output stays within tolerance of its end value."""
+    import preset_settle
+
+    rises = waveforms.rising_edges(time, enable, level, hysteresis=0.1 * level)
+    if len(rises) != 1:
+        raise BlockError(f"enable rose {len(rises)} times, expected once")
+    try:
+        return max(preset_settle.settle_time(time, wave, rises[0], time[-1], tolerance, hold)
+                   for wave in outputs)
+    except preset_settle.SettleError as error:
+        raise BlockError(f"bias start-up: {error}") from error
+
+
+def settle_deck(header, netlists, vdd, bias=None):
+    """Preset from rest into the filter, then the high and the low tap, with the bias cell
+    or, given a behavioural.Bias, its stand-in."""
+    edge = 20e-12
+    lines = ["preset settling into the filter, written by model/blocks.py"]
+    lines += include_lines(header, netlists)
+    # The operating point holds the filter at rest with preset already on. A
+    # preset edge after it stalled the time step at ss and ff.
+    lines += [".options method=gear",
+              "vsupply vdd 0 {vdd}",
+              "ven en 0 {vdd}",
+              "vpreset preset 0 {vdd}",
+              f"vpsel_hi psel_hi 0 pwl(0 0 {HIGH_AT:.6e} 0 {HIGH_AT + edge:.6e} {{vdd}} "
+              f"{LOW_AT:.6e} {{vdd}} {LOW_AT + edge:.6e} 0)",
+              f"vpsel_lo psel_lo 0 pwl(0 0 {LOW_AT:.6e} 0 {LOW_AT + edge:.6e} {{vdd}})",
+              lf_line(netlists), "cvmid vmid 0 1f"]
+    if bias is None:
+        lines += [bias_line(netlists)] + BIAS_LOADS
+    else:
+        lines += behavioural.bias_lines(bias, vdd, enable="en")
+    lines += [".ic v(vctrl)=0 v(vc1)=0", f".tran 5e-12 {SETTLE_STOP:.6e} 0 {SETTLE_STEP:.3e}",
+              ".control", "run", "wrdata settle.txt v(vctrl) v(vc1)", "echo TUPELO_BIAS_DONE",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def settle_times(workdir, text):
+    """Settling time of the preset from rest, of the step to the high tap and of the step to
+    the low tap, each the later of vctrl and vc1, and the vctrl each settles to."""
+    import preset_settle
+
+    run_deck(workdir, "settle", text, "TUPELO_BIAS_DONE")
+    data = read_columns(pathlib.Path(workdir) / "settle.txt", 4)
+    time, waves = data[:, 0], (data[:, 1], data[:, 3])
+    times, finals = [], []
+    for start, end in ((0.0, HIGH_AT), (HIGH_AT, LOW_AT), (LOW_AT, SETTLE_STOP)):
+        try:
+            times.append(max(preset_settle.settle_time(time, wave, start, end - 1e-9) for wave in waves))
+        except preset_settle.SettleError as error:
+            raise BlockError(f"preset settling: {error}") from error
+        finals.append(float(np.interp(end - 1e-9, time, waves[0])))
+    return times, finals
+
+
+def measure_bias(header, netlists, workdir):
+    """The bias cell's stand-in at the corner of header, as behavioural.Bias.
+
+    netlists must define bias and lf. The preset buffer's drive into vmid
+    comes from DC sweeps at each tap, the start-up delay from a transient of
+    the bias cell from rest. The preset's settling into the filter is run
+    with the cell and with the stand-in, and they must agree.
+    """
+    workdir = pathlib.Path(workdir)
+    vdd = behavioural.header_vdd(header)
+    volts, tables = drive_tables(header, netlists, workdir / "drive", vdd)
+    taps = {tap: crossing(volts, amps) for tap, amps in tables.items()}
+
+    run_deck(workdir / "startup", "startup", startup_deck(header, netlists), "TUPELO_BIAS_DONE")
+    # wrdata gives a time column before each vector
+    data = read_columns(workdir / "startup" / "startup.txt", 2 * (1 + len(BIAS_OUTPUTS)))
+    outputs = [data[:, 2 * k + 1] for k in range(1, 1 + len(BIAS_OUTPUTS))]
+    startup = startup_delay(data[:, 0], data[:, 1], outputs, vdd / 2)
+
+    bias = behavioural.Bias(volts=tuple(map(float, volts)), mid=tuple(map(float, tables["mid"])),
+                            low=tuple(map(float, tables["low"])), high=tuple(map(float, tables["high"])),
+                            startup=startup, vmid=taps["mid"], psel_lo=taps["low"], psel_hi=taps["high"])
+    cell, cell_finals = settle_times(workdir / "settle_cell", settle_deck(header, netlists, vdd))
+    model, _ = settle_times(workdir / "settle_model", settle_deck(header, netlists, vdd, bias))
+    for name, final, tap in zip(("mid", "high", "low"), cell_finals, (bias.vmid, bias.psel_hi, bias.psel_lo)):
+        if abs(final - tap) > TAP_TOLERANCE:
+            raise BlockError(f"{name} tap: the filter settled at {final:.4f} V, the buffer's DC zero is {tap:.4f} V")
+    for name, ours, theirs in zip(("preset", "high tap", "low tap"), model, cell):
+        if abs(ours - theirs) > SETTLE_AGREEMENT * theirs:
+            raise BlockError(f"{name} settling: stand-in {ours * 1e9:.1f} ns, bias cell {theirs * 1e9:.1f} ns")
+    return dataclasses.replace(bias, settle=tuple(cell), settle_model=tuple(model))
 

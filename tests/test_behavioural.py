@@ -257,3 +257,105 @@ def test_cycle_charges_known_answer():
         pytest.approx(20e-15, rel=1e-3)
     with pytest.raises(blocks.BlockError):
         blocks.cycle_charges(time, current, [0.0, 9e-9])
+
+
+# bias stand-in
+
+def drive_table(tap, slope=7.7e-3, volts=np.arange(0.0, 0.7001, 0.005)):
+    """A buffer that sources below its tap and sinks above it, slope in A/V."""
+    return volts, -slope * (volts - tap)
+
+
+def test_crossing_known_answer():
+    volts, amps = drive_table(0.3472)
+    assert blocks.crossing(volts, amps) == pytest.approx(0.3472, abs=1e-9)
+    volts, amps = drive_table(0.2023, slope=20e-3)
+    assert blocks.crossing(volts, amps) == pytest.approx(0.2023, abs=1e-9)
+
+
+def test_crossing_of_a_bad_table_fails():
+    volts, amps = drive_table(0.35)
+    # a swapped sign, a second crossing, none at all, a gap, a shuffled grid
+    for bad in (-amps, np.where(volts > 0.6, -amps, amps), np.abs(amps) + 1e-6,
+                np.where(volts > 0.5, np.nan, amps)):
+        with pytest.raises(blocks.BlockError):
+            blocks.crossing(volts, bad)
+    with pytest.raises(blocks.BlockError):
+        blocks.crossing(volts[::-1], amps)
+
+
+def settling(time, start, tau, final):
+    return np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_startup_delay_is_the_slower_output(swap):
+    time = np.linspace(0, 22e-9, 22001)
+    enable = np.where(time < 2e-9, 0.0, 0.7)
+    fast, slow = settling(time, 2e-9, 0.2e-9, 0.32), settling(time, 2e-9, 0.5e-9, 0.35)
+    outputs = [slow, fast] if swap else [fast, slow]
+    # 0.35 V settles to within 2 mV after tau ln(0.35 / 2e-3)
+    expected = 0.5e-9 * np.log(0.35 / 2e-3)
+    assert blocks.startup_delay(time, enable, outputs, 0.35) == pytest.approx(expected, rel=0.01)
+
+
+def test_startup_without_an_enable_or_a_settled_output_fails():
+    time = np.linspace(0, 22e-9, 22001)
+    enable = np.where(time < 2e-9, 0.0, 0.7)
+    settled = settling(time, 2e-9, 0.2e-9, 0.32)
+    with pytest.raises(blocks.BlockError):
+        blocks.startup_delay(time, np.zeros_like(time), [settled], 0.35)
+    with pytest.raises(blocks.BlockError):
+        blocks.startup_delay(time, enable, [settling(time, 2e-9, 10e-9, 0.32)], 0.35)
+
+
+def test_garbled_or_missing_table_fails(tmp_path):
+    path = tmp_path / "drive_mid.txt"
+    path.write_text("0.0 1e-3\n0.005 x\n0.01 0.9e-3\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_columns(path, 2)
+    path.write_text("0.0 1e-3\n0.005 0.95e-3\n0.01 0.9e-3\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_columns(path, 4)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_columns(tmp_path / "none.txt", 2)
+
+
+NOMINAL_BIAS = behavioural.Bias(volts=(0.0, 0.35, 0.7), mid=(1e-3, 0.0, -1e-3), low=(0.5e-3, -0.5e-3, -1.5e-3),
+                                high=(1.5e-3, 0.5e-3, -0.5e-3), startup=1e-9)
+
+
+def test_deck_swaps_the_bias_cell_for_its_stand_in(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias vdd vss en preset psel_lo psel_hi vbn_cp vbp_cp vbn_ring vbp_ring vmid\n.ends\n"
+                       ".subckt lf vdd vss vctrl vc1 vmid preset gear\n.ends\n")
+    parts = behavioural.Blocks(45e-12, 500e-12, (0.2, 0.5), (40e-6, 41e-6), (39e-6, 40e-6),
+                               (160e-6, 161e-6), (159e-6, 160e-6))
+    cell = behavioural.deck(header, [netlist], {8: (4.8e9, 5e9, 0.0)}, ["+nint=19"], 1e-6, blocks=parts)
+    parts.bias = NOMINAL_BIAS
+    standin = behavioural.deck(header, [netlist], {8: (4.8e9, 5e9, 0.0)}, ["+nint=19"], 1e-6, blocks=parts)
+    assert "\nxbias " in cell and "bbias_buffer" not in cell and "start_time=0" not in cell
+    assert "\nxbias " not in standin and "bbias_buffer 0 vmid" in standin and "start_time=0" in standin
+    # the buffer is half on 1 ns after the enable, and the table's middle point is its zero
+    assert "cbias_delay bias_ready 0 1.4427e-15" in standin and "0.35, 0.000000e+00" in standin
+    assert "\nxlf " in cell and "\nxlf " in standin
+
+
+def test_bias_table_of_the_wrong_length_fails():
+    short = behavioural.Bias(volts=(0.0, 0.35, 0.7), mid=(1e-3, 0.0), low=(0.5e-3, -0.5e-3, -1.5e-3),
+                             high=(1.5e-3, 0.5e-3, -0.5e-3), startup=1e-9)
+    with pytest.raises(behavioural.ModelError):
+        behavioural.bias_lines(short, 0.7)
+
+
+def test_stand_in_settles_like_the_bias_cell(tmp_path):
+    root = behavioural.ROOT / "build"
+    bias = blocks.measure_bias(root / "header" / "tt.spice",
+                               [root / "netlist" / f"{cell}.spice" for cell in ("bias", "lf")], tmp_path)
+    assert 0.15 < bias.psel_lo < bias.vmid < bias.psel_hi < 0.55
+    assert 0 < bias.startup < 10e-9
+    # measure_bias() raises beyond the agreement; this only records that both ran
+    assert len(bias.settle) == len(bias.settle_model) == 3
+    assert all(value > 5e-9 for value in bias.settle)

@@ -13,9 +13,11 @@ FREF = 250e6
 MAX_STEP = 50e-12
 PROBES = ["v(div_out)", "v(phase)", "v(locked)", "v(nbar)"]
 
-# nominal PFD and pump; the open-loop runs hold vctrl, so they play no part
+# nominal PFD, pump and bias stand-in; the open-loop runs hold vctrl, so they play no part
+BIAS = behavioural.Bias(volts=(0.0, 0.35, 0.7), mid=(1e-3, 0.0, -1e-3), low=(0.5e-3, -0.5e-3, -1.5e-3),
+                        high=(1.5e-3, 0.5e-3, -0.5e-3), startup=1e-9)
 PARTS = behavioural.Blocks(60e-12, 600e-12, (0.2, 0.5), (40e-6, 40e-6), (40e-6, 40e-6),
-                           (160e-6, 160e-6), (160e-6, 160e-6))
+                           (160e-6, 160e-6), (160e-6, 160e-6), bias=BIAS)
 
 
 def words(n):

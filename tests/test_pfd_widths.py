@@ -11,8 +11,11 @@ FREF = 250e6
 NINT, NFRAC = 19, 16384
 NBAR = NINT + NFRAC / 65536
 TVCO = 1 / (NBAR * FREF)
+# a plain bias stand-in, since vctrl is held and vmid plays no part
+BIAS = behavioural.Bias(volts=(0.0, 0.35, 0.7), mid=(1e-3, 0.0, -1e-3), low=(0.5e-3, -0.5e-3, -1.5e-3),
+                        high=(1.5e-3, 0.5e-3, -0.5e-3), startup=1e-9)
 PARTS = behavioural.Blocks(60e-12, 600e-12, (0.2, 0.5), (40e-6, 40e-6), (40e-6, 40e-6),
-                           (160e-6, 160e-6), (160e-6, 160e-6))
+                           (160e-6, 160e-6), (160e-6, 160e-6), bias=BIAS)
 PROBES = ["v(div_out)", "v(ref_in)", "v(pump_en)", "v(up)", "v(dn)"]
 
 # The divider starts on the logic's enable, about 0.65 ns behind the reference's

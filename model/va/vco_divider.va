@@ -50,6 +50,10 @@ module tupelo_vco_divider(vctrl, b0, b1, b2, b3, en, nbar, error, phase, ckp, ck
     parameter real error_ramp = 400e-12 from (0:inf);
     parameter integer gate_load = 0;
 
+    // Only the logic sees the strobe, and a few picoseconds of lag there move
+    // the error's switching point by far less than its margin.
+    parameter real strobe_step = 0.2e-12 from (0:inf);
+
     // time step over a window after each reference edge, for a transistor
     // PFD and pump; the rising edges come every ref_period from ref_delay,
     // and ref_shift later from ref_shift_time on
@@ -164,25 +168,28 @@ module tupelo_vco_divider(vctrl, b0, b1, b2, b3, en, nbar, error, phase, ckp, ck
         V(strobe) <+ 0.5 * vdd * (1.0 + tanh(div_sharpness * sin(2.0 * `M_PI * (x - strobe_phase))));
 
         // An adc_bridge acts on the first time point past its threshold, so
-        // the step halves the time left to each rising edge of div and strobe
-        // down to edge_step. A transistor PFD (gate_load = 1) stalled the time
-        // step when div crossed within one long step, so there the step also
-        // grows back slowly after each edge and the falling edge, and allows
-        // for x moving faster while the error ramps, by up to half a period
-        // over error_ramp.
+        // the step halves the time left to each rising edge of div down to
+        // edge_step, and of strobe down to strobe_step. A transistor PFD
+        // (gate_load = 1) stalled the time step when div crossed within one
+        // long step, so there the step also grows back slowly after each edge
+        // and the falling edge, and allows for x moving faster while the error
+        // ramps, by up to half a period over error_ramp.
         if (gate_load > 0) begin
             rate = max(frequency / n, 1.0) + 0.5 / error_ramp;
             near = min(distance(x), distance(x - 0.5));
             near = min(near, distance(x - strobe_phase));
+            bound = max(0.5 * near / rate, edge_step);
         end else begin
             rate = max(frequency / n, 1.0);
-            near = min(1.0 + floor(x) - x, 1.0 + floor(x - strobe_phase) - x + strobe_phase);
+            near = 1.0 + floor(x) - x;
+            bound = max(0.5 * near / rate, edge_step);
+            near = 1.0 + floor(x - strobe_phase) - x + strobe_phase;
+            bound = min(bound, max(0.5 * near / rate, strobe_step));
         end
-        bound = max(0.5 * near / rate, edge_step);
 
         // The time step collapsed while the bias cell started at bounds of
         // 20 ps and more, so the step stays short until it has settled. age
-        // counts nanoseconds of enable.
+        // counts nanoseconds of enable. The bias stand-in sets start_time to 0.
         I(age) <+ 1e-9 * ddt(V(age)) + 1e-15 * V(age) - running;
         if ($abstime < supply_time || (running > 0.0 && V(age) < 1e9 * start_time))
             bound = min(bound, start_step);
