@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it,
-each working concrete cases through it. A second reading of the plan added
-the cases R1 to R5. Every row below names its failing case, how serious it
-is, the fix, and the test or run that covers it. The last column says whether
-that test or run exists in the project today.
+each working concrete cases through it. A second reading of the plan added the
+cases R1 to R5. Rows 10 to 19 came from reading and rerunning the first loop
+and from a review of the changed plan. Every row below names its failing case,
+how serious it is, the fix, and the test or run that covers it. The last
+column says whether that test or run exists in the project today.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +27,7 @@ that test or run exists in the project today.
        C2 1.5 pF give 7.1 to 12.5 MHz and at most 1.8 dB over the spread.
      - ``tests/test_loop.py`` (closed form, 2π case, spread); ``model``
        bench
-     - test yes, bench no
+     - yes
    * - 2
      - Band search judged the end bands at vmid. At ss the top band gives
        4.26 GHz at vmid, so 4.8125 GHz fails the search and the pump stays
@@ -35,14 +36,14 @@ that test or run exists in the project today.
      - Counts are compared with the full N. A search that ends on an end
        band counts again with vctrl preset to the window's edge.
      - logic bench, range ends at ss and ff; ``sequence`` cold start
-     - no
+     - yes
    * - 3
      - Four search decisions left vctrl outside the pump's window (ss,
        3.5 GHz lands at 0.135 V).
      - serious
      - A fifth decision keeps the nearer of the two final bands.
      - logic bench, rounding edges; ``sequence`` prints the lock vctrl
-     - no
+     - yes
    * - 4
      - A zero at fc/7 leaves an R1·C1 tail, so a 10% hop at ss settles in
        1.18 to 1.30 µs.
@@ -51,13 +52,13 @@ that test or run exists in the project today.
        and for 128 cycles after a hop. The gear legs of the pump and the gear
        switch of the filter are built.
      - ``sequence`` hop at every corner
-     - hardware yes, bench no
+     - yes
    * - 5
      - The lock detector missed a loop slipping by less than 3%.
      - serious
      - A cycle-slip detector, and loss of lock at a window off by 2 or more.
      - logic bench, loop 2% off
-     - no
+     - yes
    * - 6
      - Rows 2 and 3 read figures that no bench printed.
      - serious
@@ -81,7 +82,7 @@ that test or run exists in the project today.
      - The bias adds a CTAT share so that Icp·R1 is flat, and the ring keeps
        Kvco/f within ±15%. The linear check uses the measured Kvco.
      - ``model`` bench at the lock point and both window edges
-     - no
+     - yes
    * - 9
      - A continuous offset sink puts 21 fC a cycle on C2, a reference spur
        near -27 dBc.
@@ -89,7 +90,7 @@ that test or run exists in the project today.
      - The offset is a DN pulse of width tos started by the reference edge,
        overlapping the UP pulse.
      - ``cp`` schematic; ``spur`` bench in fractional mode
-     - pump yes, bench no
+     - pump yes, spur bench no
    * - R1
      - N = 15.5 moves P between 12 and 19. A cell bypassed at P = 15 rejoins
        at P = 16 in whatever state it holds, so an output cycle can last 8
@@ -111,7 +112,7 @@ that test or run exists in the project today.
      - A slip is flagged only when the running difference of reference and
        divider edge counts has moved by two or more.
      - logic bench, integer mode with edges in both orders
-     - no (lock detection is not built)
+     - yes
    * - R3
      - Cold start at ss, N = 10.98: the pump first locks in integer mode at
        2.5 GHz, which needs 0.17 V in the chosen band, so frequency lock is
@@ -120,7 +121,7 @@ that test or run exists in the project today.
      - The modulator and the offset start with the full N when the pump is
        enabled in gear, without waiting for integer-mode lock.
      - logic bench; ``sequence`` cold start at N = 10.98, ss
-     - no (the sequencer's search path is not built)
+     - yes
    * - R4
      - Band search needs vctrl presets of 0.2 and 0.5 V, but the bias made
        only vmid and no select existed.
@@ -129,7 +130,7 @@ that test or run exists in the project today.
        chosen by ``psel_lo`` and ``psel_hi``. The model takes the preset
        voltages measured on the bias.
      - bias schematic; logic bench end-band cases
-     - taps yes, logic no
+     - yes
    * - R5
      - Averaging over 16 reference cycles lets the model-agreement row pass
        with a 50% loop-gain error.
@@ -137,4 +138,105 @@ that test or run exists in the project today.
      - Both runs use the same modulator sequence and are compared cycle by
        cycle, with the vctrl deviation normalised to its peak response.
      - ``loop.model_error_pct``
-     - no (the comparison is not built)
+     - yes
+   * - 10
+     - The ring's tuning was S-shaped because vctrl drove the footer gate
+       directly and the bias outputs for the ring drove nothing. Along the
+       top band at tt Kvco/f ran from 0.45 to 1.6 /V, and with the plan's
+       filter the bandwidth came out at 15.5 MHz at tt and 19.7 MHz at ff.
+     - serious
+     - The starving current is a fixed share mirrored from ``vbn_ring`` plus
+       a share from a degenerated transconductor driven by vctrl. Icp, R1,
+       C1 and C2 are set from the measured Kvco.
+     - ``ring.kvco_ratio`` (project row); ``model`` bench bandwidth at the
+       lock point and over the window
+     - yes
+   * - 11
+     - A transistor lock run costs about 14 ms a time step, so CI's 0.5 µs
+       run left ss at 328 ppm and put the loop run on CI's critical path.
+     - serious
+     - The lock rows use the two-run form at every corner: a settling run
+       with behavioural ring and divider and the bias, PFD, pump and filter
+       on transistors, and a 16-cycle transistor run started in lock with a
+       0.1 ns phase step and a twin without it. The whole transistor loop
+       at tt is ``make loop-full``, recorded in ``runs/loop_tt.txt``.
+     - ``loop`` bench at every corner; rows ``count_errors`` and
+       ``wrong_sign_cycles``
+     - yes; the whole transistor loop (``make loop-full``) has not been recorded
+   * - 12
+     - The phase step was placed by moving the reference with ``alter`` in
+       mid-run. At ff the run aborted 2 ns later, and elsewhere the step came
+       out at 0.18 to 1.12 ns against 0.5 ns.
+     - serious
+     - The reference is fixed before the run starts, and the bench prints
+       the achieved step, which must lie within ±20% of 0.1 ns.
+     - ``loop.phase_step_ns`` (project row ``phase_step``) at ff and every
+       other corner
+     - yes
+   * - 13
+     - vmid settles in about 80 ns at ss, while each search decision waited
+       32 ns, so the first decisions counted with vctrl still moving.
+     - serious
+     - The preset wait is sized from the settling time measured on the bias
+       and filter at ss, with margin.
+     - ``model/preset_settle.py`` (``runs/preset_settle.txt``);
+       ``sequence`` cold start at ss with the lock vctrl printed
+     - yes
+   * - 14
+     - Affine tuning makes Kvco/f fall as 1/f, so holding it within ±15% of
+       its mid-window value limits a band to a 26% span, and the top band
+       would reach only 4.85 GHz at ss.
+     - serious
+     - The bound is the loop's: the largest over the smallest Kvco/f along
+       the window is at most 1.4 in every band, and Kvco/f at 0.35 V is
+       within ±15% of 1 /V over corners.
+     - ``ring.kvco_ratio`` and ``ring.kvco_per_f_035``; ``model`` bench
+       rows ``bandwidth_window_min`` and ``bandwidth_window_max``
+     - yes; Kvco/f at 0.35 V is 0.845 /V at ss, against the plan's 0.85
+   * - 15
+     - A behavioural divider that updates its error half a period after the
+       rising edge makes false edges in 36 to 65% of cycles near N = 10 and
+       11.
+     - serious
+     - The error is switched at about 0.4 of the divided period, timed by
+       the model's own phase, while the divided output is still high.
+     - ``tests/test_model_divider.py`` (N = 10.01, 10.99 and 19.25 with
+       dither)
+     - yes
+   * - 16
+     - Dividing the whole VCO phase by the average N steps the divided phase
+       whenever N changes, by 2 ns in a hop from 19.25 to 17.5.
+     - serious
+     - The model integrates the divided phase at the rate f/N̄, so a change
+       of N̄ changes the rate only.
+     - ``tests/test_model_divider.py`` across a change of N
+     - yes
+   * - 17
+     - The modulator moves the pump's net charge by up to ±14 fC a cycle
+       against the 0.1 ns step's 4 fC, so a correct loop shows the wrong
+       sign in 5 of 12 cycles and the agreement row fails.
+     - serious
+     - Every 16-cycle case runs with a twin without the step, on transistors
+       and in the model, and signs, step and agreement are taken on the
+       differences.
+     - ``loop.wrong_sign_cycles`` and ``loop.model_error_pct``
+     - yes
+   * - 18
+     - The CPU table did not close: a 16-cycle transistor run costs about 5
+       CPU-minutes and its twin as much, and the doubled-wire rows repeat
+       every analog bench.
+     - serious
+     - The ``model`` and ``loop`` benches sweep only their lock band, and
+       every bench prints its CPU time.
+     - CI's recorded time (at most 40 minutes)
+     - CPU time printed; CI over 40 minutes
+   * - 19
+     - The PFD ran while the pump was off and held the DN branch from its
+       history. At ss the loop started with DN high for 3 ns of every cycle,
+       vctrl fell by 100 mV and the loop slipped a cycle.
+     - serious
+     - The PFD is held cleared while the pump is off and released on the
+       reference's falling edge. The model's PFD does the same.
+     - ``loop`` bench, first enabled cycles' UP and DN widths at every
+       corner
+     - yes

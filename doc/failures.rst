@@ -71,12 +71,54 @@ reference moves, extrapolates the divider edges, moves the reference source
 with ``alter`` and resumes. ``stop when`` must be cleared with ``delete all``
 before ``resume``, or the run stops again at once. At ff the resumed run
 failed with "time step too small" 2 ns later, at the first edge of the moved
-pulse train. The suspected cause, not yet checked, is that the altered
-source's edges never entered the breakpoint table, so the step met a 20 ps
-edge unprepared. This is open. The tt and ss runs passed the same point.
+pulse train. The bench no longer alters a source, and the entries below
+show that ff needed a shorter step in any case.
+
+**The ff abort was not only alter.** Without any ``alter``, the transistor
+run at ff still stopped with "time step too small" between pump pulses at a
+4.16 ps step bound. It runs at 3.5 ps, so the loop bench takes 60 steps a VCO
+period. The PFD and pump deck of ``model/blocks.py`` stalled the same way at
+ff at a 4 ps bound, and on a bare bench node, and now runs at 3.5 ps with
+0.5 fF on every bench node.
+
+**Placing the reference.** The ring and bias start on a reference edge, so
+shifting the whole reference shifts the divider with it. The bench runs the
+reference with short edges until the ring starts, places a separate 250 MHz
+train from a pre-run of the same deck, and matches the pre-run's divider
+edges to within 0.3 ps. No source changes during a run.
+
+**A correct loop overshoots inside the step run.** The differenced lag of the
+0.1 ns step crosses zero at cycle 14 or 15 with the redrawn ring, and at
+cycle 11 with the first one, so a sign check over all 12 cycles after the
+step fails a correct loop. ``wrong_sign_cycles`` judges the cycles until the
+differenced lag first changes sign, and also fails a cycle whose lag did not
+shrink, which catches a reversed VCO gain.
+
+**Transistor PFD and pump in the settling run.** With the behavioural VCO and
+divider and the PFD and pump on transistors, the run stopped with "time step
+too small" just after the first UP pulse ended, outside a 1.2 ns window of
+short steps after each reference edge. UP pulses last up to 1.7 ns there. A
+2 ns window runs, at about 2 CPU-seconds a nanosecond, so the settling run in
+CI uses the model's PFD and pump measured at the corner (see
+``signoff/pending``).
+
+**Reference inverters at ff, -40 C.** In the model the bench's reference
+inverters stalled the time step when a 50 ps step landed on a reference edge.
+The VCO module bounds the step to 5 ps for 80 ps around every reference edge
+of a plain pulse train.
 
 Model
 -----
+
+**Bias stand-in.** The model's bias is a stand-in measured on the bias cell
+at the corner (tap voltages, start-up delay, preset settling into the lf
+cell). Its first start-up delay, a clamped integrator node, left a singular
+operating point and, under KLU, twelve Newton iterations a step. An RC delay
+of the enable and 1 fF gate loads on psel_lo and psel_hi fixed it. The preset
+settling deck starts from an operating point with preset on and the filter
+held by ``.ic``, because a preset edge after the operating point stalled the
+time step at ss and ff.
+
 
 **Behavioural divider loaded its next period too early.** The model divider
 wrote the new period into the count it was still running, so every other P

@@ -32,6 +32,9 @@ NBAR_RESET = 19
 # edge releases the PFD's clear.
 PFD_WINDOW = 1.2e-9
 PFD_FALL_WINDOW = 0.2e-9
+REF_EDGE_WINDOW = 80e-12
+REF_EDGE_FALL_WINDOW = 50e-12
+REF_EDGE_STEP = 5e-12
 STROBE_STEP = 5e-12
 BIAS_DELAY_R = 1e6
 
@@ -283,6 +286,16 @@ def vco_model_line(coefficients, offset, vdd, reference=None, window=0.0, bias_s
         text += "\n+ start_time=0"
     if window == 0:
         text += f"\n+ strobe_step={STROBE_STEP:.3e}"
+    if window == 0 and reference is not None and reference.source is None:
+        # The bench's reference inverters stalled the time step at ff, -40 C when
+        # a 50 ps step landed on a reference edge, so the step is bounded briefly
+        # at every edge of a plain pulse train.
+        r = reference
+        shift_time = r.delay + (r.step_cycle - 0.5) * r.period if r.step and r.step_cycle > 0 else 1.0
+        text += (f"\n+ ref_window={REF_EDGE_WINDOW:.4e} ref_fall_window={REF_EDGE_FALL_WINDOW:.4e}"
+                 f" ref_step={REF_EDGE_STEP:.3e}"
+                 f"\n+ ref_delay={r.delay:.6e} ref_period={r.period:.6e}"
+                 f"\n+ ref_shift={r.step:.6e} ref_shift_time={shift_time:.6e}")
     if window > 0:
         r = reference
         shift_time = r.delay + (r.step_cycle - 0.5) * r.period if r.step and r.step_cycle > 0 else 1.0

@@ -292,8 +292,8 @@ STARTUP_STOP = 22e-9
 STARTUP_TOLERANCE = 2e-3
 TAP_TOLERANCE = 2e-3
 # The bias cell's start-up stalled the time step (time step too small) at a
-# 50 ps bound, and passes at 20 ps.
-STARTUP_STEP = 20e-12
+# 50 ps bound, and at 20 ps at ff with doubled wire loads. It passes at 5 ps.
+STARTUP_STEP = 5e-12
 # settling spans: preset from rest, then the high tap, then the low tap
 HIGH_AT = 200e-9
 LOW_AT = 400e-9

@@ -656,8 +656,8 @@ def settling_run(s, coefficients, band, vctrl, target, blocks):
     offsets = model_offsets(result, schedule, level, cycles)
     final = float(np.mean(offsets[-64:]))
     figures = {
-        "lock_error_ppm": measure.phase_frequency_ppm(time, columns["v(phase)"], stop - 64 * TREF,
-                                                      stop, RATIO * FREF),
+        "lock_error_ppm": measure.phase_frequency_ppm(time, columns["v(phase)"], time[-1] - 64 * TREF,
+                                                      time[-1], RATIO * FREF),
         "settled_offset_ns": final * 1e9,
         "settling_step_ns": (offsets[0] - final) * 1e9,
         "settling_ns": settling_cycle(offsets) * TREF * 1e9,

@@ -1,0 +1,373 @@
+import math
+
+import numpy as np
+import pytest
+
+import sequence
+
+F_NEW = 4.33125e9
+F_OLD = 4.8125e9
+TAU = 100e-9
+HOP = 1.0e-6
+STEP = 50e-12
+GRID = 1e-9
+WINDOW = sequence.WINDOW_CYCLES / sequence.FREF
+
+
+def phase_of(frequency_at, stop=3.0e-6):
+    """Accumulated phase in cycles of a frequency profile, by the trapezoid rule."""
+    time = np.arange(0.0, stop, STEP)
+    frequency = frequency_at(time)
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * STEP)])
+    return time, phase
+
+
+def hop_profile(start, target, tau=TAU):
+    def profile(time):
+        after = np.exp(-np.clip(time - HOP, 0.0, None) / tau)
+        return np.where(time < HOP, start, target + (start - target) * after)
+    return profile
+
+
+def measured_settle(time, phase, target, **options):
+    centres, frequency = sequence.window_frequency(time, phase, WINDOW, GRID)
+    return sequence.settle_time(centres, frequency, target, HOP, **options)
+
+
+# settling
+
+def exponential_settle(start, target, tau, tolerance=1e-4):
+    """Settling time of an exponential as a centred window average sees it."""
+    half = WINDOW / (2 * tau)
+    return tau * math.log(abs(start / target - 1) * math.sinh(half) / half / tolerance)
+
+
+@pytest.mark.parametrize("start, target", [(F_OLD, F_NEW), (F_NEW, F_OLD)])
+def test_exponential_settling_reads_its_known_time(start, target):
+    time, phase = phase_of(hop_profile(start, target))
+    expected = exponential_settle(start, target, TAU)
+    assert measured_settle(time, phase, target) == pytest.approx(expected, abs=3e-9)
+
+
+def test_twice_the_time_constant_reads_its_own_time():
+    slow = measured_settle(*phase_of(hop_profile(F_OLD, F_NEW, 2 * TAU)), F_NEW)
+    assert slow == pytest.approx(exponential_settle(F_OLD, F_NEW, 2 * TAU), abs=3e-9)
+    assert slow > 1.8 * measured_settle(*phase_of(hop_profile(F_OLD, F_NEW, TAU)), F_NEW)
+
+
+def test_tolerance_is_in_ppm():
+    time, phase = phase_of(hop_profile(F_OLD, F_NEW))
+    loose = measured_settle(time, phase, F_NEW, tolerance_ppm=200.0)
+    tight = measured_settle(time, phase, F_NEW)
+    assert tight - loose == pytest.approx(TAU * math.log(2), abs=3e-9)
+
+
+def test_ripple_at_the_reference_rate_averages_out():
+    def rippled(time):
+        return F_NEW * (1 + 2e-3 * np.sin(2 * np.pi * sequence.FREF * time))
+    time, phase = phase_of(rippled)
+    centres, frequency = sequence.window_frequency(time, phase, WINDOW, GRID)
+    assert np.max(np.abs(frequency / F_NEW - 1)) < 5e-6
+    assert sequence.settle_time(centres, frequency, F_NEW, HOP) == 0.0
+
+
+def test_late_reentry_counts_from_the_last_excursion():
+    def bumpy(time):
+        offset = np.select([(time >= HOP) & (time < HOP + 200e-9),
+                            (time >= HOP + 700e-9) & (time < HOP + 900e-9)], [1e-3, 5e-4], 0.0)
+        return F_NEW * (1 + offset)
+    time, phase = phase_of(bumpy)
+    centres, frequency = sequence.window_frequency(time, phase, WINDOW, GRID)
+    gap = (centres > HOP + 200e-9 + WINDOW / 2) & (centres < HOP + 700e-9 - WINDOW / 2)
+    assert np.all(np.abs(frequency[gap] / F_NEW - 1) < 1e-6)
+    # the window leaves the second bump once it overlaps it by less than a fifth
+    expected = 900e-9 + WINDOW / 2 - WINDOW / 5
+    assert sequence.settle_time(centres, frequency, F_NEW, HOP) == pytest.approx(expected, abs=2e-9)
+
+
+def test_wrong_target_never_settles():
+    time, phase = phase_of(hop_profile(F_OLD, F_NEW))
+    with pytest.raises(sequence.SequenceError):
+        measured_settle(time, phase, F_NEW * 2)
+
+
+def test_phase_running_backwards_never_settles():
+    time, phase = phase_of(hop_profile(F_OLD, F_NEW))
+    with pytest.raises(sequence.SequenceError):
+        measured_settle(time, -phase, F_NEW)
+
+
+def test_run_ending_just_after_entry_raises():
+    time, phase = phase_of(hop_profile(F_OLD, F_NEW), stop=HOP + 760e-9)
+    with pytest.raises(sequence.SequenceError):
+        measured_settle(time, phase, F_NEW)
+
+
+@pytest.mark.parametrize("damage", ["empty", "nan", "short", "unequal", "backwards"])
+def test_missing_or_garbled_phase_raises(damage):
+    time, phase = phase_of(hop_profile(F_OLD, F_NEW))
+    if damage == "empty":
+        time, phase = time[:0], phase[:0]
+    elif damage == "nan":
+        phase = phase.copy()
+        phase[len(phase) // 2] = np.nan
+    elif damage == "short":
+        time, phase = time[:100], phase[:100]
+    elif damage == "unequal":
+        phase = phase[:-5]
+    else:
+        time = time[::-1]
+    with pytest.raises(sequence.SequenceError):
+        measured_settle(time, phase, F_NEW)
+
+
+def test_no_samples_after_the_hop_raise():
+    centres = np.linspace(0.0, 0.9e-6, 100)
+    with pytest.raises(sequence.SequenceError):
+        sequence.settle_time(centres, np.full_like(centres, F_NEW), F_NEW, HOP)
+
+
+# lock time
+
+def logic_trace(rises, falls=(), stop=5e-6, vdd=0.7, edge=20e-12):
+    time = np.arange(0.0, stop, 1e-10)
+    level = np.zeros_like(time)
+    for rise in rises:
+        level = np.where(time >= rise, vdd, level)
+    for fall in falls:
+        level = np.where(time >= fall, 0.0, level)
+    kernel = max(int(edge / 1e-10), 1)
+    return time, np.convolve(level, np.ones(kernel) / kernel, mode="same")
+
+
+def test_lock_time_is_counted_from_the_release():
+    time, locked = logic_trace([2.3e-6])
+    assert sequence.lock_time(time, locked, 8e-9, 0.35) == pytest.approx(2.292e-6, abs=1e-9)
+
+
+def test_lock_time_takes_the_rising_edge():
+    time, locked = logic_trace([1.0e-6], falls=[2.5e-6])
+    with pytest.raises(sequence.SequenceError):
+        sequence.lock_time(time, 0.7 - locked, 8e-9, 0.35)
+
+
+def test_lock_lost_again_raises():
+    time, locked = logic_trace([2.3e-6], falls=[3.0e-6])
+    with pytest.raises(sequence.SequenceError):
+        sequence.lock_time(time, locked, 8e-9, 0.35)
+
+
+def test_never_locked_raises():
+    time, locked = logic_trace([])
+    with pytest.raises(sequence.SequenceError):
+        sequence.lock_time(time, locked, 8e-9, 0.35)
+
+
+def test_locked_before_release_raises():
+    time, locked = logic_trace([4e-9])
+    with pytest.raises(sequence.SequenceError):
+        sequence.lock_time(time, locked, 8e-9, 0.35)
+
+
+def test_bus_reads_msb_first():
+    time = np.array([0.0, 1e-9])
+    columns = {"time": time, "b3": np.full(2, 0.7), "b2": np.zeros(2), "b1": np.zeros(2),
+               "b0": np.full(2, 0.7)}
+    assert sequence.bus_value(columns, ["b3", "b2", "b1", "b0"], 0.5e-9, 0.35) == 9
+    with pytest.raises(sequence.SequenceError):
+        sequence.bus_value(columns, ["b4", "b3"], 0.5e-9, 0.35)
+
+
+# hop choice
+
+def linear_band(low, high):
+    """(f0, f1, f2) of a straight band from low at 0.2 V to high at 0.5 V."""
+    return (0.5 * (low + high), (high - low) / 0.3, 0.0)
+
+
+def test_divide_words():
+    assert sequence.divide_words(17.325) == (17, 21299)
+    assert sequence.divide_words(19.25) == (19, 16384)
+
+
+def test_lock_point_starts_the_hop_down_when_up_leaves_the_range():
+    hop = sequence.choose_hop(linear_band(4.0e9, 5.6e9), F_OLD)
+    assert not hop.extra_hop
+    assert hop.start == 19.25
+    assert hop.end == pytest.approx(17.5, abs=1 / 65536)
+    assert hop.ratio == pytest.approx(1 / 1.1, abs=1e-5)
+
+
+@pytest.mark.parametrize("band, expected", [((3.3e9, 4.5e9), 1.1), ((3.0e9, 4.2e9), 1 / 1.1)])
+def test_lock_point_hop_takes_the_direction_with_more_room(band, expected):
+    hop = sequence.choose_hop(linear_band(*band), 3.75e9)
+    assert not hop.extra_hop and hop.start == 15.0
+    assert hop.end == pytest.approx(15.0 * expected, abs=1 / 65536)
+
+
+def test_band_without_a_pair_at_the_lock_point_takes_an_extra_hop():
+    fit = linear_band(4.414e9, 5.625e9)
+    hop = sequence.choose_hop(fit, F_OLD)
+    assert hop.extra_hop
+    low, high = sorted((hop.start, hop.end))
+    assert high / low == pytest.approx(1.1, abs=1e-5)
+    assert sequence.band_frequency(fit, 0.22) <= low * sequence.FREF
+    assert high * sequence.FREF <= 5.0e9
+    # the start is the end nearer the lock point, here the upper one
+    assert hop.start == high and hop.ratio == pytest.approx(1 / 1.1, abs=1e-5)
+    assert 4.95e9 < hop.start * sequence.FREF
+
+
+@pytest.mark.parametrize("lock, up", [(3.0e9, True), (4.8e9, False)])
+def test_extra_hop_starts_from_the_end_nearer_the_lock(lock, up):
+    hop = sequence.choose_hop(linear_band(3.3e9, 4.5e9), lock)
+    assert hop.extra_hop
+    assert (hop.end > hop.start) == up
+    assert max(hop.ratio, 1 / hop.ratio) == pytest.approx(1.1, abs=1e-5)
+
+
+def test_pair_keeps_its_vctrl_margin():
+    # down from the lock point lands at 0.219 V, inside the window but not the margin
+    fit = linear_band(4.3e9, 5.5e9)
+    assert 0.2 < (F_OLD / 1.1 - 4.3e9) / 4e9 + 0.2 < 0.22
+    hop = sequence.choose_hop(fit, F_OLD)
+    assert hop.extra_hop
+    for ratio in (hop.start, hop.end):
+        vctrl = (ratio * sequence.FREF - 4.3e9) / 4e9 + 0.2
+        assert 0.22 <= vctrl <= 0.48
+
+
+def test_band_without_a_10pct_pair_raises():
+    with pytest.raises(sequence.SequenceError):
+        sequence.choose_hop(linear_band(4.5e9, 4.9e9), F_OLD)
+    with pytest.raises(sequence.SequenceError):
+        sequence.choose_hop(linear_band(4.7e9, 5.6e9), F_OLD)
+
+
+def test_falling_band_fit_raises():
+    with pytest.raises(sequence.SequenceError):
+        sequence.choose_hop(linear_band(5.6e9, 4.0e9), F_OLD)
+
+
+# hop figures
+
+def hop_waves(start, target):
+    time, phase = phase_of(hop_profile(start, target))
+    return {"time": time, "v(phase)": phase}
+
+
+@pytest.mark.parametrize("start, target", [(F_OLD, F_NEW), (F_NEW, F_OLD)])
+def test_hop_figures_from_a_settled_start(start, target):
+    hop = sequence.Hop(start / sequence.FREF, target / sequence.FREF, True)
+    figures, _ = sequence.measure_hop(hop_waves(start, target), hop, HOP, settled_before=True)
+    assert figures["hop_from_ghz"] == pytest.approx(start / 1e9)
+    assert figures["hop_to_ghz"] == pytest.approx(target / 1e9)
+    assert figures["hop_ratio"] == pytest.approx(target / start)
+    assert figures["hop_settle_us"] == pytest.approx(
+        exponential_settle(start, target, TAU) * 1e6, abs=3e-3)
+
+
+def test_hop_from_an_unsettled_start_raises():
+    hop = sequence.Hop(F_OLD * 1.001 / sequence.FREF, F_NEW / sequence.FREF, True)
+    waves = hop_waves(F_OLD, F_NEW)
+    with pytest.raises(sequence.SequenceError):
+        sequence.measure_hop(waves, hop, HOP, settled_before=True)
+    assert sequence.measure_hop(waves, hop, HOP)[0]["hop_settle_us"] > 0
+
+
+def test_lock_vctrl_is_the_window_mean():
+    time = np.linspace(0.0, 1e-6, 10001)
+    vctrl = 0.3 + 0.01 * np.sin(2 * np.pi * sequence.FREF * time)
+    assert sequence.lock_vctrl(time, vctrl, 1e-6) == pytest.approx(0.3, abs=1e-4)
+    with pytest.raises(sequence.SequenceError):
+        sequence.lock_vctrl(time, vctrl, 2e-6)
+
+
+# decks
+
+DECK = ("title\n.model vco_model tupelo_vco_divider vdd=0.7 vc=0.35\n+ f0_0=1e9\n"
+        "nvco vctrl vco_model\nv1 a 0 1\n.tran 1p 1u 0 20p uic\n"
+        ".control\nsave v(a)\nrun\nrusage all\n.endc\n.end\n")
+
+
+def test_reference_edges_get_a_step_window():
+    lines = sequence.edit_deck(DECK).splitlines()
+    window = lines.index("+ f0_0=1e9") + 1
+    assert lines[window].startswith("+ ref_window=8e-11 ")
+    assert "ref_delay=5.000000e-10 ref_period=4.000000e-09" in lines[window]
+    assert lines[window + 1].startswith("nvco ")
+    own = DECK.replace("+ f0_0=1e9", "+ f0_0=1e9 ref_window=2e-9")
+    assert sequence.edit_deck(own) == own
+    with pytest.raises(sequence.SequenceError):
+        sequence.edit_deck(DECK.replace(".model vco_model", ".model other"))
+
+
+def test_deck_edit_needs_its_line():
+    with pytest.raises(sequence.SequenceError):
+        sequence.replace_once("vref ref 0 1\n", "bpump 0 vctrl", "x")
+    with pytest.raises(sequence.SequenceError):
+        sequence.edit_deck(DECK.replace("\nrun\n", "\n"), [("after", 1e-9)], stop=1e-6)
+
+
+def test_staged_run_starts_once_and_guards_each_resume():
+    text = sequence.edit_deck(DECK, [("when", "v(locked) > 0.35"), ("after", 2e-7)],
+                              extra=["rload a 0 1k"], stop=1e-6)
+    lines = text.splitlines()
+    assert lines.index("rload a 0 1k") < lines.index(".tran 1p 1u 0 20p uic")
+    assert lines.count("run") == 1 and lines.count("resume") == 1
+    assert lines.index("stop when v(locked) > 0.35") < lines.index("run")
+    resume = lines.index("resume")
+    assert lines[resume - 2].startswith("if tupelo_now < 9.99999")
+    assert lines[resume - 1] == "if tupelo_first < tupelo_now"
+    assert lines.index("let tupelo_first = 5.000000e-07") < lines.index("run")
+    assert "let tupelo_until = tupelo_now + 2.000000e-07" in lines
+
+
+def test_unknown_stage_raises():
+    with pytest.raises(sequence.SequenceError):
+        sequence.staged_run([("until", 1e-9)], 1e-6)
+
+
+# hop time
+
+def test_hop_time_takes_the_reading_next_to_the_lock():
+    locked = 2.956536e-6
+    assert sequence.hop_time("tupelo_cosim: hop at 3212521000 ps to nint=17\n", locked) == \
+        pytest.approx(3.212521e-6)
+    assert sequence.hop_time("tupelo_cosim: hop at 3212521 ps to nint=17\n", locked) == \
+        pytest.approx(3.212521e-6)
+
+
+@pytest.mark.parametrize("log", ["tupelo_cosim: nint=19\n",
+                                 "tupelo_cosim: hop at 4212521 ps\n",
+                                 "tupelo_cosim: hop at 3212521 ps\ntupelo_cosim: hop at 3212521 ps\n"])
+def test_missing_or_misplaced_hop_raises(log):
+    with pytest.raises(sequence.SequenceError):
+        sequence.hop_time(log, 2.956536e-6)
+
+
+# logs
+
+FINISHED = ("Transient analysis time = 60.5\nTransient analysis time = 20.25\n"
+            "TUPELO_MODEL_DONE\n")
+
+
+def test_log_cpu_adds_the_stages():
+    assert sequence.log_cpu(FINISHED, "model.log") == pytest.approx(80.75)
+
+
+@pytest.mark.parametrize("damage", [
+    "doAnalyses: TRAN:  Timestep too small; time = 1.5685e-06\n\nsimulation aborted\n",
+    "run simulation(s) aborted\n",
+    "Error: no such vector v(locked)\n",
+    "tupelo_divider_model: ERROR cycle 12\n",
+])
+def test_aborted_or_faulty_run_raises(damage):
+    with pytest.raises(sequence.SequenceError):
+        sequence.log_cpu(damage + FINISHED, "model.log")
+
+
+@pytest.mark.parametrize("log", ["Transient analysis time = 60.5\n", "TUPELO_MODEL_DONE\n", ""])
+def test_unfinished_log_raises(log):
+    with pytest.raises(sequence.SequenceError):
+        sequence.log_cpu(log, "model.log")
