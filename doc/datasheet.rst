@@ -86,18 +86,43 @@ synchronous port (``addr``, ``wdata``, ``write``).
      - [1:0] pump offset code
    * - 5
      - LOCKCFG
-     - [15:0] stored, not used yet
+     - [3:0] count tolerance of a lock window, [7:4] good windows before
+       LOCKED; reset value 0x21
    * - 6
      - STATUS
      - [0] locked, [1] search_fail, [2] loss_of_lock, [6:3] band,
-       [9:7] state (0 off, 1 preset, 2 search, 3 run, 4 start)
+       [9:7] state (0 off, 1 preset, 2 search, 3 run, 4 start, 5 edge
+       recount, 6 search failed, 7 arm)
+
+Start-up
+--------
 
 After enable the sequencer waits 16 reference cycles in START for the bias to
-settle (the bias starts within 9 ns at every corner). With the band override
-it then enables the pump, with the modulator already running on the full N,
-because the host has preset the loop. Band search and lock detection are not
-built yet, so without the override the sequencer stops in SEARCH with the
-filter preset.
+settle (the bias starts within 9 ns at every corner). It then presets vctrl
+and vc1 to vmid for 48 cycles (192 ns), which covers the preset's settling
+into the filter at ss (73 ns from rest, ``runs/preset_settle.txt``).
+
+Band search makes four successive-approximation decisions and a fifth that
+keeps whichever of the last two bands counts nearer the target. Each decision
+waits 8 cycles and counts divider edges over 64 reference cycles with the
+modulator held, against 64·N/NINT. A search that ends on the top or bottom
+band short of its target counts once more with vctrl preset to the window's
+edge (psel_hi or psel_lo), and sets SEARCH_FAIL only if the target is out of
+reach there too. SEARCH_FAIL leaves the pump off.
+
+In ARM the preset still holds while the modulator and the offset start on the
+full N. The pump is then enabled in gear (four times the current, half of R1
+shorted) for 128 cycles. LOCKED rises after two 64-cycle windows whose count
+is within the LOCKCFG tolerance of the expected one with no cycle slip. A slip
+counts only when the running difference of reference and divider edges has
+moved by two, since the modulator moves single divider edges across
+reference edges in fractional mode. A slip or a window off by two or more
+clears LOCKED and sets loss_of_lock. A write of new N words (a hop) takes
+effect at the next divider cycle with gear for 128 cycles and no new search.
+
+With the band override the sequencer skips the preset and the search and
+enables the pump after the bias wait, with the modulator already on the full
+N, because the host has preset the loop.
 
 Offset width
 ------------
@@ -137,8 +162,9 @@ Block figures
 -------------
 
 Figures from each block's own testbench on its schematic, at tt unless noted.
-The ring figures come from ``model/ring.py``, the others from block decks run
-while the blocks were designed (not part of CI).
+The ring figures come from the ``ring`` bench (``model/ring.py --bench``) and
+the lock point from the ``model`` bench, the others from block decks run while
+the blocks were designed (not part of CI).
 
 .. list-table::
    :header-rows: 1
@@ -150,19 +176,29 @@ while the blocks were designed (not part of CI).
      - ff
    * - ring
      - lowest band at 0.2 V, highest band at 0.5 V
-     - 1.364, 7.353 GHz
-     - 0.799, 5.464 GHz
-     - 2.385, 9.454 GHz
+     - 1.381, 7.846 GHz
+     - 1.084, 7.013 GHz
+     - 1.936, 8.870 GHz
+   * - ring
+     - largest over smallest Kvco/f along the window, Kvco/f at 0.35 V
+     - 1.21, 1.02 /V
+     - 1.30, 0.85 /V
+     - 1.18, 1.13 /V
    * - ring
      - band and vctrl for 4.8125 GHz, Kvco there
-     - 13, 0.378 V, 7.73 GHz/V
-     - 15, 0.345 V, 6.94 GHz/V
-     - 10, 0.339 V, 9.78 GHz/V
+     - 13, 0.342 V, 4.95 GHz/V
+     - 14, 0.301 V
+     - 11, 0.361 V
    * - ring
-     - power at 4.8125 GHz
-     - 0.565 mW
+     - power at 4.80 GHz (band 13, 0.34 V)
+     - 0.270 mW
      -
      -
+   * - cp
+     - UP current at 0.2, 0.35, 0.5 V
+     - 37.3, 39.7, 40.5 µA
+     - 30.7, 33.2, 34.0 µA
+     - 47.1, 50.0, 51.1 µA
    * - bias
      - unit current, start-up from en, power
      - 10.0 µA, 0.7 ns, 53 µW
@@ -173,6 +209,12 @@ while the blocks were designed (not part of CI).
      - 10.01 µA
      - 10.06 µA
      - 10.07 µA
+   * - bias
+     - preset settling into the filter from rest, to the high tap, to the
+       low tap
+     - 52.7, 32.1, 40.0 ns
+     - 71.5, 55.0, 63.0 ns
+     - 33.3, 16.4, 21.7 ns
    * - lf
      - preset switch leakage at 0.5 V, 125 °C
      -
@@ -184,8 +226,8 @@ while the blocks were designed (not part of CI).
      - 7.5, 6.5 ps, 50.9% (5 GHz)
      - 3.6, 3.3 ps, 50.5% (5 GHz)
 
-The Kvco at the lock point is about 1.6 times the plan's 4.8 GHz/V, because
-the tuning curve is S-shaped (see ``doc/plots/tuning_tt.png``). The loop's
-bandwidth must be judged from the measured Kvco; the ``model`` bench that does
-so is not built yet.
-
+The ring's starving current is a fixed share mirrored from the bias plus a
+share from a degenerated transconductor driven by vctrl, so its tuning is
+close to affine and Kvco/f falls as 1/f along each band
+(``doc/plots/tuning.png``). The loop's bandwidth is judged from the measured
+Kvco and pump current at every corner by the ``model`` bench.

@@ -23,6 +23,8 @@ TREF = 1 / FREF
 BANDS = 16
 WINDOW = (0.2, 0.5)
 NINT_RANGE = (10, 20)
+# the slowed ring's top band reaches this share of 4.8125 GHz at 0.5 V
+UNREACHABLE_SHARE = 0.9
 WORKERS = 3
 CORNERS = ("tt", "ss", "ff")
 
@@ -181,6 +183,16 @@ def recount_target(fits, vmid, top):
     return ratio, fractional
 
 
+def registered(ratio):
+    """True where the integer part of N lies in the NINT register's range."""
+    return NINT_RANGE[0] <= math.floor(ratio) <= NINT_RANGE[1]
+
+
+def scaled(fits, scale):
+    """Fitted ring coefficients with every frequency multiplied by scale."""
+    return {band: tuple(scale * value for value in values) for band, values in fits.items()}
+
+
 def unreachable_ratio(fits, margin=0.05):
     """The nearest integer N, 7 to 24, beyond an end band's window edge by margin, or None."""
     top = behavioural.frequency(fits, BANDS - 1, WINDOW[1])
@@ -203,7 +215,7 @@ class Case:
     new N after lock) or skew (integer mode with the divider edge moved
     against the reference edge at the logic). recount names the preset tap
     that the search must use at a window edge, or "none", and None leaves it
-    unchecked.
+    unchecked. scale multiplies every frequency of the corner's ring table.
     """
     name: str
     corner: str
@@ -218,6 +230,7 @@ class Case:
     hop_ratio: float = None
     skew: float = 0.0
     max_step: float = 50e-12
+    scale: float = 1.0
 
     @property
     def target(self):
@@ -261,7 +274,10 @@ def build_cases(fits, vmid):
 
     Every case runs on the ring table of its own corner,
     tests/cases/ring_table_<corner>.txt, which model/ring.py printed from the
-    ring schematic at that corner.
+    ring schematic at that corner. Where no target in the register's range
+    needs the edge recount or fails calibration on those tables, the case runs
+    on the ss table scaled down (a ring slower than the corner's), so that
+    N = 19.25 lies beyond the top band's vmid frequency or out of its reach.
     """
     cases = []
     for name, corner, ratio in (("range_low_ff", "ff", 10.0), ("range_high_ss", "ss", 20.0),
@@ -278,22 +294,37 @@ def build_cases(fits, vmid):
     for corner, top in (("ss", True), ("ff", False)):
         tap = "psel_hi" if top else "psel_lo"
         target = recount_target(fits[corner], vmid[corner], top)
-        if target is not None and not any(case.recount == tap for case in cases):
+        if (target is not None and registered(target[0])
+                and not any(case.recount == tap for case in cases)):
             ratio, fractional = target
             cases.append(Case(f"edge_recount_{'top' if top else 'bottom'}_{corner}", corner,
                               ratio, fractional=fractional, expected_band=BANDS - 1 if top else 0,
                               recount=tap))
     if not any(case.recount in ("psel_hi", "psel_lo") for case in cases):
-        raise CaseError("no target needs the edge recount at ss or ff")
+        top_vmid = behavioural.frequency(fits["ss"], BANDS - 1, vmid["ss"])
+        top_edge = behavioural.frequency(fits["ss"], BANDS - 1, WINDOW[1])
+        scale = 19.25 * FREF / (0.5 * (top_vmid + top_edge))
+        target = recount_target(scaled(fits["ss"], scale), vmid["ss"], True)
+        if target is None or not registered(target[0]):
+            raise CaseError("no target needs the edge recount, even on the slowed ss ring")
+        ratio, fractional = target
+        cases.append(Case("edge_recount_top_ss_slow", "ss", ratio, fractional=fractional,
+                          expected_band=BANDS - 1, recount="psel_hi", scale=scale))
 
     for corner in ("ss", "ff"):
         ratio = unreachable_ratio(fits[corner])
-        if ratio is not None:
+        if ratio is not None and registered(ratio):
             cases.append(Case(f"search_fail_{corner}", corner, float(ratio), kind="fail",
                               fractional=False, stop=3.0e-6))
             break
     else:
-        raise CaseError("every integer N from 7 to 24 is within reach at ss and ff")
+        scale = UNREACHABLE_SHARE * 19.25 * FREF / behavioural.frequency(fits["ss"], BANDS - 1,
+                                                                          WINDOW[1])
+        ratio = unreachable_ratio(scaled(fits["ss"], scale))
+        if ratio is None or not registered(ratio):
+            raise CaseError("every N in the register's range is within reach, even on the slowed ss ring")
+        cases.append(Case("search_fail_ss_slow", "ss", float(ratio), kind="fail", fractional=False,
+                          stop=3.0e-6, scale=scale))
 
     band, vctrl = lock_point(fits["tt"], 19.25 * FREF)
     cases.append(Case("pull_2pct_tt", "tt", 19.25, kind="pull", band=band, start_vctrl=vctrl,
@@ -548,15 +579,16 @@ def skew_problems(case, waves):
 def run_case(case, workdir, headers, fits, parts, vdd):
     folder = pathlib.Path(workdir) / case.name
     try:
-        text = case_deck(case, headers[case.corner], fits[case.corner], parts[case.corner],
-                         vdd[case.corner])
+        text = case_deck(case, headers[case.corner], scaled(fits[case.corner], case.scale),
+                         parts[case.corner], vdd[case.corner])
         waves, log, cpu = sequence.run_deck(folder, text, behavioural.VCO_OSDI,
                                             behavioural.MODEL_VVP)
         passed, detail = check(case, Waves(waves, vdd[case.corner]), log)
     except (CaseError, behavioural.ModelError, sequence.SequenceError, measure.MeasureError,
             OSError) as error:
         return case.name, False, f"{case.corner}: run failed: {error}"
-    return case.name, passed, f"{case.corner}, N = {case.ratio:.5f}: {detail} ({cpu:.0f} CPU s)"
+    table = case.corner if case.scale == 1.0 else f"{case.corner} table x {case.scale:.3f}"
+    return case.name, passed, f"{table}, N = {case.ratio:.5f}: {detail} ({cpu:.0f} CPU s)"
 
 
 def prepare(workdir):

@@ -246,3 +246,17 @@ def test_edge_order_ignores_a_reference_edge_at_the_end_of_the_run():
     cut = logic_cases.Waves({name: waves.columns[name][keep] for name in names}, VDD)
     case = logic_cases.Case("skew", "tt", 19.0, kind="skew", skew=30e-12)
     assert logic_cases.skew_problems(case, cut) == []
+
+
+def test_register_range_of_a_target():
+    assert logic_cases.registered(10.0) and logic_cases.registered(20.99)
+    assert not logic_cases.registered(9.99) and not logic_cases.registered(21.0)
+
+
+def test_scaled_table_moves_every_band():
+    fits = {0: (1.0e9, 2.0e9, 1.0e8), 15: (6.0e9, 5.0e9, -2.0e8)}
+    slow = logic_cases.scaled(fits, 0.5)
+    for band in fits:
+        for vctrl in (0.2, 0.35, 0.5):
+            assert behavioural.frequency(slow, band, vctrl) == pytest.approx(
+                0.5 * behavioural.frequency(fits, band, vctrl))
