@@ -4,6 +4,7 @@ import argparse
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import tempfile
@@ -208,6 +209,8 @@ def main(argv=None):
 
     print(f"cases = {len(cases)}")
     print(f"failures = {sum(not passed for _, passed, _ in cases)}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
 
 
 def report(cases):
