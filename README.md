@@ -6,13 +6,15 @@ many-core accelerator, designed on the ASAP7 FinFET kit. It multiplies a
 1-1-1 modulator dithers the divide value in steps of 250 MHz / 2^16, and an
 integer mode holds it at zero. The loop is a charge-pump PLL with a
 three-stage current-starved ring whose coarse frequency comes from a 4-bit
-capacitor bank. In fractional mode the pump adds a fixed DN pulse at each
-reference edge, so the loop settles with UP pulses of that width and the
-pump never works across the point where UP and DN swap. That keeps pump
-mismatch from folding the modulator's shaped noise back into the band.
+capacitor bank and whose fine frequency is near-linear in vctrl. In
+fractional mode the pump adds a fixed DN pulse at each reference edge, so the
+loop settles with UP pulses of that width and the pump never works across the
+point where UP and DN swap. That keeps pump mismatch from folding the
+modulator's shaped noise back into the band.
 
 The supply is 0.7 V ±5% over -40 to 125 °C. This is a pre-layout design on
-predictive models.
+predictive models. At start-up the logic finds the band itself, presets the
+filter, locks in gear and reports LOCKED.
 
 ## Block diagram
 
@@ -20,55 +22,77 @@ predictive models.
             +-------+  up/dn  +------+ ipump +--------+ vctrl +------------------+  ckp/ckn  +--------+
  ref_in --->|  pfd  |-------->|  cp  |------>|   lf   |------>| ring (4-bit bank)|---------->| clkbuf |--> clk_out (20 fF)
             +-------+         +------+       +--------+       +------------------+     |     +--------+
-                ^             ofs, gear ^    gear, preset ^          ^ band[3:0]       |
-                |  div_out     +----------------------------------------------+   +-----------+
-                +--------------|  logic: sequencer, registers, MASH 1-1-1     |<--|  divider  |
-                               |  (band search, lock detect to come)          |-->|  7 to 24  |
+              ^  ^ en         ofs, gear ^    gear, preset ^          ^ band[3:0]       |
+              |  |  div_out    +----------------------------------------------+   +-----------+
+              |  +-------------|  logic: sequencer, band search, lock detect,  |<--|  divider  |
+              +----------------|  registers, MASH 1-1-1 (d_cosim in sim)      |-->|  7 to 24  |
                                +----------------------------------------------+ P +-----------+
-  bias (beta multiplier) feeds cp, ring and the vmid preset
+  bias (beta multiplier) feeds cp, ring and the vmid and window-edge presets
 ```
 
 ## Results
 
-Figures from the schematic netlists (estimated wire loads, no layout), at
-the typical corner unless noted. Each names the run that made it. The full
-table of every row at every corner is written by `signoff run` to
-`build/signoff/tupelo/spec/table.md`.
+Every figure comes from the schematic netlists (estimated wire loads on every
+local net, no layout) or from the behavioural model fitted to them at the same
+corner, as the Source column says. The figures are those of the `signoff run`
+of commit fce21dc, made from a clean clone by `.ci/run` on this machine (8
+cores), which writes the whole table of every row at every corner to
+`build/signoff/tupelo/spec/table.md`. The doubled-wire column names its worst
+corner.
 
-| Row | Limit | Figure | Run | Source |
-|---|---|---|---|---|
-| 1. Range, lowest band at 0.2 V | at most 2.5 GHz | 1.364 (tt), 0.799 (ss), 2.385 (ff) GHz | `ring` bench | schematic |
-| 1. Range, highest band at 0.5 V | at least 5.0 GHz | 7.353 (tt), 5.464 (ss), 9.454 (ff) GHz | `ring` bench | schematic |
-| 1. Band overlap | at least 10% | 53.3 (tt), 24.6 (ss), 76.1 (ff) % | `ring` bench | schematic |
-| Lock on transistors, tt | at most 100 ppm | -28.4 ppm (ss 328 ppm, tt with wires doubled 214 ppm) | `loop` bench in `signoff run`, 0.5 µs of closed loop | schematic |
-| 8. Power at 4.8125 GHz, tt | at most 20 mW | 0.803 mW (0.821 with wires doubled) | `loop` bench in `signoff run` | schematic |
-| Divider counts across 7/8 and 15/16 | 0 miscounts | 0 at tt, ss and ff | `divider` bench | schematic |
-| Logic outputs unknown after reset | 0 | 0 | `logic` bench (Icarus) | RTL |
-| 2 to 7, model agreement, lock at every corner, logic bench, flow | | not built yet | see `signoff/pending` | |
+| Row | Limit | tt | ss | ff | Worst, wires doubled | Run | Source |
+|---|---|---|---|---|---|---|---|
+| 1. Range, lowest band at 0.2 V | at most 2.5 GHz | 1.381 | 1.084 | 1.936 | 1.931 (ff) | `ring` | schematic |
+| 1. Range, highest band at 0.5 V | at least 5.0 GHz | 7.846 | 7.013 | 8.870 | 6.627 (ss) | `ring` | schematic |
+| 1. Band overlap | at least 10% | 39.4 | 19.2 | 62.2 | 22.1 (ss) | `ring` | schematic |
+| Kvco/f, largest over smallest along the window (project row) | at most 1.4 | 1.211 | 1.299 | 1.182 | 1.300 (ss) | `ring` | schematic |
+| 2. Cold start to LOCKED, band search included | at most 5 µs | 2.949 | 2.953 | 2.949 | 2.953 (ss, ff) | `sequence` | model |
+| 3. 10% hop within one band, to 100 ppm | at most 1 µs | **1.094** | 0.869 | **1.153** | **1.237** (ff) | `sequence` | model |
+| 4. Bandwidth at the lock point | 6 to 14 MHz | 9.77 | 8.28 | 10.65 | 8.21 (ss) | `model` | model (measured Kvco, Icp, R, C) |
+| 4. Bandwidth over the lock band's window (project rows) | 6 to 14 MHz | 6.87 to 9.90 | 6.64 to 8.51 | 7.01 to 10.77 | | `model` | model (measured Kvco, Icp, R, C) |
+| 4. Peaking at the lock point | at most 2 dB | 1.07 | 0.95 | 1.37 | 1.38 (ff) | `model` | model (measured Kvco, Icp, R, C) |
+| 8. Power at 4.8125 GHz | at most 20 mW | 0.508 | | | 0.527 (tt) | `loop`, twin of the transistor run | schematic |
+| Lock, mean frequency error over 64 cycles | at most 100 ppm | 7.07 | 3.16 | no figure | | `loop`, settling run | model fitted at the corner |
+| Divider periods off the P sequence (project row) | 0 | 0 | 0 | no figure | | `loop`, transistor run | schematic |
+| Cycles corrected with the wrong sign (project row) | 0 | 0 | 0 | no figure | | `loop`, transistor run and twin | schematic |
+| Achieved phase step (project row) | 0.08 to 0.12 ns | 0.1001 | 0.0999 | no figure | | `loop`, transistor run and twin | schematic |
+| Model against transistors on the phase step | at most 20% | 5.88 | 3.96 | no figure | | `loop`, model replay | model and schematic |
+| Logic bench failures | 0 | 0 of 26 | | | | `logic`, run once | RTL and model |
+| Logic outputs unknown after reset | 0 | 0 | | | | `logic`, Icarus | RTL |
+| Divider counts across 7/8 and 15/16 (project row) | 0 | 0 | 0 | 0 | | `divider` | schematic |
 
-The lock run starts from the band and vctrl that its own ring sweep finds
-(band 13, 0.378 V at tt), presets vctrl and vc1 there, and starts the
-reference 0.5 ns away from the settled phase, with tos included. An earlier
-run with 0.4 µs of closed loop (736 FinFETs, before the divider and pump were
-trimmed) still read 543 ppm: the pump's enable then gated its source bias,
-which settled in 20 to 40 ns with DN ahead of UP, and the loop spent its first
-100 ns recovering from the dip. That run took 3888 CPU seconds for 170,523
-time steps, about 23 ms a step. The pump now steers both currents to its dummy
-branch while disabled, with its sources always biased, and the CI run at tt
-(464 FinFETs) took 2922 CPU seconds for 205,655 time steps. Its phase step at
-loop closure came out at 0.18 ns rather than 0.5 ns, because the bench
-extrapolates the divider edges across the modulator's wander. At ff the run
-aborts 2 ns after the reference is moved; both are in `signoff/pending`.
+Misses are in bold. At ff the loop bench gave no figure in that run: its
+transistor step run stopped with "time step too small" at 77.2 ns under a
+3.46 ps step bound, so lock, model agreement and the transistor-run rows are
+open at ff (a settling run made directly at ff read 7.75 ppm). The logic
+bench figure is from `model/logic_bench.py` at commit e524d71, after its two
+calibration cases moved into the register's range; the clean-clone run above
+still had them outside it and read 2 failures.
 
-Plots: `doc/plots/tuning_tt.png` shows the ring's 16 tuning curves on the
-schematic at tt, made by `python3 model/ring.py --corner tt --vctrl 0.2 0.25
-0.3 0.35 0.4 0.45 0.5 --plot doc/plots/tuning_tt.png`. `make loop` writes the
-lock transient to `doc/plots/lock_tt.png`; no such run has been committed yet.
+Rows not in the table (jitter, reference spur, pump mismatch, the logic's
+flow) are not built yet and stand in `signoff/pending` with their reasons, as
+does every other open item.
 
-A transistor lock run takes more than 30 minutes a corner, so CI's run has
-0.5 µs of closed loop and `make loop` has 1 µs at tt; both facts stand in
-`signoff/pending`.
+The lock rows use the specification's two-run form at every corner, because
+the whole transistor loop costs about 5 CPU-seconds a nanosecond. The settling
+run has the ring and divider behavioural, fitted to the ring bench at that
+corner, and the PFD, pump and bias of the model with parameters measured on
+their transistors at that corner; it starts 0.5 ns from the settled phase and
+runs 2 µs. The transistor run has every block on transistors, starts in lock,
+moves the reference by 0.1 ns at cycle 4 and runs 16 reference cycles beside a
+twin without the step; its checks are taken on the difference of the two.
 
+The ring's tuning curves at tt, ss and ff (schematic, made by
+`python3 model/ring.py --plot-tables` from three `model/ring.py --bench
+--table` runs):
+
+![Ring tuning curves at tt, ss and ff](doc/plots/tuning.png)
+
+The loop bench at tt, made by `make loop`: the settling run (model fitted at
+tt) and the transistor run's response to the 0.1 ns phase step, taken on the
+difference from its twin, with the model's replay beside it:
+
+![Loop bench at tt](doc/plots/loop_tt.png)
 
 ## Using it
 
@@ -77,17 +101,27 @@ come with the machine image; `make` creates a Python venv in `build/`):
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds everything and runs the closed loop on transistors at the typical corner, fractional N = 19.25, writing `doc/plots/lock_tt.png` |
-| `make test` | builds everything, runs the pytest suite and `signoff run signoff/tupelo.toml`, and prints `signoff/pending` (this is what `.ci/run` calls) |
+| `make loop` | builds everything and runs the loop bench at the typical corner in its two-run form (fractional N = 19.25), writing `doc/plots/loop_tt.png` |
+| `make test` | builds everything, runs the pytest suite beside `signoff run signoff/tupelo.toml`, and prints each bench's CPU time and `signoff/pending` (this is what `.ci/run` calls) |
 
 The project needs the `signoff` command of this machine. It is the project's
 sign-off: only a last line of `SIGNOFF PASS` means signed off. While rows of
 the specification are still open, the run ends in `SIGNOFF OPEN` and every
 open item stands in `signoff/pending` with its reason.
 
-Other targets: `make netlist` (xschem leaf cells to `build/netlist/`, with the
-estimated wire load on every local net), `make rtl` (Icarus builds of the
-logic for `d_cosim`), `make va` (the model's Verilog-A ring), `make schematics`
+The clean-clone run of `.ci/run` named above took @CIMIN@ minutes on this
+machine's 8 cores, over the 30 to 40 minutes aimed at. Every bench prints its
+CPU time (`cpu_s`), and `make test` lists them. The loop bench costs about 35
+CPU-minutes a corner (the transistor run, its twin and their pre-run), the
+ring bench about 11, the sequence bench about 12 and the logic bench about
+25.
+
+Other targets: `make loop-full` (the whole transistor loop at tt for 1.5 µs
+from the preset with a 0.5 ns phase step, about three hours of one core; it
+writes `runs/loop_tt.txt` and `doc/plots/lock_tt.png` and gates nothing),
+`make netlist` (xschem leaf cells to `build/netlist/`, with the estimated wire
+load on every local net), `make rtl` (Icarus builds of the logic for
+`d_cosim`), `make va` (the model's Verilog-A VCO), `make schematics`
 (regenerates the leaf-cell schematics from `analog/draw/`).
 
 ## Layout of the repository
@@ -95,9 +129,9 @@ logic for `d_cosim`), `make va` (the model's Verilog-A ring), `make schematics`
 | Folder | Contents |
 |---|---|
 | `analog/` | leaf cells as xschem schematics, `pll.spice` (the loop above them), project FinFET symbols |
-| `rtl/` | SystemVerilog logic: modulator, registers, sequencer, and the `d_cosim` wrapper |
-| `model/` | bench scripts (`run.py`, `ring.py`, `divider_bench.py`), the behavioural loop, the linear loop model and measurements |
+| `rtl/` | SystemVerilog logic: modulator, registers, sequencer with band search and lock detection, and the `d_cosim` wrapper |
+| `model/` | bench scripts (`run.py`, `ring.py`, `loop_bench.py`, `linear_bench.py`, `sequence.py`, `logic_bench.py`, `divider_bench.py`), the behavioural model (`behavioural.py`, `blocks.py`, `va/`) and measurements |
 | `signoff/` | the locked limits, the project configuration and the pending list |
-| `tests/` | pytest tests, with the project's own test inputs in `tests/cases/` |
-| `doc/` | design review table, design failures, plots |
-| `runs/attempts/` | recorded attempts at limits still missed |
+| `tests/` | pytest tests, with the project's own test inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review table, design failures, plots |
+| `runs/` | recorded runs and, in `runs/attempts/`, attempts at limits still missed |

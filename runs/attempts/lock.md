@@ -12,3 +12,12 @@ clean clone. tt -28.36 ppm (row lock_tt met), tt with wires doubled
 213.83 ppm, ss 328.01 ppm, ff aborted 2 ns after the reference source was
 moved (time step too small). tt 2922 s for 205,655 steps, ss 2611 s for
 182,711 steps.
+
+Attempt 3, the specification's two-run form (`loop` bench in the clean-clone
+`signoff run` of commit fce21dc). The settling run (model fitted at the
+corner, 2 us from 0.5 ns off the settled phase) reads tt 7.07 ppm and ss
+3.16 ppm; a direct run of the settling run at ff read 7.75 ppm. The 16-cycle
+transistor runs at tt and ss show 0 count errors and 0 wrong-sign cycles for
+a 0.10 ns step. At ff the transistor step run stopped with "time step too
+small" at 77.2 ns under a 3.46 ps step bound, so the bench gave no figure at
+ff and the row stays open there.
