@@ -109,7 +109,7 @@ sign-off: only a last line of `SIGNOFF PASS` means signed off. While rows of
 the specification are still open, the run ends in `SIGNOFF OPEN` and every
 open item stands in `signoff/pending` with its reason.
 
-The clean-clone run of `.ci/run` named above took @CIMIN@ minutes on this
+The clean-clone run of `.ci/run` named above took 59 minutes on this
 machine's 8 cores, over the 30 to 40 minutes aimed at. Every bench prints its
 CPU time (`cpu_s`), and `make test` lists them. The loop bench costs about 35
 CPU-minutes a corner (the transistor run, its twin and their pre-run), the
@@ -118,7 +118,8 @@ ring bench about 11, the sequence bench about 12 and the logic bench about
 
 Other targets: `make loop-full` (the whole transistor loop at tt for 1.5 µs
 from the preset with a 0.5 ns phase step, about three hours of one core; it
-writes `runs/loop_tt.txt` and `doc/plots/lock_tt.png` and gates nothing),
+writes `runs/loop_tt.txt` and `doc/plots/lock_tt.png` and gates nothing; it
+has not yet finished once, see `signoff/pending`),
 `make netlist` (xschem leaf cells to `build/netlist/`, with the estimated wire
 load on every local net), `make rtl` (Icarus builds of the logic for
 `d_cosim`), `make va` (the model's Verilog-A VCO), `make schematics`
