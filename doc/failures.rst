@@ -49,6 +49,14 @@ when the run of good windows is broken or empty.
 and the pump enable were still unknown. It now waits for known values and
 samples on falling edges.
 
+**Calibration cases outside the register's range.** With the redrawn ring
+every target from 2.5 to 5.0 GHz is reached by some band at every corner, so
+the logic bench's edge-recount and failed-search cases first used N = 9 and
+7. The model's divider bookkeeping rejected the jump from its reset N of 19 to
+those values, because a jump that large would make a false divided edge. The
+two cases now keep N = 19.25 and 19 and run on the ss ring table scaled down
+(by 0.728 and 0.617), as a ring slower than the corner's would be.
+
 **Dither at the last stage.** Dither added at stage 3 left the sequence at
 NFRAC = 16384 periodic, with no low-frequency spectrum to fit. It is added at
 stage 1.
