@@ -171,6 +171,28 @@ steep falling edge that stalled a transistor PFD. The error bits ramp over
 too small" above steps of about 50 ps and under trap integration, so runs
 that carry it bound the step for 20 ns after enable.
 
+**Divided output stuck at the threshold.** With the ring off, the module's
+divided output sat at the ADC bridge's threshold and stalled the run. It now
+starts low, and the first edge comes 5 VCO cycles after the ring starts.
+
+**Phase shift at a change of N̄.** The bridge latency shifted the divided
+phase by 0.058 VCO cycles whenever N̄ changed. The bookkeeping compensates for
+the 11 ps of bridge delay.
+
+**Plusargs as expressions.** ngspice parses a quoted ``+a=b.txt`` in
+``sim_args`` as an expression, so the per-cycle file of the model has a fixed
+name.
+
+**Behavioural divider one period ahead.** The model's divider gives its first
+edge at the ring's enable, about one divider period before the transistor
+chain, so its modulator ran one cycle ahead. The loop bench's replay is placed
+on the divider edge with the transistor run's modulator index.
+
+**Resume after an aborted analysis.** In a staged model run a ``resume``
+after an aborted analysis restarted the run from zero and once hung in
+d_cosim. The sequence bench resumes only after a stage that ended normally,
+and its log check catches "simulation aborted".
+
 Ring
 ----
 
