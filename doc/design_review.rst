@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it,
 each working concrete cases through it. A second reading of the plan added the
 cases R1 to R5. Rows 10 to 19 came from reading and rerunning the first loop
-and from a review of the changed plan. Every row below names its failing case,
+and from a review of the changed plan, and row 20 from the hop runs of the
+model. Every row below names its failing case,
 how serious it is, the fix, and the test or run that covers it. The last
 column says whether that test or run exists in the project today.
 
@@ -162,7 +163,8 @@ column says whether that test or run exists in the project today.
        at tt is ``make loop-full``, recorded in ``runs/loop_tt.txt``.
      - ``loop`` bench at every corner; rows ``count_errors`` and
        ``wrong_sign_cycles``
-     - yes; the whole transistor loop (``make loop-full``) has not been recorded
+     - yes; the whole transistor loop at tt is recorded once
+       (``runs/loop_tt.txt``)
    * - 12
      - The phase step was placed by moving the reference with ``alter`` in
        mid-run. At ff the run aborted 2 ns later, and elsewhere the step came
@@ -239,4 +241,15 @@ column says whether that test or run exists in the project today.
        reference's falling edge. The model's PFD does the same.
      - ``loop`` bench, first enabled cycles' UP and DN widths at every
        corner
+     - yes
+   * - 20
+     - The offset pulse sank the normal DN current in gear too, so the loop
+       locked in gear with UP pulses a quarter of the offset width, and the
+       release of gear 128 cycles after a hop moved the divider phase by
+       about 0.5 ns and the frequency by about 2200 ppm (model, tt).
+     - serious
+     - An offset gear leg sinks with the gear leg, so the locked UP width is
+       the offset width in both modes. The model's offset follows DN in gear.
+     - ``tests/test_pump_gear.py`` (offset width in gear within 3% of normal,
+       transistors at tt) and ``sequence.hop_settle_us``
      - yes

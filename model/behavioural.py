@@ -155,8 +155,11 @@ class Blocks:
 
     The tables hold the pump's UP and DN currents (A, both positive) at the
     vctrl points, normal and in gear. The offset pulse sinks the normal DN
-    current for tos. bias, a Bias, replaces the bias cell with its stand-in;
-    None keeps the cell on transistors.
+    current for tos. tos_gear is the offset's charge in gear over the DN
+    current in gear, for a pump whose offset sink has a gear leg; there the
+    offset sinks the DN current in gear scaled by tos_gear / tos, and None
+    keeps the normal DN current in gear too. bias, a Bias, replaces the bias
+    cell with its stand-in; None keeps the cell on transistors.
     """
     treset: float
     tos: float
@@ -166,6 +169,7 @@ class Blocks:
     iup_gear: tuple
     idn_gear: tuple
     bias: Bias = None
+    tos_gear: float = None
 
 
 def header_vdd(header):
@@ -219,6 +223,9 @@ def pump_lines(blocks, vdd):
     up = f"({gear}*{table_expression(b.vctrl, b.iup_gear)} + (1-{gear})*{table_expression(b.vctrl, b.iup)})"
     dn = f"({gear}*{table_expression(b.vctrl, b.idn_gear)} + (1-{gear})*{table_expression(b.vctrl, b.idn)})"
     offset = table_expression(b.vctrl, b.idn)
+    if b.tos_gear is not None:
+        offset = (f"({gear}*{b.tos_gear / b.tos:.6g}*{table_expression(b.vctrl, b.idn_gear)}"
+                  f" + (1-{gear})*{offset})")
     return [
         f".include {PFD_MODEL}",
         f"xpfd ref_in div_out pump_en ofs up dn pump_up pump_dn pump_ofs tupelo_pfd_model "

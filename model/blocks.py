@@ -86,7 +86,7 @@ def offset_width(charges_off, charges_on, idn):
     return removed / idn
 
 
-def deck_text(header, netlists, os_code, raw):
+def deck_text(header, netlists, os_code, raw, gear=False):
     """PFD and pump with the bias, ref and div from one source through equal inverter pairs."""
     tref = 1 / behavioural.FREF
     ofs_on = SETTLE + CYCLES * tref
@@ -129,7 +129,7 @@ def deck_text(header, netlists, os_code, raw):
         "vpreset preset 0 0",
         "vpsel_lo psel_lo 0 0",
         "vpsel_hi psel_hi 0 0",
-        "vgear gear 0 0",
+        f"vgear gear 0 {'{vdd}' if gear else 0}",
         f"vofs ofs 0 pwl(0 0 {ofs_on:.6e} 0 {ofs_on + 20e-12:.6e} {{vdd}})",
         f"vos0 os0 0 {{{os0}*vdd}}",
         f"vos1 os1 0 {{{os1}*vdd}}",
@@ -153,11 +153,11 @@ def deck_text(header, netlists, os_code, raw):
     return "\n".join(lines) + "\n", stop, ofs_on
 
 
-def simulate(header, netlists, workdir, os_code=OS_CODE):
+def simulate(header, netlists, workdir, os_code=OS_CODE, gear=False):
     """Run the PFD and offset deck; returns (waves, stop, time the offset turns on)."""
     workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    text, stop, ofs_on = deck_text(header, netlists, os_code, "blocks.raw")
+    text, stop, ofs_on = deck_text(header, netlists, os_code, "blocks.raw", gear)
     deck = workdir / "blocks.sp"
     deck.write_text(text)
     raw = workdir / "blocks.raw"
@@ -180,10 +180,13 @@ def simulate(header, netlists, workdir, os_code=OS_CODE):
     return waves, stop, ofs_on
 
 
-def pfd_and_offset(header, netlists, workdir, idn, os_code=OS_CODE):
-    """(treset, tos) in seconds; idn is the DN current at VHOLD that turns charge into width."""
+def pfd_and_offset(header, netlists, workdir, idn, os_code=OS_CODE, gear=False):
+    """(treset, tos) in seconds; idn is the DN current at VHOLD that turns charge into width.
+
+    With gear the pump runs in gear, and idn must be the DN current in gear.
+    """
     vdd = behavioural.header_vdd(header)
-    waves, stop, ofs_on = simulate(header, netlists, workdir, os_code)
+    waves, stop, ofs_on = simulate(header, netlists, workdir, os_code, gear)
     time = waves["time"]
     level = vdd / 2
     treset = reset_delay(time, waves["v(up)"], waves["v(dn)"], level, SETTLE)
@@ -220,18 +223,21 @@ def measure(header, netlists, workdir, vctrls=PUMP_VCTRLS, os_code=OS_CODE, bias
     """The behavioural PFD, pump and bias parameters at the corner of header, as behavioural.Blocks.
 
     netlists must define bias, pfd and cp, and lf unless bias is False. The
-    pump tables cover vctrls, and tos is taken at the offset code os_code.
+    pump tables cover vctrls, and tos and tos_gear are taken at the offset code os_code.
     With bias False the Blocks carry no bias stand-in, and the model runs the
     bias cell on transistors.
     """
     workdir = pathlib.Path(workdir)
     tables = pump_tables(header, netlists, workdir / "pump", vctrls)
     idn = float(np.interp(VHOLD, vctrls, tables[False][1]))
+    idn_gear = float(np.interp(VHOLD, vctrls, tables[True][1]))
     treset, tos = pfd_and_offset(header, netlists, workdir / "pfd", idn, os_code)
+    _, tos_gear = pfd_and_offset(header, netlists, workdir / "pfd_gear", idn_gear, os_code, gear=True)
     preset = measure_bias(header, netlists, workdir / "bias") if bias else None
     return behavioural.Blocks(treset=treset, tos=tos, vctrl=tuple(vctrls),
                               iup=tables[False][0], idn=tables[False][1],
-                              iup_gear=tables[True][0], idn_gear=tables[True][1], bias=preset)
+                              iup_gear=tables[True][0], idn_gear=tables[True][1],
+                              tos_gear=tos_gear, bias=preset)
 
 
 # bias stand-in

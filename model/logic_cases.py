@@ -345,14 +345,15 @@ def build_cases(fits, vmid):
 # simulation
 
 def nominal_blocks():
-    """Pump and PFD at their design values: 40 uA, 160 uA in gear, 45 ps reset, 0.67 ns offset.
+    """Pump and PFD at their design values: 40 uA, 160 uA in gear, 45 ps reset, 0.67 ns offset
+    in both modes.
 
     The logic's cases depend on the ring's bands and the bias's presets, which
     run from their corner's table and netlist, and not on the pump's spread.
     """
     return behavioural.Blocks(treset=45e-12, tos=0.67e-9, vctrl=WINDOW, iup=(40e-6, 40e-6),
                               idn=(40e-6, 40e-6), iup_gear=(160e-6, 160e-6),
-                              idn_gear=(160e-6, 160e-6))
+                              idn_gear=(160e-6, 160e-6), tos_gear=0.67e-9)
 
 
 def stages(case, level):

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -359,3 +361,27 @@ def test_stand_in_settles_like_the_bias_cell(tmp_path):
     # measure_bias() raises beyond the agreement; this only records that both ran
     assert len(bias.settle) == len(bias.settle_model) == 3
     assert all(value > 5e-9 for value in bias.settle)
+
+
+# pump currents
+
+def pump_current(line, **levels):
+    """The bpump line's current into vctrl at node voltages given by name."""
+    expression = re.sub(r"v\((\w+)\)", r"V['\1']", line.split(" i = ", 1)[1])
+
+    def pwl(x, *pairs):
+        return float(np.interp(x, pairs[0::2], pairs[1::2]))
+
+    return eval(expression, {"pwl": pwl, "min": min, "max": max, "V": levels})
+
+
+@pytest.mark.parametrize("tos_gear, expected", [(None, -40e-6), (650e-12, -160e-6 * 1.3)])
+def test_offset_sinks_the_dn_current_of_its_gear(tos_gear, expected):
+    parts = behavioural.Blocks(45e-12, 500e-12, (0.2, 0.5), (41e-6, 41e-6), (40e-6, 40e-6),
+                               (161e-6, 161e-6), (160e-6, 160e-6), tos_gear=tos_gear)
+    line = next(item for item in behavioural.pump_lines(parts, 0.7) if item.startswith("bpump "))
+    offset = dict(vctrl=0.3, pump_up=0.0, pump_dn=0.0, pump_ofs=1.0)
+    assert pump_current(line, gear=0.7, **offset) == pytest.approx(expected)
+    assert pump_current(line, gear=0.0, **offset) == pytest.approx(-40e-6)
+    assert pump_current(line, gear=0.7, vctrl=0.3, pump_up=1.0, pump_dn=0.0, pump_ofs=0.0) == \
+        pytest.approx(161e-6)

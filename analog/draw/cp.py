@@ -116,4 +116,12 @@ s.nfet("vctrl", "osp", "ns_os", nf=4)
 s.nfet("ns_os", "vbn", "vss", l="40n", nfin=4, nf=4)
 s.note("matched to the main DN leg")
 
+s.group("offset gear leg, 110 uA, on with the gear leg")
+s.inverter("osp", "osp_b")
+s.inverter("osp_b", "osp_gear", nfin_n=4, nfin_p=4)
+s.nfet("vctrl", "osp_gear", "ns_os_gear", nf=11)
+s.nfet("ns_os_gear", "vbn_g", "vss", l="40n", nfin=4, nf=11)
+s.note("the offset scales with DN in gear, so the locked UP width stays tos and releasing gear moves no phase")
+s.note("11 units, not 12, from the offset charge measured in gear at tt: 12 gave 7% too much")
+
 sch.main(s)
