@@ -18,11 +18,14 @@ TOS_CODE = 1
 HOP_WAIT = 64
 TOLERANCE_PPM = 100.0
 
-# The frequency is averaged over 64 reference cycles, the lock detector's
-# window. A whole number of cycles cancels the pump's ripple at the
-# reference rate. In fractional mode the modulator also moves vctrl by a few
-# millivolts from cycle to cycle, and over 16 cycles that alone reads several
-# hundred ppm in a loop that has long settled.
+# The frequency is weighted by a triangle over 64 reference cycles, the lock
+# detector's window, which is the mean phase over the second half of the
+# window less that over the first half. Halves of whole cycles cancel the
+# pump's ripple at the reference rate. In fractional mode the modulator moves
+# the VCO phase at the reference edges by about 5 ps rms, nearly all of it
+# above the loop bandwidth. A flat 64-cycle mean takes the phase at two
+# instants only and reads that noise as 80 to 105 ppm in a settled loop. The
+# triangle averages the phase over 32 cycles at each end and reads about 10 ppm.
 WINDOW_CYCLES = 64
 
 # After the last excursion the frequency must be seen inside the tolerance
@@ -49,19 +52,24 @@ def _trace(time, value, name):
 
 
 def window_frequency(time, phase, window, step):
-    """Frequency from an accumulated phase (in cycles), averaged over a centred window.
+    """Frequency from an accumulated phase (in cycles), triangle-weighted over a centred window.
 
-    Returns the window centres and (phase(t + w/2) - phase(t - w/2)) / w there.
+    Returns the window centres and, at each centre t, the mean phase over
+    (t, t + w/2) less the mean phase over (t - w/2, t), divided by w/2.
     """
     time, phase = _trace(time, phase, "phase")
     if window <= 0 or step <= 0:
         raise SequenceError("window and step must be positive")
     if time[-1] - time[0] < window + step:
         raise SequenceError("phase trace shorter than the averaging window")
-    centres = np.arange(time[0] + window / 2, time[-1] - window / 2, step)
-    frequency = (np.interp(centres + window / 2, time, phase)
-                 - np.interp(centres - window / 2, time, phase)) / window
-    return centres, frequency
+    half = window / 2
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (phase[1:] + phase[:-1]) * np.diff(time))])
+
+    def mean(start):
+        return (np.interp(start + half, time, area) - np.interp(start, time, area)) / half
+
+    centres = np.arange(time[0] + half, time[-1] - half, step)
+    return centres, (mean(centres) - mean(centres - half)) / half
 
 
 def settle_time(centres, frequency, target, start, tolerance_ppm=TOLERANCE_PPM,
@@ -284,30 +292,8 @@ def staged_run(stages, stop, earliest=EARLIEST_STAGE):
     return lines
 
 
-# Bound the step to 5 ps from 30 ps before each reference edge until just
-# after it. A 50 ps step that landed on an edge in the reference inverters
-# collapsed the time step at ss and ff.
-EDGE_WINDOW = "+ ref_window=8e-11 ref_fall_window=5e-11 ref_step=5e-12"
-
-
-def bound_reference_edges(text, delay=0.5e-9, period=1 / FREF):
-    """The deck with the VCO module's step window at every reference edge.
-
-    A deck that sets its own window (PFD and pump on transistors) is left as it is.
-    """
-    if "ref_window=" in text:
-        return text
-    model = re.search(r"^\.model vco_model .*(\n\+.*)*", text, re.M)
-    if not model:
-        raise SequenceError("VCO model line not found in the deck")
-    window = f"{EDGE_WINDOW} ref_delay={delay:.6e} ref_period={period:.6e}"
-    return text[:model.end()] + "\n" + window + text[model.end():]
-
-
 def edit_deck(text, stages=(), extra=(), stop=None):
-    """A deck from model/behavioural.py with extra bench lines, a step window at
-    each reference edge and a staged run."""
-    text = bound_reference_edges(text)
+    """A deck from model/behavioural.py with extra bench lines and a staged run."""
     if extra:
         text = replace_once(text, "\n.tran ", "\n" + "\n".join(extra) + "\n.tran ")
     if stages:
@@ -372,13 +358,23 @@ def run_deck(folder, text, osdi, vvp):
 COLD_START_LIMIT = 5.0e-6
 HOP_RUN = 1.5e-6
 RESIDUAL_WINDOW = 256e-9
-PROBE_EXTRA = ["v(rst_a)", "v(psel_lo)", "v(psel_hi)"]
+
+# Saving every probe of the model took a fifth of the deck's CPU time, so we
+# save only what the figures and the plot read.
+PROBES = ["v(phase)", "v(vctrl)", "v(locked)", "v(rst_a)", "v(b3)", "v(b2)", "v(b1)", "v(b0)"]
+
+# Steps of 100 or 200 ps between the reference edges moved the divider edges
+# by 1.2 ps rms against a 25 ps run, and the settling time by 20 ns at tt.
+# At 50 ps they stay within 0.2 ps and 0.5 ns.
+MAX_STEP = 50e-12
 
 # Where the lock point starts no pair, the timed hop runs in a second deck,
 # because the cosimulation wrapper writes one hop a run. That deck starts in
 # lock at the pair's start with the band held, and waits this many cycles
-# after LOCKED so that the loop has settled before the hop.
-SETTLE_WAIT = 256
+# after LOCKED so that the loop has settled before the hop. At ss the
+# frequency then stays within 20 ppm over the 400 ns before the hop, while
+# 64 cycles left the release of gear still showing at 75 ppm.
+SETTLE_WAIT = 128
 
 
 def children_cpu():
@@ -449,7 +445,7 @@ def cold_start_and_hop(s, fits, measured, folder):
     stop = COLD_START_LIMIT + after_lock
     plusargs = sequence_plusargs(RATIO, hop.end if in_cold_start else None)
     text = behavioural.deck(s.header, s.netlists, fits, plusargs, stop, blocks=measured,
-                            probes=behavioural.PROBES + PROBE_EXTRA, vdd=s.vdd)
+                            probes=PROBES, max_step=MAX_STEP, vdd=s.vdd)
     text = edit_deck(text, [("when", f"v(locked) > {level:g}"), ("after", after_lock)],
                      stop=stop)
     waves, log, _ = run_deck(folder, text, behavioural.VCO_OSDI, behavioural.MODEL_VVP)
@@ -472,7 +468,7 @@ def cold_start_and_hop(s, fits, measured, folder):
     plusargs = sequence_plusargs(hop.start, hop.end, SETTLE_WAIT, band)
     start_vctrl = behavioural.vctrl_for(fits, band, hop.start * FREF)
     text = behavioural.deck(s.header, s.netlists, fits, plusargs, stop, blocks=measured,
-                            vctrl=start_vctrl, probes=behavioural.PROBES + PROBE_EXTRA, vdd=s.vdd)
+                            vctrl=start_vctrl, probes=PROBES, max_step=MAX_STEP, vdd=s.vdd)
     text = edit_deck(text, [("when", f"v(locked) > {level:g}"), ("after", after_lock)],
                      stop=stop)
     waves, log, _ = run_deck(pathlib.Path(folder) / "hop", text, behavioural.VCO_OSDI,

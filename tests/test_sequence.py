@@ -1,8 +1,10 @@
 import math
+import re
 
 import numpy as np
 import pytest
 
+import behavioural
 import sequence
 
 F_NEW = 4.33125e9
@@ -37,9 +39,13 @@ def measured_settle(time, phase, target, **options):
 # settling
 
 def exponential_settle(start, target, tau, tolerance=1e-4):
-    """Settling time of an exponential as a centred window average sees it."""
-    half = WINDOW / (2 * tau)
-    return tau * math.log(abs(start / target - 1) * math.sinh(half) / half / tolerance)
+    """Settling time of an exponential as a centred triangle of base WINDOW sees it.
+
+    The triangle is two boxcars of half the base in series, each of which
+    scales an exponential by sinh(x)/x with x = WINDOW / (4 tau).
+    """
+    x = WINDOW / (4 * tau)
+    return tau * math.log(abs(start / target - 1) * (math.sinh(x) / x) ** 2 / tolerance)
 
 
 @pytest.mark.parametrize("start, target", [(F_OLD, F_NEW), (F_NEW, F_OLD)])
@@ -71,6 +77,18 @@ def test_ripple_at_the_reference_rate_averages_out():
     assert sequence.settle_time(centres, frequency, F_NEW, HOP) == 0.0
 
 
+def test_phase_noise_at_the_reference_edges_averages_down():
+    # 0.02 cycles rms at each edge, as the modulator leaves on the VCO phase
+    rng = np.random.default_rng(1)
+    edges = np.arange(4000) / sequence.FREF
+    time = np.arange(0.0, edges[-1], STEP)
+    phase = F_NEW * time + np.interp(time, edges, 0.02 * rng.standard_normal(len(edges)))
+    _, frequency = sequence.window_frequency(time, phase, WINDOW, 1 / sequence.FREF)
+    # two 32-cycle means of the noise, over half the window in VCO cycles
+    expected = 0.02 / math.sqrt(16) / (F_NEW * WINDOW / 2)
+    assert np.std(frequency / F_NEW - 1) == pytest.approx(expected, rel=0.15)
+
+
 def test_late_reentry_counts_from_the_last_excursion():
     def bumpy(time):
         offset = np.select([(time >= HOP) & (time < HOP + 200e-9),
@@ -80,8 +98,9 @@ def test_late_reentry_counts_from_the_last_excursion():
     centres, frequency = sequence.window_frequency(time, phase, WINDOW, GRID)
     gap = (centres > HOP + 200e-9 + WINDOW / 2) & (centres < HOP + 700e-9 - WINDOW / 2)
     assert np.all(np.abs(frequency[gap] / F_NEW - 1) < 1e-6)
-    # the window leaves the second bump once it overlaps it by less than a fifth
-    expected = 900e-9 + WINDOW / 2 - WINDOW / 5
+    # a 500 ppm bump reads 100 ppm once the triangle's tail beyond it holds a
+    # fifth of its area, (1 - d)^2 / 2 = 1/5 at d = 1 - sqrt(0.4) half-windows
+    expected = 900e-9 + (1 - math.sqrt(0.4)) * WINDOW / 2
     assert sequence.settle_time(centres, frequency, F_NEW, HOP) == pytest.approx(expected, abs=2e-9)
 
 
@@ -275,6 +294,27 @@ def test_hop_from_an_unsettled_start_raises():
     assert sequence.measure_hop(waves, hop, HOP)[0]["hop_settle_us"] > 0
 
 
+def test_saved_probes_cover_the_figures():
+    locked_at = 0.7e-6
+    hop_at = locked_at + sequence.HOP_WAIT / sequence.FREF
+    profile = hop_profile(F_OLD, F_NEW)
+    time, phase = phase_of(lambda t: profile(t - hop_at + HOP), stop=hop_at + 2.0e-6)
+    logic_time, locked = logic_trace([locked_at], stop=time[-1] + 1e-9)
+    levels = {"v(phase)": phase, "v(vctrl)": np.full_like(time, 0.34),
+              "v(locked)": np.interp(time, logic_time, locked),
+              "v(rst_a)": np.where(time > 8e-9, 0.7, 0.0)}
+    levels.update({f"v(b{k})": np.full_like(time, 0.7 * bit) for k, bit in zip((3, 2, 1, 0), (1, 1, 0, 1))})
+    assert sorted(levels) == sorted(sequence.PROBES)
+    waves = dict(levels, time=time)
+    log = f"tupelo_cosim: hop at {round(hop_at * 1e15)} ps to nint=17 nfrac=32768\n"
+    figures, traces = sequence.measure_cold_start(waves, log, 0.35, sequence.HOP_WAIT)
+    assert figures["lock_band"] == 13
+    assert figures["cold_start_us"] == pytest.approx((locked_at - 8e-9) * 1e6, abs=1e-3)
+    hop = sequence.Hop(F_OLD / sequence.FREF, F_NEW / sequence.FREF, False)
+    figures = sequence.measure_hop(waves, hop, traces["hop"])[0]
+    assert figures["hop_settle_us"] == pytest.approx(exponential_settle(F_OLD, F_NEW, TAU) * 1e6, abs=3e-3)
+
+
 def test_lock_vctrl_is_the_window_mean():
     time = np.linspace(0.0, 1e-6, 10001)
     vctrl = 0.3 + 0.01 * np.sin(2 * np.pi * sequence.FREF * time)
@@ -290,16 +330,63 @@ DECK = ("title\n.model vco_model tupelo_vco_divider vdd=0.7 vc=0.35\n+ f0_0=1e9\
         ".control\nsave v(a)\nrun\nrusage all\n.endc\n.end\n")
 
 
-def test_reference_edges_get_a_step_window():
-    lines = sequence.edit_deck(DECK).splitlines()
-    window = lines.index("+ f0_0=1e9") + 1
-    assert lines[window].startswith("+ ref_window=8e-11 ")
-    assert "ref_delay=5.000000e-10 ref_period=4.000000e-09" in lines[window]
-    assert lines[window + 1].startswith("nvco ")
-    own = DECK.replace("+ f0_0=1e9", "+ f0_0=1e9 ref_window=2e-9")
-    assert sequence.edit_deck(own) == own
-    with pytest.raises(sequence.SequenceError):
-        sequence.edit_deck(DECK.replace(".model vco_model", ".model other"))
+CELLS = (".subckt bias vdd vss en preset psel_lo psel_hi vbn_cp vbp_cp vbn_ring vbp_ring vmid\n.ends\n"
+         ".subckt lf vdd vss vctrl vc1 vmid preset gear\n.ends\n"
+         ".subckt pfd vdd vss ref div en up upb dn dnb\n.ends\n"
+         ".subckt cp vdd vss up upb dn dnb en gear ofs os0 os1 vbn vbp vctrl\n.ends\n")
+PARTS = behavioural.Blocks(45e-12, 500e-12, (0.2, 0.5), (40e-6, 41e-6), (39e-6, 40e-6),
+                           (160e-6, 161e-6), (159e-6, 160e-6))
+
+
+def model_deck(tmp_path, **options):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    return behavioural.deck(header, [netlist], {13: (4.85e9, 4.7e9, 1.1e9)}, ["+nint=19"], 5e-6,
+                            **options)
+
+
+def model_card(text):
+    """Parameters of the VCO module's model card as {name: number}."""
+    lines = re.search(r"^\.model vco_model .*(\n\+.*)*", text, re.M).group(0)
+    return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", lines)}
+
+
+def reference_edges(text):
+    """Delay and period of the deck's first reference pulse train."""
+    pulse = re.search(r"^vref ref_src \S+ pulse\(0 \{vdd\} (\S+) \S+ \S+ \S+ ([^\s)]+)", text, re.M)
+    return float(pulse.group(1)), float(pulse.group(2))
+
+
+def test_deck_bounds_the_step_at_every_reference_edge(tmp_path):
+    text = model_deck(tmp_path, blocks=PARTS)
+    card = model_card(text)
+    delay, period = reference_edges(text)
+    assert (delay, period) == (0.5e-9, 4e-9)
+    assert card["ref_delay"] == delay and card["ref_period"] == period
+    assert card["ref_window"] == 80e-12 and card["ref_fall_window"] == 50e-12
+    assert card["ref_step"] == 5e-12 and card["ref_shift"] == 0.0
+    assert "gate_load" not in card
+    # the bench's own edits leave the card as it is
+    edited = sequence.edit_deck(text, [("when", "v(locked) > 0.35"), ("after", 1e-6)], stop=5e-6)
+    assert model_card(edited) == card
+
+
+def test_deck_window_follows_a_stepped_reference(tmp_path):
+    reference = behavioural.Reference(delay=0.7e-9, step=0.1e-9, step_cycle=40)
+    card = model_card(model_deck(tmp_path, blocks=PARTS, reference=reference))
+    assert card["ref_delay"] == 0.7e-9
+    assert card["ref_shift"] == pytest.approx(0.1e-9)
+    # the shift takes effect half a period before the first late edge
+    assert card["ref_shift_time"] == pytest.approx(0.7e-9 + 39.5 * 4e-9)
+
+
+def test_deck_window_for_transistor_pump_and_for_a_reference_of_its_own(tmp_path):
+    card = model_card(model_deck(tmp_path))
+    assert card["gate_load"] == 1 and card["ref_window"] == behavioural.PFD_WINDOW
+    source = behavioural.Reference(source="vref ref_src 0 pwl(0 0 1n 0.7)")
+    assert "ref_window" not in model_card(model_deck(tmp_path, blocks=PARTS, reference=source))
 
 
 def test_deck_edit_needs_its_line():
