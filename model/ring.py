@@ -9,6 +9,7 @@ import re
 import resource
 import subprocess
 import sys
+import typing
 
 import numpy as np
 
@@ -24,9 +25,29 @@ TARGET_HZ = 4.8125e9
 BENCH_VCTRLS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
 WORKERS = 3
 
+# bench runs
+START_S = 0.2e-9
+STEPS_PER_PERIOD = 45
+BENCH_MAX_STEP_S = 9e-12
+SIZING_MAX_STEP_S = 8e-12
+SETTLE_S = 0.8e-9
+MEASURED_PERIODS = 4
+SETTLE_TOLERANCE = 0.003
+GUESS_MARGIN = 0.95
+
 
 class RingError(RuntimeError):
     pass
+
+
+class Plan(typing.NamedTuple):
+    """One transient: step bound and stop time (s), rising edges skipped, whole
+    periods measured (None takes all up to the stop) and the settling check."""
+    step: float
+    stop: float
+    skip: int = 3
+    periods: int | None = None
+    settle: float | None = None
 
 
 # waveform measurement
@@ -73,23 +94,38 @@ def rising_crossings(time, value, hysteresis):
     return np.array(edges)
 
 
-def oscillation(time, ckp, ckn, swing_min, skip=3, edges_min=4):
+def oscillation(time, ckp, ckn, swing_min, skip=3, periods=None, settle=None, edges_min=4):
     """Frequency, rising edges and duty of ckp - ckn after skipping start-up edges.
 
-    Raises when the ring does not oscillate with full swing or has too few edges.
+    With periods the frequency is taken over exactly that many whole periods
+    after the skipped edges, else over all of them. With settle the last
+    skipped period must match the measured ones within that share, which
+    shows the start-up is over before the window opens.
+    Raises when the ring does not oscillate with full swing, has too few
+    edges or is still starting up.
     """
     difference = np.asarray(ckp, dtype=float) - np.asarray(ckn, dtype=float)
     if np.ptp(difference) < 2 * swing_min:
         raise RingError(f"differential swing {np.ptp(difference):.3g} V below {2 * swing_min:.3g} V")
-    rising = rising_crossings(time, difference, swing_min / 2)
+    every = rising_crossings(time, difference, swing_min / 2)
     falling = rising_crossings(time, -difference, swing_min / 2)
-    rising = rising[skip:]
-    if len(rising) < edges_min + 1:
+    rising = every[skip:]
+    if periods:
+        if len(rising) < periods + 1:
+            raise RingError(f"only {len(rising)} rising edges after start-up, {periods + 1} needed")
+        rising = rising[:periods + 1]
+    elif len(rising) < edges_min + 1:
         raise RingError(f"only {len(rising)} rising edges after start-up")
-    periods = np.diff(rising)
+    lengths = np.diff(rising)
     frequency = (len(rising) - 1) / (rising[-1] - rising[0])
-    if np.ptp(periods) > 0.05 * np.mean(periods):
-        raise RingError(f"period not settled, spread {np.ptp(periods) / np.mean(periods):.1%}")
+    if np.ptp(lengths) > 0.05 * np.mean(lengths):
+        raise RingError(f"period not settled, spread {np.ptp(lengths) / np.mean(lengths):.1%}")
+    if settle is not None:
+        if skip < 1:
+            raise RingError("the settling check needs a skipped edge")
+        before = (every[skip] - every[skip - 1]) * frequency - 1
+        if abs(before) > settle:
+            raise RingError(f"start-up not over, the period before the window is {before:+.2%} off")
     highs = []
     for start, stop in zip(rising[:-1], rising[1:]):
         after = falling[(falling > start) & (falling < stop)]
@@ -111,13 +147,13 @@ def average_power(time, current, vdd, edges):
     return abs(charge / (time[inside][-1] - time[inside][0])) * vdd
 
 
-def measure_point(path, stop):
+def measure_point(path, plan):
     """Frequency (Hz), ring power (W) and duty from one wrdata file of ckp, ckn, i(vsup), vdd."""
     time, ckp, ckn, current, vdd = read_wrdata(path, 5).T
-    if time[-1] < stop * 0.999:
-        raise RingError(f"{path}: transient ended at {time[-1]:.4g} s, expected {stop:.4g} s")
+    if time[-1] < plan.stop * 0.999:
+        raise RingError(f"{path}: transient ended at {time[-1]:.4g} s, expected {plan.stop:.4g} s")
     supply = float(np.median(vdd))
-    frequency, edges, duty = oscillation(time, ckp, ckn, swing_min=0.5 * supply)
+    frequency, edges, duty = oscillation(time, ckp, ckn, 0.5 * supply, plan.skip, plan.periods, plan.settle)
     return frequency, average_power(time, current, supply, edges), duty
 
 
@@ -161,41 +197,108 @@ def bits(band):
     return [(band >> k) & 1 for k in range(4)]
 
 
-def run_times(band, periods=8, steps=50, span_hz=None):
-    """Time step and stop time for one band.
+def expected_hz(band):
+    """Rough frequency of a band at mid-window from its number alone."""
+    return TOP_HZ / (1 + BANK_STEP * (BANDS - 1 - band))
 
-    Without span_hz the band's frequency is guessed from its number. The stop
-    time then holds the given number of periods at half that guess (below
-    ss at 0.2 V), and the step gives the given number of steps a period at
-    1.5 times it (above ff at 0.5 V). span_hz, the band's measured
-    (lowest, highest) frequency, tightens both to 0.9 and 1.1 times those.
-    Trap integration with BSIM-CMG stalled here ("timestep too small") at a
-    6.8 ps step in the bottom band at ff, so the step is capped.
+
+def run_times(band, periods=8, steps=50):
+    """Time step and stop time for one band from its number alone.
+
+    The stop time holds the given number of periods at half the expected
+    frequency (below ss at 0.2 V), and the step gives the given number of
+    steps a period at 1.5 times it (above ff at 0.5 V). Trap integration with
+    BSIM-CMG stalled at the enable edge ("timestep too small") with a 6.8 ps
+    step in the bottom band at ff, so the step is capped.
     """
-    if span_hz is None:
-        expected = TOP_HZ / (1 + BANK_STEP * (BANDS - 1 - band))
-        low, high = 0.5 * expected, 1.5 * expected
-    else:
-        low, high = 0.9 * min(span_hz), 1.1 * max(span_hz)
-    return min(1 / (steps * high), MAX_STEP_S), 0.2e-9 + (periods + 3) / low if span_hz else 0.2e-9 + periods / low
+    expected = expected_hz(band)
+    return min(1 / (steps * 1.5 * expected), MAX_STEP_S), 0.2e-9 + periods / (0.5 * expected)
 
 
-def deck_text(header, netlists, points, workdir, spans=None):
-    """One deck that runs a transient for each (band, vctrl) point."""
+def default_plan(band):
+    return Plan(*run_times(band))
+
+
+def sizing_plan(band):
+    """Short run that only sizes the bench's runs, good to about 1%.
+
+    Two periods after one skipped edge, with the stop and step set for half
+    and 1.5 times the expected frequency.
+    """
+    expected = expected_hz(band)
+    return Plan(min(1 / (40 * 1.5 * expected), SIZING_MAX_STEP_S), START_S + 4.5 / (0.5 * expected), skip=1, periods=2)
+
+
+def bench_plan(band, vctrl, guess, top_vctrl=WINDOW[1]):
+    """Plan for one bench point from guessed frequencies {(band, vctrl): hz}.
+
+    The step gives STEPS_PER_PERIOD steps a period at the point's own
+    frequency, so trap's error in f (about -3e6/n^2 ppm at n steps a period,
+    -0.15% at 45) is about the same at every point and drops out of Kvco/f
+    and of the overlap. Steps beyond about 12 ps stall at ff, hence the cap.
+    Every point of a band skips as many edges as the band makes at its top
+    frequency in SETTLE_S, two at least, so the slow drift of the
+    switched-off bank nodes after start-up (about 0.1% at 0.8 ns, tens of ns
+    long) weighs about the same along the band. The upper bands alternate
+    long and short periods, so an even count is measured, and four periods
+    hold the step-dependent scatter of f to about 50 ppm.
+    """
+    hz = guess[(band, vctrl)]
+    skip = max(2, math.ceil(guess[(band, top_vctrl)] * SETTLE_S))
+    stop = START_S + (skip + MEASURED_PERIODS + 1) / (GUESS_MARGIN * hz)
+    return Plan(min(1 / (STEPS_PER_PERIOD * hz), BENCH_MAX_STEP_S), stop, skip, MEASURED_PERIODS, SETTLE_TOLERANCE)
+
+
+def guess_table(found, vctrls, bands=range(BANDS)):
+    """Frequencies at every band and vctrl from a few measured ones {(band, vctrl): hz}.
+
+    found must hold the same bands at vctrls[0] and vctrls[-1]. 1/f is taken
+    linear in the band number between them, since the bank adds capacitance
+    in equal steps, and ln f linear in vctrl between the window's ends.
+    """
+    ends = (vctrls[0], vctrls[-1])
+    anchors = sorted({band for band, _ in found})
+    if len(anchors) < 2 or any((band, v) not in found for band in anchors for v in ends):
+        raise RingError("sizing runs need two bands or more, each at both ends of the window")
+    values = np.array([[found[(band, v)] for v in ends] for band in anchors])
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise RingError("missing or non-positive frequency in the sizing runs")
+    guess = {}
+    for column, v in enumerate(ends):
+        inverse = np.interp(list(bands), anchors, 1 / values[:, column])
+        guess.update({(band, v): float(1 / x) for band, x in zip(bands, inverse)})
+    for band in bands:
+        low, high = guess[(band, ends[0])], guess[(band, ends[1])]
+        for v in vctrls:
+            guess[(band, v)] = low * (high / low) ** ((v - ends[0]) / (ends[1] - ends[0]))
+    return guess
+
+
+def deck_text(header, netlists, points, workdir, plans, hold_edge=False):
+    """One deck that runs a transient for each (band, vctrl) point as plans says.
+
+    hold_edge adds corners to the enable ramp that keep the step short while
+    it switches, which plans with steps above MAX_STEP_S need. Every deck of
+    a sweep must get the same enable source, since a point's frequency moves
+    by tens of ppm with it.
+    """
+    enable = "ven ensrc 0 pulse(0 {vdd} 100p 50p 50p 1 2)"
+    if hold_edge:
+        corners = " ".join(f"{t}p {{vdd}}" for t in range(160, 230, 10))
+        enable = "ven ensrc 0 pwl(0 0 100p 0 150p {vdd} " + corners + ")"
     lines = ["* ring bench", f".include {header}"]
     lines += [f".include {netlist}" for netlist in netlists]
     lines += [
-        ".param vc=0.35 bit0=0 bit1=0 bit2=0 bit3=0",
         "vsup vdd 0 {vdd}",
         "vload vddl 0 {vdd}",
-        "vctl vctrl 0 {vc}",
-        "vb0 b0 0 {bit0*vdd}",
-        "vb1 b1 0 {bit1*vdd}",
-        "vb2 b2 0 {bit2*vdd}",
-        "vb3 b3 0 {bit3*vdd}",
+        "* vctrl and the band bits are set with alter, which saves a reload of the models for every point",
+        "vctl vctrl 0 dc 0.35",
+        *[f"vs{k} s{k} 0 dc 0\neb{k} b{k} 0 s{k} 0 {{vdd}}" for k in range(4)],
         "* en with real edges: a pulse through 2 kohm and two kit inverters, the second sized for the ring's",
-        "* enable input. Sharper edges made the step collapse at the edge in some points.",
-        "ven ensrc 0 pulse(0 {vdd} 100p 50p 50p 1 2)",
+        "* enable input. Sharper edges made the step collapse at the edge in some points. Steps above 4 ps",
+        "* still stalled there at ff, so decks with longer steps get corners after the ramp, each of which",
+        "* makes ngspice shorten the step while the inverters switch.",
+        enable,
         "ren ensrc enraw 2k",
         "cenraw enraw 0 2f",
         "Nde1 enm enraw 0 0 nmos_lvt l=20n nfin=2 nf=1",
@@ -223,18 +326,18 @@ def deck_text(header, netlists, points, workdir, spans=None):
         "cwlp lp 0 {cwire}",
         "cwln ln 0 {cwire}",
         ".options method=trap",
+        ".save v(ckp) v(ckn) i(vsup) v(vdd)",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
     ]
     for index, (band, vctrl) in enumerate(points):
-        values = " ".join(f"bit{k}={bit}" for k, bit in enumerate(bits(band)))
+        plan = plans[(band, vctrl)]
         lines += [
-            f"alterparam vc={vctrl:.6g}",
-            *[f"alterparam {item}" for item in values.split()],
-            "reset",
-            "tran {0:.4g} {1:.4g} 0 {0:.4g}".format(*run_times(band, span_hz=(spans or {}).get(band))),
+            f"alter vctl dc = {vctrl:.6g}",
+            *[f"alter vs{k} dc = {bit}" for k, bit in enumerate(bits(band))],
+            "tran {0:.4g} {1:.4g} 0 {0:.4g}".format(plan.step, plan.stop),
             f"wrdata {workdir}/point{index}.txt v(ckp) v(ckn) i(vsup) v(vdd)",
             f"echo RING_POINT_DONE {index}",
             "destroy all",
@@ -256,9 +359,15 @@ def require_cells(netlists, cells=("ring", "bias")):
         raise RingError("netlists define no " + ", ".join(missing) + " cell; the ring bench needs the ring and the bias")
 
 
-def simulate(header, netlists, points, workdir, tag="sweep", spans=None):
-    """Run one deck over points and return {(band, vctrl): (hz, watts, duty)}."""
+def simulate(header, netlists, points, workdir, tag="sweep", plans=None):
+    """Run one deck over points and return {(band, vctrl): (hz, watts, duty)}.
+
+    plans maps a point to its Plan; a point without one runs as default_plan
+    says. Given plans, the deck holds the enable edge short.
+    """
     require_cells(netlists)
+    hold_edge = plans is not None
+    plans = {point: (plans or {}).get(point) or default_plan(point[0]) for point in points}
     workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     run = workdir / tag
@@ -267,7 +376,7 @@ def simulate(header, netlists, points, workdir, tag="sweep", spans=None):
         old.unlink()
     deck = run / "ring.sp"
     deck.write_text(deck_text(pathlib.Path(header).resolve(),
-                              [pathlib.Path(n).resolve() for n in netlists], points, run, spans))
+                              [pathlib.Path(n).resolve() for n in netlists], points, run, plans, hold_edge))
     env = dict(os.environ)
     env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "build" / "spice"))
     log = run / "ring.log"
@@ -281,50 +390,79 @@ def simulate(header, netlists, points, workdir, tag="sweep", spans=None):
     for index, (band, vctrl) in enumerate(points):
         if f"RING_POINT_DONE {index}" not in text:
             raise RingError(f"point {index} (band {band}, vctrl {vctrl}) did not finish, see {log}")
-        stop = run_times(band, span_hz=(spans or {}).get(band))[1]
-        results[(band, vctrl)] = measure_point(run / f"point{index}.txt", stop)
+        try:
+            results[(band, vctrl)] = measure_point(run / f"point{index}.txt", plans[(band, vctrl)])
+        except RingError as error:
+            raise RingError(f"band {band}, vctrl {vctrl}: {error}") from error
     return results
 
 
-def sweep(header, netlists, workdir, bands=range(BANDS), vctrls=(0.2, 0.35, 0.5), workers=1, spans=None):
+def run_points(header, netlists, points, workdir, workers=1, plans=None):
+    """{(band, vctrl): (hz, watts, duty)} over points, in up to workers ngspice runs side by side.
+
+    With plans the points are dealt by their count of steps, so the runs
+    take about as long, else in turn.
+    """
+    points = list(points)
+    if plans:
+        shares = [[] for _ in range(workers)]
+        load = [0.0] * workers
+        for point in sorted(points, key=lambda p: -plans[p].stop / plans[p].step):
+            least = load.index(min(load))
+            shares[least].append(point)
+            load[least] += plans[point].stop / plans[point].step
+    else:
+        shares = [points[index::workers] for index in range(workers)]
+    shares = [share for share in shares if share]
+    if len(shares) == 1:
+        return simulate(header, netlists, shares[0], workdir, plans=plans)
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(len(shares)) as pool:
+        runs = [pool.submit(simulate, header, netlists, share, workdir, f"sweep{index}", plans)
+                for index, share in enumerate(shares)]
+        for run in runs:
+            results.update(run.result())
+    return results
+
+
+def sweep(header, netlists, workdir, bands=range(BANDS), vctrls=(0.2, 0.35, 0.5), workers=1):
     """f(band, vctrl) in Hz as {(band, vctrl): hz}.
 
     With workers above 1 the points are dealt out to that many ngspice runs
-    side by side, each in its own folder. spans maps a band to its measured
-    (lowest, highest) frequency, which sets shorter runs.
+    side by side, each in its own folder.
     """
     points = [(band, vctrl) for band in bands for vctrl in vctrls]
-    shares = [points[index::workers] for index in range(workers) if points[index::workers]]
-    if len(shares) == 1:
-        return {key: value[0] for key, value in simulate(header, netlists, points, workdir, spans=spans).items()}
-    table = {}
-    with concurrent.futures.ThreadPoolExecutor(len(shares)) as pool:
-        runs = [pool.submit(simulate, header, netlists, share, workdir, f"sweep{index}", spans)
-                for index, share in enumerate(shares)]
-        for run in runs:
-            table.update({key: value[0] for key, value in run.result().items()})
-    return table
+    return {key: value[0] for key, value in run_points(header, netlists, points, workdir, workers).items()}
 
 
 def window_sweep(header, netlists, workdir, vctrls=BENCH_VCTRLS, workers=WORKERS, frange=RANGE_HZ):
-    """Every band at the window's middle, then at its ends, then the other points in the bands
-    that reach into frange.
+    """Every band at the window's ends and middle, and at every point in the bands that reach into frange.
 
-    Each pass sets its run lengths from the frequencies the previous one
-    measured, which keeps the runs short without knowing the corner.
+    Short runs of the bottom and top bands at the window's ends size the
+    runs of the sweep, which keeps them short without knowing the corner.
+    A band the sizing put outside frange by mistake gets its other points
+    in a last run.
     """
     workdir = pathlib.Path(workdir)
-    middle = vctrls[len(vctrls) // 2]
     ends = (vctrls[0], vctrls[-1])
-    table = sweep(header, netlists, workdir / "middle", vctrls=(middle,), workers=workers)
-    guess = {band: (0.7 * table[(band, middle)], 1.3 * table[(band, middle)]) for band in range(BANDS)}
-    table.update(sweep(header, netlists, workdir / "ends", vctrls=ends, workers=workers, spans=guess))
-    spans = {band: (table[(band, ends[0])], table[(band, ends[1])]) for band in range(BANDS)}
-    inside = [band for band, (low, high) in spans.items() if high >= frange[0] and low <= frange[1]]
-    rest = [v for v in vctrls if v not in (middle, *ends)]
-    if inside and rest:
-        table.update(sweep(header, netlists, workdir / "inside", bands=inside, vctrls=rest,
-                           workers=workers, spans=spans))
+    middle = vctrls[len(vctrls) // 2]
+    sizing = {(band, v): sizing_plan(band) for band in (0, BANDS - 1) for v in ends}
+    found = run_points(header, netlists, sizing, workdir / "sizing", workers, sizing)
+    guess = guess_table({key: value[0] for key, value in found.items()}, vctrls)
+
+    near = [band for band in range(BANDS)
+            if 1.05 * guess[(band, ends[1])] >= frange[0] and 0.95 * guess[(band, ends[0])] <= frange[1]]
+    points = [(band, v) for band in range(BANDS) for v in vctrls if band in near or v in (*ends, middle)]
+    plans = {point: bench_plan(*point, guess, ends[1]) for point in points}
+    table = {key: value[0] for key, value in run_points(header, netlists, points, workdir / "sweep",
+                                                           workers, plans).items()}
+
+    inside = bands_in_range({key: hz for key, hz in table.items() if key[1] in ends}, ends, frange)
+    late = [(band, v) for band in inside for v in vctrls if (band, v) not in table]
+    if late:
+        plans = {point: bench_plan(*point, guess, ends[1]) for point in late}
+        table.update({key: value[0] for key, value in run_points(header, netlists, late, workdir / "late",
+                                                                    workers, plans).items()})
     return table
 
 

@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -82,13 +83,49 @@ def test_too_few_edges_raise():
         ring.oscillation(time, ckp, ckn, swing_min=VDD / 2)
 
 
+def chirp(start_hz, settle_s, tau=0.3e-9, stop=6e-9, step=1e-12):
+    """Outputs whose frequency starts at start_hz and settles to FREQUENCY with time constant tau,
+    or jumps to start_hz after settle_s when tau is None."""
+    time = np.arange(0.0, stop, step)
+    if tau is None:
+        hz = np.where(time < settle_s, FREQUENCY, start_hz)
+    else:
+        hz = FREQUENCY + (start_hz - FREQUENCY) * np.exp(-time / tau)
+    phase = 2 * math.pi * np.cumsum(hz) * step
+    ckp = VDD / 2 * (1 + np.tanh(8 * np.sin(phase)))
+    return time, ckp, VDD - ckp
+
+
+def test_fixed_count_of_periods_after_the_skipped_edges():
+    time, ckp, ckn = chirp(1.2 * FREQUENCY, 2e-9, tau=None)
+    frequency, edges, _ = ring.oscillation(time, ckp, ckn, VDD / 2, skip=2, periods=4)
+    assert len(edges) == 5
+    assert frequency == pytest.approx(FREQUENCY, rel=1e-3)
+    with pytest.raises(ring.RingError, match="not settled"):
+        ring.oscillation(time, ckp, ckn, VDD / 2, skip=2)
+
+
+def test_too_few_edges_for_the_periods_raise():
+    time, ckp, ckn = waveform(stop=2e-9)
+    with pytest.raises(ring.RingError):
+        ring.oscillation(time, ckp, ckn, VDD / 2, skip=3, periods=8)
+
+
+def test_start_up_that_is_not_over_fails():
+    time, ckp, ckn = chirp(1.05 * FREQUENCY, None)
+    with pytest.raises(ring.RingError, match="start-up"):
+        ring.oscillation(time, ckp, ckn, VDD / 2, skip=2, periods=4, settle=0.003)
+    frequency, _, _ = ring.oscillation(time, ckp, ckn, VDD / 2, skip=12, periods=4, settle=0.003)
+    assert frequency == pytest.approx(FREQUENCY, rel=1e-3)
+
+
 # waveform files
 
 def test_point_file(tmp_path):
     time, ckp, ckn = waveform()
     path = tmp_path / "point0.txt"
     write_point(path, time, ckp, ckn, current=-1e-3)
-    frequency, power, duty = ring.measure_point(path, stop=time[-1])
+    frequency, power, duty = ring.measure_point(path, ring.Plan(1e-12, time[-1]))
     assert frequency == pytest.approx(FREQUENCY, rel=1e-3)
     assert power == pytest.approx(1e-3 * VDD, rel=1e-6)
     assert duty == pytest.approx(DUTY, abs=0.01)
@@ -96,7 +133,7 @@ def test_point_file(tmp_path):
 
 def test_missing_file_raises(tmp_path):
     with pytest.raises(ring.RingError):
-        ring.measure_point(tmp_path / "point0.txt", stop=4e-9)
+        ring.measure_point(tmp_path / "point0.txt", ring.Plan(1e-12, 4e-9))
 
 
 def test_truncated_file_raises(tmp_path):
@@ -104,7 +141,7 @@ def test_truncated_file_raises(tmp_path):
     path = tmp_path / "point0.txt"
     write_point(path, time, ckp, ckn, rows=len(time) // 2)
     with pytest.raises(ring.RingError):
-        ring.measure_point(path, stop=time[-1])
+        ring.measure_point(path, ring.Plan(1e-12, time[-1]))
 
 
 def test_cut_line_raises(tmp_path):
@@ -114,14 +151,14 @@ def test_cut_line_raises(tmp_path):
     text = path.read_text()
     path.write_text(text[:len(text) - 30])
     with pytest.raises(ring.RingError):
-        ring.measure_point(path, stop=time[-1])
+        ring.measure_point(path, ring.Plan(1e-12, time[-1]))
 
 
 def test_header_only_raises(tmp_path):
     path = tmp_path / "point0.txt"
     path.write_text(" time v(ckp) v(ckn) i(vsup) v(vdd)\n")
     with pytest.raises(ring.RingError):
-        ring.measure_point(path, stop=4e-9)
+        ring.measure_point(path, ring.Plan(1e-12, 4e-9))
 
 
 # band overlap
@@ -327,11 +364,100 @@ def test_netlists_without_the_bias_fail(tmp_path):
         ring.require_cells([ring_only, tmp_path / "missing.spice"])
 
 
-def test_measured_span_sets_the_run():
-    step, stop = ring.run_times(15, span_hz=(5.0e9, 6.5e9))
-    assert step == pytest.approx(1 / (50 * 1.1 * 6.5e9))
-    assert stop == pytest.approx(0.2e-9 + 11 / (0.9 * 5.0e9))
-    assert ring.run_times(0, span_hz=(1.0e9, 1.3e9))[0] == ring.MAX_STEP_S
+# bench runs
+
+def bank(band, vctrl):
+    """A bank with 1/f linear in the band number and ln f linear in vctrl: 1.6 GHz at band 0 and
+    7 GHz at band 15 at 0.35 V."""
+    return math.exp(vctrl - 0.35) / (1 / 7e9 + (15 - band) * (1 / 1.6e9 - 1 / 7e9) / 15)
+
+
+def test_guess_table_holds_a_linear_bank():
+    found = {(band, v): bank(band, v) for band in (0, 15) for v in (0.2, 0.5)}
+    guess = ring.guess_table(found, WINDOW_POINTS)
+    assert len(guess) == 16 * 7
+    for key in ((7, 0.35), (3, 0.25), (12, 0.45)):
+        assert guess[key] == pytest.approx(bank(*key), rel=1e-9)
+
+
+def test_guess_table_needs_both_ends_and_positive_frequencies():
+    found = {(band, v): bank(band, v) for band in (0, 15) for v in (0.2, 0.5)}
+    with pytest.raises(ring.RingError):
+        ring.guess_table({key: hz for key, hz in found.items() if key != (15, 0.5)}, WINDOW_POINTS)
+    found[(0, 0.2)] = 0.0
+    with pytest.raises(ring.RingError):
+        ring.guess_table(found, WINDOW_POINTS)
+
+
+def test_bench_plan():
+    guess = {(9, 0.2): 4.0e9, (9, 0.5): 5.0e9, (0, 0.2): 1.0e9, (0, 0.5): 1.3e9}
+    plan = ring.bench_plan(9, 0.2, guess)
+    assert plan.step == pytest.approx(1 / (45 * 4.0e9))
+    assert plan.skip == 4 and plan.periods == 4 and plan.settle == 0.003
+    assert plan.stop == pytest.approx(0.2e-9 + 9 / (0.95 * 4.0e9))
+    top = ring.bench_plan(9, 0.5, guess)
+    assert top.skip == plan.skip
+    assert top.step == pytest.approx(0.8 * plan.step)
+    low = ring.bench_plan(0, 0.2, guess)
+    assert low.step == ring.BENCH_MAX_STEP_S and low.skip == 2
+
+
+def test_long_steps_hold_the_enable_edge_short(tmp_path):
+    coarse = {(6, 0.2): ring.Plan(8e-12, 3e-9), (15, 0.5): ring.Plan(2e-12, 1e-9)}
+    text = ring.deck_text("h.spice", ["ring.spice"], list(coarse), tmp_path, coarse, hold_edge=True)
+    assert "ven ensrc 0 pwl(0 0 100p 0 150p {vdd} 160p {vdd}" in text and "220p {vdd})" in text
+    first = text[text.index("alter vctl dc = 0.2"):text.index("tran 8e-12")]
+    assert [line for line in first.splitlines() if line.startswith("alter vs")] == [
+        "alter vs0 dc = 0", "alter vs1 dc = 1", "alter vs2 dc = 1", "alter vs3 dc = 0"]
+    assert "reset" not in text
+    fine = {(15, 0.5): ring.Plan(2e-12, 1e-9)}
+    text = ring.deck_text("h.spice", ["ring.spice"], list(fine), tmp_path, fine)
+    assert "pulse(0 {vdd} 100p 50p 50p 1 2)" in text
+    assert ".save v(ckp) v(ckn) i(vsup) v(vdd)" in text
+
+
+def test_points_are_dealt_by_their_steps(monkeypatch):
+    shares = []
+    monkeypatch.setattr(ring, "simulate", lambda h, n, points, *a, **k: shares.append(points) or {})
+    plans = {(0, 0.2): ring.Plan(1e-12, 10e-12), (1, 0.2): ring.Plan(1e-12, 9e-12),
+             (2, 0.2): ring.Plan(1e-12, 2e-12), (3, 0.2): ring.Plan(1e-12, 1e-12)}
+    ring.run_points("h", ["n"], list(plans), "w", 2, plans)
+    assert sorted(sorted(share) for share in shares) == [[(0, 0.2), (3, 0.2)], [(1, 0.2), (2, 0.2)]]
+
+
+def fake_runs(monkeypatch, sizing_scale=1.0):
+    calls = []
+
+    def run_points(header, netlists, points, workdir, workers=1, plans=None):
+        points = list(points)
+        calls.append((pathlib.Path(workdir).name, points, plans))
+        scale = sizing_scale if pathlib.Path(workdir).name == "sizing" else 1.0
+        return {(band, v): (bank(band, v) * (scale if band == 0 else 1.0), 1e-4, 0.5) for band, v in points}
+
+    monkeypatch.setattr(ring, "run_points", run_points)
+    return calls
+
+
+def test_window_sweep_runs_the_bands_in_range_at_every_point(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch)
+    table = ring.window_sweep("h", ["n"], tmp_path)
+    assert [name for name, _, _ in calls] == ["sizing", "sweep"]
+    assert sorted(calls[0][1]) == [(0, 0.2), (0, 0.5), (15, 0.2), (15, 0.5)]
+    inside = ring.bands_in_range(table, WINDOW_POINTS)
+    assert inside == list(range(5, 15))
+    for band in range(16):
+        swept = sorted(v for b, v in table if b == band)
+        assert swept == (list(WINDOW_POINTS) if band in inside else [0.2, 0.35, 0.5])
+    assert all(plan.periods == 4 for plan in calls[1][2].values())
+    assert table[(9, 0.3)] == pytest.approx(bank(9, 0.3))
+
+
+def test_band_missed_by_the_sizing_gets_a_last_run(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, sizing_scale=0.8)
+    table = ring.window_sweep("h", ["n"], tmp_path)
+    assert [name for name, _, _ in calls] == ["sizing", "sweep", "late"]
+    assert sorted(calls[2][1]) == [(band, v) for band in (5, 6) for v in (0.25, 0.3, 0.4, 0.45)]
+    assert ring.kvco_ratio(table, WINDOW_POINTS)[0] == pytest.approx(1.0, abs=1e-9)
 
 
 # sweep tables for the plot
