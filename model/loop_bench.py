@@ -42,8 +42,16 @@ SETTLE_PERIODS = 2
 LONGEST_PERIOD = 24 / (RATIO * FREF)
 
 # The ff twin on the schematic aborted (time step too small) between pulses
-# at a 4.16 ps bound, 50 steps a VCO period, and ran on at 3.5 ps.
+# at a 4.16 ps bound, 50 steps a VCO period, and ran on at 3.5 ps. At 60 the
+# ff step run still aborted at 77 and 93 ns: a Newton step there ends in NaN
+# inside the FinFET models and every retry starts from it. At 90 it runs.
 STEPS_PER_CYCLE = 60
+STEPS_PER_CYCLE_AT = {"ff": 90}
+
+# The sign check stops where the differenced lag falls below this. Under it
+# the differenced charge, 40 fC/ns of lag, is within the spread between two
+# time grids and the pump's own change with the vctrl difference (0.1 fC).
+LAG_FLOOR = 2.5e-12
 
 PROBES = ["v(ref_in)", "v(div_out)", "v(vctrl)", "v(vc1)", "v(pump_en)", "i(vsupply)",
           "v(xpll.ckn)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.xcp.osp)",
@@ -117,8 +125,12 @@ class Schedule:
         return "pwl(" + " ".join(points) + ")"
 
 
+def steps_per_cycle(corner):
+    return STEPS_PER_CYCLE_AT.get(corner, STEPS_PER_CYCLE)
+
+
 def transistor_deck(s, band, vctrl, schedule, stop):
-    step = 1 / (RATIO * FREF) / STEPS_PER_CYCLE
+    step = 1 / (RATIO * FREF) / steps_per_cycle(s.corner)
     netlists = "\n".join(f".include {path}" for path in s.netlists)
     saved = " ".join(PROBES)
     capacitors = "\n".join(f"let {name} = @{device}[capacitance]\necho FILTER_{name.upper()} $&{name}"
@@ -370,6 +382,16 @@ def prerun(s, band, vctrl, target):
     return run_jobs(s, [("prerun", deck, stop)])["prerun"]
 
 
+def judged_cycles(step_offsets, twin_offsets):
+    """Cycles for the sign check: from the step's on, while the differenced lag is at least LAG_FLOOR.
+
+    The step's own cycle is always judged, so a step that does not show still fails.
+    """
+    lag = np.asarray(step_offsets[STEP_CYCLE:]) - np.asarray(twin_offsets[STEP_CYCLE:])
+    below = np.nonzero(lag < LAG_FLOOR)[0]
+    return slice(STEP_CYCLE, STEP_CYCLE + (max(below[0], 1) if len(below) else len(lag)))
+
+
 def transistor_pair(s, band, vctrl, target, pre):
     """The step run and its twin side by side, placed from the pre-run.
 
@@ -408,9 +430,10 @@ def transistor_pair(s, band, vctrl, target, pre):
     if modulated == 0:
         raise run.BenchError("the modulator had not started when the pump was enabled")
 
-    wrong, judged = measure.wrong_sign_cycles(k["offsets"][after], t["offsets"][after],
-                                              k["charges"][after], t["charges"][after],
-                                              k["vctrl"][after], t["vctrl"][after], 1)
+    judge = judged_cycles(k["offsets"], t["offsets"])
+    wrong, judged = measure.wrong_sign_cycles(k["offsets"][judge], t["offsets"][judge],
+                                              k["charges"][judge], t["charges"][judge],
+                                              k["vctrl"][judge], t["vctrl"][judge], 1)
     figures = {
         "count_errors": errors,
         "count_periods": checked,
@@ -482,7 +505,8 @@ def full_loop(s, band, vctrl, target, plot=None):
     pre = prerun(s, band, vctrl, target + FULL_STEP)
     shift, delay = placement(pre["columns"], target + FULL_STEP, level, Schedule(slow=False))
     schedule = Schedule(shift)
-    stop = schedule.cycle_time(0) + FULL_RUN
+    # rounded as the deck writes it, so the figures' windows end inside the run
+    stop = float(f"{schedule.cycle_time(0) + FULL_RUN:.6e}")
     result = run_jobs(s, [("full", full_deck(s, band, vctrl, schedule, stop), stop)])["full"]
     full_figures(s, band, vctrl, schedule, stop, delay, [pre, result], plot)
 

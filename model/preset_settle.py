@@ -79,26 +79,28 @@ def deck(header, netlists, table):
 * Gear integration, because trap stalled on the preset edge at ss (time step too small)
 .options method=gear
 
-* supplies from rest
-vsupply vdd 0 pwl(0 0 1n {{vdd}})
-vbench vdd_bench 0 pwl(0 0 1n {{vdd}})
+* Supplies up and the bias disabled at the operating point, with the filter
+* held at rest by .ic. A supply ramp from zero under uic stalled at tt and ff.
+vsupply vdd 0 {{vdd}}
+vbench vdd_bench 0 {{vdd}}
 
-* logic levels through a source resistance and two inverters, for real edges
+* logic levels through 2 kohm and two inverters, for real edges; a 200 ohm
+* source with 0.1 ps of RC stalled the step at the enable edge at tt and ff
 .subckt bench_inverter in out vdd
 nn out in 0 0 nmos_lvt l=20n nfin=4
 np out in vdd vdd pmos_lvt l=20n nfin=4
 .ends
 .subckt bench_level src out vdd
-rsrc src a 200
-ca a 0 0.5f
+rsrc src a 2k
+ca a 0 2f
 x1 a b vdd bench_inverter
 x2 b out vdd bench_inverter
 cb b 0 0.5f
 .ends
-ven en_src 0 pwl(0 0 2n 0 2.02n {{vdd}})
-vpreset preset_src 0 pwl(0 0 {PRESET_AT:.6e} 0 {PRESET_AT + 20e-12:.6e} {{vdd}})
-vhigh high_src 0 pwl(0 0 {HIGH_TAP_AT:.6e} 0 {HIGH_TAP_AT + 20e-12:.6e} {{vdd}} {LOW_TAP_AT:.6e} {{vdd}} {LOW_TAP_AT + 20e-12:.6e} 0)
-vlow low_src 0 pwl(0 0 {LOW_TAP_AT:.6e} 0 {LOW_TAP_AT + 20e-12:.6e} {{vdd}})
+ven en_src 0 pwl(0 0 2n 0 2.05n {{vdd}})
+vpreset preset_src 0 pwl(0 0 {PRESET_AT:.6e} 0 {PRESET_AT + 50e-12:.6e} {{vdd}})
+vhigh high_src 0 pwl(0 0 {HIGH_TAP_AT:.6e} 0 {HIGH_TAP_AT + 50e-12:.6e} {{vdd}} {LOW_TAP_AT:.6e} {{vdd}} {LOW_TAP_AT + 50e-12:.6e} 0)
+vlow low_src 0 pwl(0 0 {LOW_TAP_AT:.6e} 0 {LOW_TAP_AT + 50e-12:.6e} {{vdd}})
 xen en_src en vdd_bench bench_level
 xpreset preset_src preset vdd_bench bench_level
 xhigh high_src psel_hi vdd_bench bench_level
@@ -115,7 +117,7 @@ cvbp_ring vbp_ring 0 2f
 
 * the filter starts discharged
 .ic v(vctrl)=0 v(vc1)=0
-.tran 5p {STOP:.6e} 0 0.1n uic
+.tran 5p {STOP:.6e} 0 5p
 .control
 run
 wrdata {table} v(vctrl) v(vc1)

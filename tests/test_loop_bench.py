@@ -209,3 +209,25 @@ def test_snapshot_copies_inputs_with_absolute_paths(tmp_path, monkeypatch):
     (build / "rtl" / "tupelo_cosim.vvp").unlink()
     with pytest.raises(run.BenchError):
         loop_bench.snapshot(s)
+
+
+def test_sign_check_stops_where_the_lag_is_unresolved():
+    twin = np.zeros(loop_bench.CYCLES)
+    step = np.zeros(loop_bench.CYCLES)
+    step[loop_bench.STEP_CYCLE:] = np.array([100, 92, 80, 68, 56, 44, 34, 24, 17, 10, 5, 0.3]) * 1e-12
+    judge = loop_bench.judged_cycles(step, twin)
+    assert (judge.start, judge.stop) == (loop_bench.STEP_CYCLE, loop_bench.CYCLES - 1)
+    step[loop_bench.STEP_CYCLE + 3:] = -1e-12
+    judge = loop_bench.judged_cycles(step, twin)
+    assert (judge.start, judge.stop) == (loop_bench.STEP_CYCLE, loop_bench.STEP_CYCLE + 3)
+    # a step that does not show is still judged, and the sign check then fails
+    step[loop_bench.STEP_CYCLE:] = 1e-12
+    judge = loop_bench.judged_cycles(step, twin)
+    assert judge.stop - judge.start == 1
+    lag = step[judge] - twin[judge]
+    assert measure.wrong_sign_cycles(step[judge], twin[judge], -lag, 0 * lag, lag, 0 * lag, 1) == (1, 1)
+
+
+def test_ff_runs_at_a_finer_step_bound():
+    assert loop_bench.steps_per_cycle("ff") == 90
+    assert loop_bench.steps_per_cycle("tt") == loop_bench.STEPS_PER_CYCLE == 60

@@ -21,3 +21,15 @@ transistor runs at tt and ss show 0 count errors and 0 wrong-sign cycles for
 a 0.10 ns step. At ff the transistor step run stopped with "time step too
 small" at 77.2 ns under a 3.46 ps step bound, so the bench gave no figure at
 ff and the row stays open there.
+
+Attempt 4. The ff abort of attempt 3 is a Newton step that ends in NaN
+inside the FinFET models and is retried from that guess; it comes back at
+77.2 ns and again at 93.2 ns at 60 steps a VCO period, and no solver option
+removed it. At 90 steps a period the ff step run and its twin finished in a
+direct run of the bench with the reference placed at a pause in the run: lock
+7.77 ppm, 0 count errors, 0 wrong-sign cycles, step 0.0999 ns, model error
+5.67%, 2057 CPU-s (`model/run.py loop --corner ff`, schematic and model).
+That way of placing the reference was not kept, because the reference must
+not change during the run. The bench keeps its pre-run and places the
+reference before the run starts, and runs ff at 90 steps a period; its ff
+figures come from CI's `signoff run`.
