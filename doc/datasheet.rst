@@ -112,7 +112,9 @@ reach there too. SEARCH_FAIL leaves the pump off.
 
 In ARM the preset still holds while the modulator and the offset start on the
 full N. The pump is then enabled in gear (four times the current, half of R1
-shorted) for 128 cycles. LOCKED rises after two 64-cycle windows whose count
+shorted) for 128 cycles. The offset sinks four times its current in gear as
+well, so the loop locks at the same phase in gear and out of it, and the
+release of gear disturbs nothing. LOCKED rises after two 64-cycle windows whose count
 is within the LOCKCFG tolerance of the expected one with no cycle slip. A slip
 counts only when the running difference of reference and divider edges has
 moved by two, since the modulator moves single divider edges across
@@ -162,9 +164,12 @@ Block figures
 -------------
 
 Figures from each block's own testbench on its schematic, at tt unless noted.
-The ring figures come from the ``ring`` bench (``model/ring.py --bench``) and
-the lock point from the ``model`` bench, the others from block decks run while
-the blocks were designed (not part of CI).
+The ring figures come from the ``ring`` bench (``model/ring.py --bench``), the
+lock point and the pump currents there from the ``model`` bench, both in the
+clean-clone ``signoff run`` of commit fce21dc. The preset settling comes from
+``model/preset_settle.py`` at each corner (``runs/preset_settle.txt``). The
+bias currents, the filter leakage and the buffer come from block decks run
+while those blocks were designed, which are not kept and not part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -195,10 +200,10 @@ the blocks were designed (not part of CI).
      -
      -
    * - cp
-     - UP current at 0.2, 0.35, 0.5 V
-     - 37.3, 39.7, 40.5 µA
-     - 30.7, 33.2, 34.0 µA
-     - 47.1, 50.0, 51.1 µA
+     - UP and DN current at the lock point (``model`` bench)
+     - 39.6, 39.6 µA at 0.342 V
+     - 32.7, 32.6 µA at 0.301 V
+     - 50.2, 50.1 µA at 0.361 V
    * - bias
      - unit current, start-up from en, power
      - 10.0 µA, 0.7 ns, 53 µW
@@ -211,10 +216,10 @@ the blocks were designed (not part of CI).
      - 10.07 µA
    * - bias
      - preset settling into the filter from rest, to the high tap, to the
-       low tap
-     - 52.7, 32.1, 40.0 ns
-     - 71.5, 55.0, 63.0 ns
-     - 33.3, 16.4, 21.7 ns
+       low tap (``runs/preset_settle.txt``)
+     - 54.3, 32.1, 40.0 ns
+     - 73.0, 55.0, 63.1 ns
+     - 34.6, 16.4, 21.7 ns
    * - lf
      - preset switch leakage at 0.5 V, 125 °C
      -

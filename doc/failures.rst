@@ -89,6 +89,21 @@ period. The PFD and pump deck of ``model/blocks.py`` stalled the same way at
 ff at a 4 ps bound, and on a bare bench node, and now runs at 3.5 ps with
 0.5 fF on every bench node.
 
+**The ff step run at 60 steps a period.** At ff the step run of the loop
+bench still stopped with "time step too small" at 77.2 ns, and in a rerun at
+93.2 ns, each time where an UP pulse rose while the divider switched. With
+``set ngdebug`` every retry reported a node voltage of NaN: a Newton step ended
+in NaN inside the FinFET models, and each retry at a shorter step started from
+that guess. The sparse solver, ``rshunt``, ``gmin``, gear integration and
+tighter tolerances only moved the abort. The loop bench runs ff at 90 steps a
+VCO period, where the step run and its twin finish.
+
+**Sign of an unresolved cycle.** Late in the step run the differenced lag
+falls to a fraction of a picosecond (0.29 ps at cycle 15 at tt), and the
+differenced charge there is within the spread between two time grids, so its
+sign is chance. The sign check stops at the first cycle whose differenced lag
+is under 2.5 ps, and always judges the step's own cycle.
+
 **Placing the reference.** The ring and bias start on a reference edge, so
 shifting the whole reference shifts the divider with it. The bench runs the
 reference with short edges until the ring starts, places a separate 250 MHz
@@ -313,6 +328,25 @@ after enable. It now takes its reset from the buffered en.
 **Preset settling run aborted at ss.** Trap integration stopped at the preset
 edge with "time step too small". ``model/preset_settle.py`` uses gear
 integration, which needs no oscillator accuracy there.
+
+**Preset settling run stalled at tt and ff.** With the supplies ramped from
+zero under ``uic``, and logic levels driven through 200 Ω into 0.5 fF (0.1 ps),
+the run stopped with "time step too small" at the supply ramp or the enable
+edge at tt and ff, so only ss had been recorded. The deck now starts from an
+operating point with the supplies up, the bias disabled and the filter held at
+rest by ``.ic``, drives its levels through 2 kΩ and 2 fF with 50 ps edges, and
+bounds the step at 5 ps. The ss figures did not move.
+
+**Gear moved the lock phase.** The offset pulse sank the normal DN current
+only, so in gear (four times the pump current) the loop locked with UP pulses
+of a quarter of the offset width, and releasing gear moved the divider phase
+by three quarters of it (about 0.5 ns). After a hop the model's frequency
+jumped by about 2200 ppm at the release. The offset now has a gear leg of its
+own beside the gear leg, so it sinks with DN in both modes. It has 11 units
+against the gear leg's 12, set from the offset charge measured in gear at tt,
+because 12 units gave 7% too much. The offset charge in gear over the gear DN current reads 680,
+707 and 600 ps against 679, 710 and 595 ps without gear (tt, ss, ff), so
+releasing gear now moves the phase by at most 5 ps.
 
 **Operating point of the PFD state.** A node held only by an NMOS keeper
 floated and the ff operating point failed. A weak PMOS keeper makes it static.

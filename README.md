@@ -88,6 +88,15 @@ The ring's tuning curves at tt, ss and ff (schematic, made by
 
 ![Ring tuning curves at tt, ss and ff](doc/plots/tuning.png)
 
+The whole loop on transistors at tt (schematic), made by `make loop-full` at
+commit a297405 and recorded in `runs/loop_tt.txt`: from the preset, 0.513 ns
+off the settled phase, the mean divider lag settles within 20 ps in 212 ns,
+and over the last 64 cycles the frequency is 11.5 ppm low, with no divider
+count error in 383 periods and 0.507 mW drawn (591,387 time steps, 9005
+CPU-seconds):
+
+![Whole loop on transistors at tt](doc/plots/lock_tt.png)
+
 The loop bench at tt, made by `make loop`: the settling run (model fitted at
 tt) and the transistor run's response to the 0.1 ns phase step, taken on the
 difference from its twin, with the model's replay beside it:
@@ -117,9 +126,8 @@ ring bench about 11, the sequence bench about 12 and the logic bench about
 25.
 
 Other targets: `make loop-full` (the whole transistor loop at tt for 1.5 µs
-from the preset with a 0.5 ns phase step, about three hours of one core; it
-writes `runs/loop_tt.txt` and `doc/plots/lock_tt.png` and gates nothing; it
-has not yet finished once, see `signoff/pending`),
+from the preset with a 0.5 ns phase step, about 2.6 hours of one core; it
+writes `runs/loop_tt.txt` and `doc/plots/lock_tt.png` and gates nothing),
 `make netlist` (xschem leaf cells to `build/netlist/`, with the estimated wire
 load on every local net), `make rtl` (Icarus builds of the logic for
 `d_cosim`), `make va` (the model's Verilog-A VCO), `make schematics`
