@@ -166,7 +166,7 @@ Block figures
 Figures from each block's own testbench on its schematic, at tt unless noted.
 The ring figures come from the ``ring`` bench (``model/ring.py --bench``), the
 lock point and the pump currents there from the ``model`` bench, both in the
-clean-clone ``signoff run`` of commit fce21dc. The preset settling comes from
+clean-clone ``signoff run`` of commit 44e031d. The preset settling comes from
 ``model/preset_settle.py`` at each corner (``runs/preset_settle.txt``). The
 bias currents, the filter leakage and the buffer come from block decks run
 while those blocks were designed, which are not kept and not part of CI.
@@ -181,14 +181,14 @@ while those blocks were designed, which are not kept and not part of CI.
      - ff
    * - ring
      - lowest band at 0.2 V, highest band at 0.5 V
-     - 1.381, 7.846 GHz
-     - 1.084, 7.013 GHz
-     - 1.936, 8.870 GHz
+     - 1.381, 7.838 GHz
+     - 1.084, 7.007 GHz
+     - 1.935, 8.861 GHz
    * - ring
      - largest over smallest Kvco/f along the window, Kvco/f at 0.35 V
      - 1.21, 1.02 /V
      - 1.30, 0.85 /V
-     - 1.18, 1.13 /V
+     - 1.19, 1.13 /V
    * - ring
      - band and vctrl for 4.8125 GHz, Kvco there
      - 13, 0.342 V, 4.95 GHz/V

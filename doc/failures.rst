@@ -261,6 +261,29 @@ stopped ring draws 2 to 15 µA through that path.
 band at ff. Ring runs cap the step at 4 ps. The same holds for the whole loop:
 a 7 ps cap failed within 2 ns at tt.
 
+**Ring bench cost.** The bench spent about 70% of its steps in the lower
+bands under a 4 ps cap, at 100 to 180 steps a period, and re-read the models
+at every point. Each point now runs at 45 steps of its own period (at most
+9 ps), skips the edges of 0.8 ns at its band's top frequency (at least two)
+and averages four whole periods, and the sweep sets its sources with
+``alter`` between points. A point fails if its last skipped period differs
+from the window by more than 0.3%. The bench costs about half as much, and
+its figures moved by at most 0.11% in frequency and 0.0033 in kvco_ratio.
+
+**Ring bench stalls at larger steps.** At ff, steps of about 7 ps stalled at
+the enable edge ("timestep too small" on the driver's input), and steps of
+about 12 ps stalled while the ring oscillated. The enable ramp has extra
+corners every 10 ps while the inverters switch, and the step is capped at
+9 ps.
+
+**Bank nodes drift after start-up.** The bank capacitors whose switches are
+off have no DC path, so the frequency falls by 0.1 to 0.2% over tens of
+nanoseconds after the ring starts. The earlier short windows caught the ss
+overlap early in that drift, about 0.4 points low. With one step for a whole
+band, points landed on different grid alignments and Kvco/f scattered by 50
+to 100 ppm, and choosing the enable source per deck moved a point by up to
+57 ppm. One enable source now serves the whole sweep.
+
 Divider
 -------
 

@@ -35,39 +35,37 @@ filter, locks in gear and reports LOCKED.
 Every figure comes from the schematic netlists (estimated wire loads on every
 local net, no layout) or from the behavioural model fitted to them at the same
 corner, as the Source column says. The figures are those of the `signoff run`
-of commit fce21dc, made from a clean clone by `.ci/run` on this machine (8
+of commit 44e031d, made from a clean clone by `.ci/run` on this machine (8
 cores), which writes the whole table of every row at every corner to
 `build/signoff/tupelo/spec/table.md`. The doubled-wire column names its worst
 corner.
 
 | Row | Limit | tt | ss | ff | Worst, wires doubled | Run | Source |
 |---|---|---|---|---|---|---|---|
-| 1. Range, lowest band at 0.2 V | at most 2.5 GHz | 1.381 | 1.084 | 1.936 | 1.931 (ff) | `ring` | schematic |
-| 1. Range, highest band at 0.5 V | at least 5.0 GHz | 7.846 | 7.013 | 8.870 | 6.627 (ss) | `ring` | schematic |
-| 1. Band overlap | at least 10% | 39.4 | 19.2 | 62.2 | 22.1 (ss) | `ring` | schematic |
-| Kvco/f, largest over smallest along the window (project row) | at most 1.4 | 1.211 | 1.299 | 1.182 | 1.300 (ss) | `ring` | schematic |
+| 1. Range, lowest band at 0.2 V | at most 2.5 GHz | 1.381 | 1.084 | 1.935 | 1.930 (ff) | `ring` | schematic |
+| 1. Range, highest band at 0.5 V | at least 5.0 GHz | 7.838 | 7.007 | 8.861 | 6.622 (ss) | `ring` | schematic |
+| 1. Band overlap | at least 10% | 39.6 | 19.5 | 62.2 | 22.3 (ss) | `ring` | schematic |
+| Kvco/f, largest over smallest along the window (project row) | at most 1.4 | 1.213 | 1.299 | 1.185 | 1.297 (ss) | `ring` | schematic |
 | 2. Cold start to LOCKED, band search included | at most 5 µs | 2.949 | 2.953 | 2.949 | 2.953 (ss, ff) | `sequence` | model |
-| 3. 10% hop within one band, to 100 ppm | at most 1 µs | **1.094** | 0.869 | **1.153** | **1.237** (ff) | `sequence` | model |
+| 3. 10% hop within one band, to 100 ppm | at most 1 µs | 0.397 | 0.498 | 0.526 | 0.674 (ss) | `sequence` | model |
 | 4. Bandwidth at the lock point | 6 to 14 MHz | 9.77 | 8.28 | 10.65 | 8.21 (ss) | `model` | model (measured Kvco, Icp, R, C) |
-| 4. Bandwidth over the lock band's window (project rows) | 6 to 14 MHz | 6.87 to 9.90 | 6.64 to 8.51 | 7.01 to 10.77 | | `model` | model (measured Kvco, Icp, R, C) |
+| 4. Bandwidth over the lock band's window (project rows) | 6 to 14 MHz | 6.87 to 9.90 | 6.64 to 8.51 | 7.01 to 10.77 | 6.36 (ss) | `model` | model (measured Kvco, Icp, R, C) |
 | 4. Peaking at the lock point | at most 2 dB | 1.07 | 0.95 | 1.37 | 1.38 (ff) | `model` | model (measured Kvco, Icp, R, C) |
 | 8. Power at 4.8125 GHz | at most 20 mW | 0.508 | | | 0.527 (tt) | `loop`, twin of the transistor run | schematic |
-| Lock, mean frequency error over 64 cycles | at most 100 ppm | 7.07 | 3.16 | no figure | | `loop`, settling run | model fitted at the corner |
-| Divider periods off the P sequence (project row) | 0 | 0 | 0 | no figure | | `loop`, transistor run | schematic |
-| Cycles corrected with the wrong sign (project row) | 0 | 0 | 0 | no figure | | `loop`, transistor run and twin | schematic |
-| Achieved phase step (project row) | 0.08 to 0.12 ns | 0.1001 | 0.0999 | no figure | | `loop`, transistor run and twin | schematic |
-| Model against transistors on the phase step | at most 20% | 5.88 | 3.96 | no figure | | `loop`, model replay | model and schematic |
+| Lock, mean frequency error over 64 cycles | at most 100 ppm | 6.84 | 3.32 | 7.74 | 5.47 (tt) | `loop`, settling run | model fitted at the corner |
+| Divider periods off the P sequence (project row) | 0 | 0 | 0 | 0 | 0 (tt) | `loop`, transistor run | schematic |
+| Cycles corrected with the wrong sign (project row) | 0 | 0 | 0 | 0 | 0 (tt) | `loop`, transistor run and twin | schematic |
+| Achieved phase step (project row) | 0.08 to 0.12 ns | 0.1002 | 0.0998 | 0.0999 | 0.0999 (tt) | `loop`, transistor run and twin | schematic |
+| Model against transistors on the phase step | at most 20% | 4.91 | 3.95 | 6.07 | 4.77 (tt) | `loop`, model replay | model and schematic |
 | Logic bench failures | 0 | 0 of 26 | | | | `logic`, run once | RTL and model |
 | Logic outputs unknown after reset | 0 | 0 | | | | `logic`, Icarus | RTL |
 | Divider counts across 7/8 and 15/16 (project row) | 0 | 0 | 0 | 0 | | `divider` | schematic |
 
-Misses are in bold. At ff the loop bench gave no figure in that run: its
-transistor step run stopped with "time step too small" at 77.2 ns under a
-3.46 ps step bound, so lock, model agreement and the transistor-run rows are
-open at ff (a settling run made directly at ff read 7.75 ppm). The logic
-bench figure is from `model/logic_bench.py` at commit e524d71, after its two
-calibration cases moved into the register's range; the clean-clone run above
-still had them outside it and read 2 failures.
+Every row in the table is met. The loop bench runs at tt, ss, ff and at tt
+with doubled wires. At ff its transistor runs take 90 steps a VCO period,
+because at 60 a Newton step inside the FinFET models ended in NaN and the run
+stopped (`runs/attempts/lock.md`). The sign check judges the cycles from the
+step until the differenced lag falls below 2.5 ps.
 
 Rows not in the table (jitter, reference spur, pump mismatch, the logic's
 flow) are not built yet and stand in `signoff/pending` with their reasons, as
@@ -118,12 +116,14 @@ sign-off: only a last line of `SIGNOFF PASS` means signed off. While rows of
 the specification are still open, the run ends in `SIGNOFF OPEN` and every
 open item stands in `signoff/pending` with its reason.
 
-The clean-clone run of `.ci/run` named above took 59 minutes on this
-machine's 8 cores, over the 30 to 40 minutes aimed at. Every bench prints its
-CPU time (`cpu_s`), and `make test` lists them. The loop bench costs about 35
-CPU-minutes a corner (the transistor run, its twin and their pre-run), the
-ring bench about 11, the sequence bench about 12 and the logic bench about
-25.
+The clean-clone run of `.ci/run` named above took 50 minutes on this
+machine's 8 cores, over the 30 to 40 minutes aimed at, with two other ngspice
+runs sharing the cores for its first 35 minutes. Every bench prints its CPU
+time (`cpu_s`), and `make test` lists them. In that run the loop bench cost
+1610 to 2260 CPU-seconds a corner (its transistor pre-run, the step run and
+its twin, 34 minutes of wall time at ff), the sequence bench
+530 to 630, the ring bench 185 to 365, the logic bench 1054 and the model bench
+about 60.
 
 Other targets: `make loop-full` (the whole transistor loop at tt for 1.5 µs
 from the preset with a 0.5 ns phase step, about 2.6 hours of one core; it
