@@ -369,7 +369,9 @@ own beside the gear leg, so it sinks with DN in both modes. It has 11 units
 against the gear leg's 12, set from the offset charge measured in gear at tt,
 because 12 units gave 7% too much. The offset charge in gear over the gear DN current reads 680,
 707 and 600 ps against 679, 710 and 595 ps without gear (tt, ss, ff), so
-releasing gear now moves the phase by at most 5 ps.
+releasing gear now moves the phase by at most 5 ps. These come from
+``blocks.pfd_and_offset`` run with and without gear at each corner, a run
+that is not kept; ``tests/test_pump_gear.py`` repeats the tt case.
 
 **Operating point of the PFD state.** A node held only by an NMOS keeper
 floated and the ff operating point failed. A weak PMOS keeper makes it static.

@@ -415,7 +415,6 @@ def transistor_pair(s, band, vctrl, target, pre):
     cycles = {name: cycle_figures(result, twin_schedule, level, capacitors)
               for name, result in results.items()}
     t, k = cycles["twin"], cycles["step"]
-    after = slice(STEP_CYCLE, CYCLES)
     samples = twin_schedule.samples()
     power = measure.average_power_between(twin["columns"]["time"], twin["columns"]["i(vsupply)"],
                                           s.vdd, samples[-1 - POWER_CYCLES], samples[-1])

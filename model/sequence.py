@@ -371,9 +371,10 @@ MAX_STEP = 50e-12
 # Where the lock point starts no pair, the timed hop runs in a second deck,
 # because the cosimulation wrapper writes one hop a run. That deck starts in
 # lock at the pair's start with the band held, and waits this many cycles
-# after LOCKED so that the loop has settled before the hop. At ss the
-# frequency then stays within 20 ppm over the 400 ns before the hop, while
-# 64 cycles left the release of gear still showing at 75 ppm.
+# after LOCKED so that the loop has settled before the hop. At ss, with the
+# pump before its offset gear leg, the frequency then stayed within 20 ppm
+# over the 400 ns before the hop, while 64 cycles left the release of gear
+# still showing at 75 ppm.
 SETTLE_WAIT = 128
 
 
