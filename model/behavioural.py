@@ -1,7 +1,6 @@
 """Behavioural loop of tupelo-tile: ring fit, deck writer and runner."""
 import dataclasses
 import math
-import os
 import pathlib
 import re
 import subprocess
@@ -9,6 +8,7 @@ import subprocess
 import numpy as np
 
 import measure
+import spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -463,24 +463,6 @@ def read_cycles(path):
     return columns
 
 
-def run_statistics(log):
-    points = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
-    cpu = re.search(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log)
-    if not points or not cpu:
-        raise ModelError("rusage output missing from the log")
-    return int(points.group(1)), float(cpu.group(1))
-
-
-def check_log(text, log):
-    if "TUPELO_MODEL_DONE" not in text:
-        raise ModelError(f"ngspice did not reach the end of the run, see {log}")
-    if re.search(r"^\s*(Error|ERROR)\b", text, re.M) or "simulation(s) aborted" in text:
-        raise ModelError(f"ngspice reported an error, see {log}")
-    faults = re.findall(r"tupelo_divider_model: ERROR.*", text)
-    if faults:
-        raise ModelError(f"divider bookkeeping: {faults[0]} (see {log})")
-
-
 def link(workdir, target, name):
     if not target.is_file():
         raise ModelError(f"{target} missing (run make rtl va)")
@@ -527,22 +509,11 @@ def simulate(workdir, header, netlists, coefficients, plusargs, stop, *, name="m
     text = deck(header, netlists, coefficients, plusargs, stop, blocks=blocks, vctrl=vctrl,
                 vc1=vc1, fixed_vctrl=fixed_vctrl, reference=reference, offset=offset,
                 max_step=max_step, probes=probes, vvp=vvp, raw=raw)
-    path = workdir / f"{stem}.sp"
-    path.write_text(text)
-    log = workdir / f"{stem}.log"
-    environment = dict(os.environ)
-    environment.setdefault("SPICE_USERINIT_DIR", str(BUILD / "spice"))
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=handle,
-                                stderr=subprocess.STDOUT, env=environment, check=False)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise ModelError(f"ngspice exit {result.returncode}, see {log}")
-    check_log(text, log)
+    text = spice.run(workdir, stem, text, end="TUPELO_MODEL_DONE", error=ModelError)
     waves = measure.read_raw(workdir / raw)
     if waves["time"][-1] < stop * (1 - 1e-6):
         raise ModelError(f"{name}: transient stopped at {waves['time'][-1]:.4g} s")
-    steps, cpu = run_statistics(text)
+    steps, cpu = spice.statistics(text, ModelError)
     (workdir / CYCLES_FILE).rename(workdir / cycles)
     return Run(waves, read_cycles(workdir / cycles), text, steps, cpu, workdir)
 

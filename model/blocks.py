@@ -1,14 +1,12 @@
 """PFD, pump and bias parameters of the behavioural loop, measured on transistors at one corner."""
 import dataclasses
-import os
 import pathlib
-import re
-import subprocess
 
 import numpy as np
 
 import behavioural
 import measure as waveforms
+import spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PUMP_VCTRLS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
@@ -158,22 +156,10 @@ def simulate(header, netlists, workdir, os_code=OS_CODE, gear=False):
     workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     text, stop, ofs_on = deck_text(header, netlists, os_code, "blocks.raw", gear)
-    deck = workdir / "blocks.sp"
-    deck.write_text(text)
     raw = workdir / "blocks.raw"
     if raw.exists():
         raw.unlink()
-    log = workdir / "blocks.log"
-    environment = dict(os.environ)
-    environment.setdefault("SPICE_USERINIT_DIR", str(ROOT / "build" / "spice"))
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
-                                stderr=subprocess.STDOUT, env=environment, check=False)
-    output = log.read_text(errors="replace")
-    if result.returncode != 0 or "TUPELO_BLOCKS_DONE" not in output:
-        raise BlockError(f"ngspice did not finish, see {log}")
-    if re.search(r"^\s*(Error|ERROR)\b", output, re.M) or "simulation(s) aborted" in output:
-        raise BlockError(f"ngspice reported an error, see {log}")
+    spice.run(workdir, "blocks", text, end="TUPELO_BLOCKS_DONE", error=BlockError)
     waves = waveforms.read_raw(raw)
     if waves["time"][-1] < stop * (1 - 1e-6):
         raise BlockError(f"transient stopped at {waves['time'][-1]:.4g} s")
@@ -241,26 +227,6 @@ def measure(header, netlists, workdir, vctrls=PUMP_VCTRLS, os_code=OS_CODE, bias
 
 
 # bias stand-in
-
-def run_deck(workdir, name, text, end):
-    """Run one deck in workdir; returns the log text. A missing end mark or an error raises."""
-    workdir = pathlib.Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    deck = workdir / f"{name}.sp"
-    deck.write_text(text)
-    log = workdir / f"{name}.log"
-    environment = dict(os.environ)
-    environment.setdefault("SPICE_USERINIT_DIR", str(ROOT / "build" / "spice"))
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
-                                stderr=subprocess.STDOUT, env=environment, check=False)
-    output = log.read_text(errors="replace")
-    if result.returncode != 0 or end not in output:
-        raise BlockError(f"ngspice did not finish, see {log}")
-    if re.search(r"^\s*(Error|ERROR)\b", output, re.M) or "simulation(s) aborted" in output:
-        raise BlockError(f"ngspice reported an error, see {log}")
-    return output
-
 
 def read_columns(path, columns):
     """A wrdata file as an array of the given column count, at least three rows."""
@@ -347,7 +313,7 @@ def crossing(volts, amps):
 
 def drive_tables(header, netlists, workdir, vdd):
     """(volts, {tap: amps into vmid}) of the preset buffer."""
-    run_deck(workdir, "drive", drive_deck(header, netlists, vdd), "TUPELO_BIAS_DONE")
+    spice.run(workdir, "drive", drive_deck(header, netlists, vdd), "TUPELO_BIAS_DONE", BlockError)
     tables = {}
     volts = None
     for tap in TAPS:
@@ -419,7 +385,7 @@ def settle_times(workdir, text):
     the low tap, each the later of vctrl and vc1, and the vctrl each settles to."""
     import preset_settle
 
-    run_deck(workdir, "settle", text, "TUPELO_BIAS_DONE")
+    spice.run(workdir, "settle", text, "TUPELO_BIAS_DONE", BlockError)
     data = read_columns(pathlib.Path(workdir) / "settle.txt", 4)
     time, waves = data[:, 0], (data[:, 1], data[:, 3])
     times, finals = [], []
@@ -445,7 +411,8 @@ def measure_bias(header, netlists, workdir):
     volts, tables = drive_tables(header, netlists, workdir / "drive", vdd)
     taps = {tap: crossing(volts, amps) for tap, amps in tables.items()}
 
-    run_deck(workdir / "startup", "startup", startup_deck(header, netlists), "TUPELO_BIAS_DONE")
+    spice.run(workdir / "startup", "startup", startup_deck(header, netlists), "TUPELO_BIAS_DONE",
+              BlockError)
     # wrdata gives a time column before each vector
     data = read_columns(workdir / "startup" / "startup.txt", 2 * (1 + len(BIAS_OUTPUTS)))
     outputs = [data[:, 2 * k + 1] for k in range(1, 1 + len(BIAS_OUTPUTS))]

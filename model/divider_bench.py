@@ -4,10 +4,11 @@ import argparse
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
+
+import spice
 
 # Top band at vctrl 0.5 V, the highest clock that band search can visit.
 BAND_SEARCH_TOP_GHZ = {"tt": 7.0, "ss": 5.0, "ff": 9.6}
@@ -223,19 +224,11 @@ def run_case(args, header, netlist, f_ghz, sequence, tag, p_delay_ps=None):
     step = min(2e-12, 1 / (50 * f_hz))
     wave = f"wave_{tag}.txt"
     (workdir / "sequence.txt").write_text(state_file(sequence))
-    deck = workdir / f"divider_{tag}.sp"
-    deck.write_text(DECK.format(f_ghz=f_ghz, header=header, netlist=netlist, f_hz=f_hz,
-                                t_stop=f"{t_stop:.6g}", t_power=f"{t_power:.6g}", ramp=SUPPLY_RAMP,
-                                step=f"{step:.3g}", wave=wave, p_delay=f"{p_delay_ps:.4g}p"))
-    log = workdir / f"divider_{tag}.log"
-    for stale in (workdir / wave, log):
-        stale.unlink(missing_ok=True)
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    if status != 0 or "divider bench done" not in text or re.search(r"aborted|doAnalyses", text):
-        raise BenchError(f"{log}: simulation failed")
+    (workdir / wave).unlink(missing_ok=True)
+    text = DECK.format(f_ghz=f_ghz, header=header, netlist=netlist, f_hz=f_hz, t_stop=f"{t_stop:.6g}",
+                       t_power=f"{t_power:.6g}", ramp=SUPPLY_RAMP, step=f"{step:.3g}", wave=wave,
+                       p_delay=f"{p_delay_ps:.4g}p")
+    output = spice.run(workdir, f"divider_{tag}", text, end="divider bench done", error=BenchError)
 
     vdd = header_vdd(header)
     time, columns = read_columns(workdir / wave, COLUMNS, t_stop)
@@ -248,9 +241,9 @@ def run_case(args, header, netlist, f_ghz, sequence, tag, p_delay_ps=None):
     p_in_force = p_from_pins(time, [columns[f"p{bit}"] for bit in range(5)], level, out_edges)
     miscounts, checked = check_periods(ck_edges, out_edges, p_in_force, skip=SETTLE_PERIODS)
 
-    match = re.search(r"^idiv\s*=\s*([-+0-9.eE]+)\s", text, re.M)
+    match = re.search(r"^idiv\s*=\s*([-+0-9.eE]+)\s", output, re.M)
     if not match:
-        raise BenchError(f"{log}: no supply current")
+        raise BenchError(f"{workdir / f'divider_{tag}.log'}: no supply current")
     power_uw = -float(match.group(1)) * vdd * 1e6
     return miscounts, checked, power_uw
 

@@ -133,7 +133,7 @@ def first_mismatch(expected, actual):
 
 # simulation
 
-def simulate(workdir, top, sources, plusargs=(), timeout=600):
+def simulate(workdir, top, sources, plusargs=()):
     vvp_file = pathlib.Path(workdir) / f"{top}.vvp"
     compiled = subprocess.run([IVERILOG, "-g2012", "-o", str(vvp_file), "-s", top]
                               + [str(ROOT / source) for source in sources],
@@ -141,7 +141,7 @@ def simulate(workdir, top, sources, plusargs=(), timeout=600):
     if compiled.returncode != 0:
         raise LogicBenchError(f"iverilog failed for {top}:\n" + compiled.stdout + compiled.stderr)
     result = subprocess.run([VVP, "-n", str(vvp_file), *plusargs], capture_output=True, text=True,
-                            check=False, timeout=timeout)
+                            check=False)
     if result.returncode != 0:
         raise LogicBenchError(f"vvp failed for {top}:\n" + result.stdout + result.stderr)
     return result.stdout
@@ -204,7 +204,7 @@ def main(argv=None):
             model = model_cases(workdir)
             report(model)
             cases += model
-    except (LogicBenchError, OSError, ImportError, subprocess.TimeoutExpired) as error:
+    except (LogicBenchError, OSError, ImportError) as error:
         sys.exit(f"logic bench: {error}")
 
     print(f"cases = {len(cases)}")

@@ -25,7 +25,8 @@ WINDOW = (0.2, 0.5)
 NINT_RANGE = (10, 20)
 # the slowed ring's top band reaches this share of 4.8125 GHz at 0.5 V
 UNREACHABLE_SHARE = 0.9
-WORKERS = 3
+# the cases run side by side, so that the bench's wall time is its longest case
+WORKERS = os.cpu_count() or 1
 CORNERS = ("tt", "ss", "ff")
 
 # Targets at a rounding edge sit this many window counts from the midpoint
@@ -635,9 +636,11 @@ def run(workdir, only=None):
     cases = build_cases(fits, vmid)
     if only:
         cases = [case for case in cases if case.name in only]
+    # longest runs first, results in the cases' order
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        return list(pool.map(lambda case: run_case(case, workdir, headers, fits, parts, vdd),
-                             cases))
+        futures = {id(case): pool.submit(run_case, case, workdir, headers, fits, parts, vdd)
+                   for case in sorted(cases, key=lambda case: -case.stop)}
+        return [futures[id(case)].result() for case in cases]
 
 
 def main():

@@ -10,6 +10,7 @@ import numpy as np
 import divider_bench
 import measure
 import run
+import spice
 
 FREF = run.FREF
 TREF = 1 / FREF
@@ -218,8 +219,13 @@ def start(s, name, text, links=None):
         stale.unlink(missing_ok=True)
     (folder / "loop.sp").write_text(text)
     log = open(folder / "loop.log", "w")
+    try:
+        variables = spice.environment()
+    except spice.SpiceError as error:
+        log.close()
+        raise run.BenchError(str(error)) from error
     process = subprocess.Popen(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=log,
-                               stderr=subprocess.STDOUT, env=run.spice_environment())
+                               stderr=subprocess.STDOUT, env=variables)
     saved = next(line for line in text.splitlines() if line.startswith("save "))
     return {"name": name, "folder": folder, "process": process, "log": log,
             "probes": saved.split()[1:]}
@@ -234,15 +240,14 @@ def finish(job, stop, end=TRANSISTOR_END):
     name = job["name"]
     if status != 0:
         raise run.BenchError(f"{name}: ngspice exit {status}, see {path}")
-    if "simulation(s) aborted" in log or end not in log:
-        raise run.BenchError(f"{name}: the transient did not finish, see {path}")
+    spice.check(log, path, end, run.BenchError)
     columns = measure.read_raw(job["folder"] / "loop.raw")
     missing = [probe for probe in job["probes"] if probe not in columns]
     if missing:
         raise run.BenchError(f"{name}: {', '.join(missing)} missing from the waveforms")
     if columns["time"][-1] < stop * (1 - 1e-6):
         raise run.BenchError(f"{name}: transient stopped at {columns['time'][-1]:.4g} s")
-    steps, cpu = run.run_statistics(log)
+    steps, cpu = spice.statistics(log, run.BenchError)
     return {"name": name, "columns": columns, "log": log, "steps": steps, "cpu": cpu,
             "folder": job["folder"]}
 

@@ -3,12 +3,12 @@
 import argparse
 import os
 import pathlib
-import re
-import subprocess
 import sys
 import tempfile
 
 import numpy as np
+
+import spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -137,15 +137,7 @@ def run_corner(corner, workdir):
     table = workdir / "preset.txt"
     if table.exists():
         table.unlink()
-    deck_file = workdir / "preset.sp"
-    deck_file.write_text(deck(header, netlists, table))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(BUILD / "spice"))
-    result = subprocess.run(["ngspice", "-b", str(deck_file)], capture_output=True, text=True,
-                            cwd=workdir, env=environment, timeout=1800, check=False)
-    log = result.stdout + result.stderr
-    (workdir / "preset.log").write_text(log)
-    if result.returncode != 0 or re.search(r"(?i)(timestep too small|aborted|fatal)", log):
-        raise SettleError(f"ngspice failed at {corner}, see {workdir / 'preset.log'}")
+    spice.run(workdir, "preset", deck(header, netlists, table), error=SettleError)
     # wrdata writes time and value for each vector
     data = read_table(table, 4)
     time = data[:, 0]
@@ -170,7 +162,7 @@ def main(argv=None):
     workdir = args.workdir or tempfile.mkdtemp(prefix="preset_settle_")
     try:
         figures = run_corner(args.corner, workdir)
-    except (SettleError, OSError, subprocess.TimeoutExpired) as error:
+    except (SettleError, OSError) as error:
         sys.exit(f"preset_settle: {error}")
     print(f"# corner {args.corner}, settling to within {TOLERANCE * 1e3:g} mV, the later of vctrl and vc1")
     print(f"preset_settle_ns = {figures['preset_settle_ns']:.1f}")

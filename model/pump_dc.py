@@ -1,10 +1,10 @@
 """Charge pump output currents over vctrl from DC runs of the cp cell with its bias cell."""
-import os
 import pathlib
 import re
-import subprocess
 
 import numpy as np
+
+import spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MARK = "PUMP_POINT"
@@ -114,18 +114,7 @@ def pump_currents(header, netlists, workdir, vctrls, gear=False):
         raise PumpError("no vctrl points")
     workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    deck = workdir / "pump_dc.sp"
-    deck.write_text(deck_text(pathlib.Path(header).resolve(),
-                              [pathlib.Path(n).resolve() for n in netlists], vctrls, gear))
-    environment = dict(os.environ)
-    environment.setdefault("SPICE_USERINIT_DIR", str(ROOT / "build" / "spice"))
-    log = workdir / "pump_dc.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=environment,
-                                stdout=handle, stderr=subprocess.STDOUT, check=False)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise PumpError(f"ngspice exit {result.returncode}, see {log}")
-    if re.search(r"^\s*(Error|ERROR)\b", text, re.M):
-        raise PumpError(f"ngspice reported an error, see {log}")
+    text = deck_text(pathlib.Path(header).resolve(), [pathlib.Path(n).resolve() for n in netlists],
+                     vctrls, gear)
+    text = spice.run(workdir, "pump_dc", text, error=PumpError)
     return currents_from_branch(*parse_log(text, len(vctrls)))

@@ -7,11 +7,12 @@ import os
 import pathlib
 import re
 import resource
-import subprocess
 import sys
 import typing
 
 import numpy as np
+
+import spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BANDS = 16
@@ -374,18 +375,10 @@ def simulate(header, netlists, points, workdir, tag="sweep", plans=None):
     run.mkdir(exist_ok=True)
     for old in run.glob("point*.txt"):
         old.unlink()
-    deck = run / "ring.sp"
-    deck.write_text(deck_text(pathlib.Path(header).resolve(),
-                              [pathlib.Path(n).resolve() for n in netlists], points, run, plans, hold_edge))
-    env = dict(os.environ)
-    env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "build" / "spice"))
+    text = deck_text(pathlib.Path(header).resolve(), [pathlib.Path(n).resolve() for n in netlists],
+                     points, run, plans, hold_edge)
     log = run / "ring.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, env=env,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise RingError(f"ngspice exit {result.returncode}, see {log}")
+    text = spice.run(run, "ring", text, error=RingError)
     results = {}
     for index, (band, vctrl) in enumerate(points):
         if f"RING_POINT_DONE {index}" not in text:

@@ -3,8 +3,6 @@
 import argparse
 import os
 import pathlib
-import re
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -53,39 +51,6 @@ def setup(args, cells=True):
     if missing:
         raise BenchError("netlists missing (run make netlist): " + ", ".join(missing))
     return Setup(args.corner, workdir, header, netlists, corners.corners()[args.corner]["vdd"])
-
-
-def spice_environment():
-    environment = dict(os.environ)
-    if "SPICE_USERINIT_DIR" not in environment:
-        init = BUILD / "spice"
-        if not (init / ".spiceinit").is_file():
-            raise BenchError(f"{init}/.spiceinit missing (run make headers)")
-        environment["SPICE_USERINIT_DIR"] = str(init)
-    return environment
-
-
-def run_ngspice(deck, workdir):
-    """Run one batch ngspice job and return its log; a run that did not finish raises."""
-    log = workdir / (deck.stem + ".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
-                                stderr=subprocess.STDOUT, env=spice_environment(), check=False)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exit {result.returncode}, see {log}")
-    if re.search(r"^\s*(Error|ERROR)\b", text, re.M) or "simulation(s) aborted" in text:
-        raise BenchError(f"ngspice reported an error, see {log}")
-    return text
-
-
-def run_statistics(log):
-    """Time steps and CPU seconds that ngspice's rusage printed."""
-    points = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
-    cpu = re.search(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log)
-    if not points or not cpu:
-        raise BenchError("rusage output missing from the log")
-    return int(points.group(1)), float(cpu.group(1))
 
 
 LOGIC_OUTPUTS = ("p4 p3 p2 p1 p0 b3 b2 b1 b0 enable pump_en preset gear ofs os1 os0 psel_lo psel_hi "
@@ -157,6 +122,7 @@ def main():
     parser.add_argument("--cwire", type=float)
     parser.add_argument("--workdir")
     parser.add_argument("--plot")
+    parser.add_argument("--noise-plot", help="model bench: output phase noise by source, integer and fractional")
     args = parser.parse_args()
     try:
         BENCHES[args.bench](args)

@@ -1,14 +1,13 @@
 """Cold start and frequency hop of the behavioural loop (bench `sequence`)."""
 import dataclasses
-import os
 import pathlib
 import re
 import resource
-import subprocess
 
 import numpy as np
 
 import measure
+import spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -301,21 +300,6 @@ def edit_deck(text, stages=(), extra=(), stop=None):
     return text
 
 
-def log_cpu(output, log):
-    """CPU seconds of a finished run's transient; an unfinished or aborted run raises."""
-    if "TUPELO_MODEL_DONE" not in output:
-        raise SequenceError(f"ngspice did not reach the end of the run, see {log}")
-    if re.search(r"^\s*(Error|ERROR)\b|simulation(\(s\))? aborted|Timestep too small", output, re.M):
-        raise SequenceError(f"ngspice reported an error or an aborted analysis, see {log}")
-    faults = re.findall(r"tupelo_divider_model: ERROR.*", output)
-    if faults:
-        raise SequenceError(f"divider bookkeeping: {faults[0]} (see {log})")
-    cpu = re.findall(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", output)
-    if not cpu:
-        raise SequenceError(f"rusage output missing, see {log}")
-    return sum(float(value) for value in cpu)
-
-
 def run_deck(folder, text, osdi, vvp):
     """Run one deck in its own folder; returns (waves, log text, CPU seconds).
 
@@ -334,18 +318,8 @@ def run_deck(folder, text, osdi, vvp):
     raw = folder / "model.raw"
     if raw.exists():
         raw.unlink()
-    deck = folder / "model.sp"
-    deck.write_text(text)
-    log = folder / "model.log"
-    environment = dict(os.environ)
-    environment.setdefault("SPICE_USERINIT_DIR", str(ROOT / "build" / "spice"))
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, env=environment, check=False)
-    output = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SequenceError(f"ngspice exit {result.returncode}, see {log}")
-    cpu = log_cpu(output, log)
+    output = spice.run(folder, "model", text, end="TUPELO_MODEL_DONE", error=SequenceError)
+    _, cpu = spice.statistics(output, SequenceError)
     try:
         waves = measure.read_raw(raw)
     except measure.MeasureError as error:

@@ -123,15 +123,6 @@ def test_missing_cycles_file_fails(tmp_path):
         behavioural.read_cycles(tmp_path / "none.txt")
 
 
-def test_log_without_end_fails(tmp_path):
-    with pytest.raises(behavioural.ModelError, match="end of the run"):
-        behavioural.check_log("doAnalyses: TRAN:  Timestep too small\n", tmp_path / "x.log")
-    with pytest.raises(behavioural.ModelError, match="bookkeeping"):
-        behavioural.check_log("tupelo_divider_model: ERROR correction 0.6\nTUPELO_MODEL_DONE\n",
-                              tmp_path / "x.log")
-    behavioural.check_log("TUPELO_MODEL_DONE\n", tmp_path / "x.log")
-
-
 # divider counts
 
 def divider_edges(lengths, tvco=200e-12, start=3):

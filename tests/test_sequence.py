@@ -431,30 +431,3 @@ def test_hop_time_takes_the_reading_next_to_the_lock():
 def test_missing_or_misplaced_hop_raises(log):
     with pytest.raises(sequence.SequenceError):
         sequence.hop_time(log, 2.956536e-6)
-
-
-# logs
-
-FINISHED = ("Transient analysis time = 60.5\nTransient analysis time = 20.25\n"
-            "TUPELO_MODEL_DONE\n")
-
-
-def test_log_cpu_adds_the_stages():
-    assert sequence.log_cpu(FINISHED, "model.log") == pytest.approx(80.75)
-
-
-@pytest.mark.parametrize("damage", [
-    "doAnalyses: TRAN:  Timestep too small; time = 1.5685e-06\n\nsimulation aborted\n",
-    "run simulation(s) aborted\n",
-    "Error: no such vector v(locked)\n",
-    "tupelo_divider_model: ERROR cycle 12\n",
-])
-def test_aborted_or_faulty_run_raises(damage):
-    with pytest.raises(sequence.SequenceError):
-        sequence.log_cpu(damage + FINISHED, "model.log")
-
-
-@pytest.mark.parametrize("log", ["Transient analysis time = 60.5\n", "TUPELO_MODEL_DONE\n", ""])
-def test_unfinished_log_raises(log):
-    with pytest.raises(sequence.SequenceError):
-        sequence.log_cpu(log, "model.log")

@@ -1,0 +1,69 @@
+"""Batch ngspice runs, shared by the benches and the model."""
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+STARTUP = ROOT / "build" / "spice"
+
+FAILURE = re.compile(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", re.M)
+DIVIDER_FAULT = re.compile(r"tupelo_divider_model: ERROR.*")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def environment():
+    """The process environment with ngspice's start-up file (one thread, the OSDI models)."""
+    variables = dict(os.environ)
+    variables.setdefault("SPICE_USERINIT_DIR", str(STARTUP))
+    if not (pathlib.Path(variables["SPICE_USERINIT_DIR"]) / ".spiceinit").is_file():
+        raise SpiceError(f"{variables['SPICE_USERINIT_DIR']}/.spiceinit missing (run make headers)")
+    return variables
+
+
+def check(output, log, end=None, error=SpiceError):
+    """Raise error for a log without its end mark, with an error line, an aborted or stalled
+    analysis, or a fault that the divider model printed."""
+    if end is not None and end not in output:
+        raise error(f"ngspice did not reach the end of the run, see {log}")
+    if FAILURE.search(output):
+        raise error(f"ngspice reported an error or an aborted analysis, see {log}")
+    fault = DIVIDER_FAULT.search(output)
+    if fault:
+        raise error(f"divider bookkeeping: {fault.group(0)} (see {log})")
+
+
+def run(folder, name, text, end=None, error=SpiceError):
+    """Write NAME.sp into folder, run it in batch there and return the text of NAME.log.
+
+    ngspice can stop an analysis and still exit 0, so the log is checked too.
+    """
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    try:
+        variables = environment()
+    except SpiceError as problem:
+        raise error(str(problem)) from problem
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env=variables, check=False)
+    output = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise error(f"ngspice exit {result.returncode}, see {log}")
+    check(output, log, end, error)
+    return output
+
+
+def statistics(output, error=SpiceError):
+    """Time steps and CPU seconds of the transient analyses that rusage printed, added up."""
+    points = re.findall(r"Transient timepoints\s*=\s*(\d+)", output)
+    cpu = re.findall(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", output)
+    if not points or not cpu:
+        raise error("rusage output missing from the log")
+    return sum(int(value) for value in points), sum(float(value) for value in cpu)
