@@ -100,7 +100,7 @@ def test_cycles_parse(tmp_path):
     write_cycles(path, [(0, 4000.5, 19, 19.25, -0.013, -0.013), (1, 7948.0, 20, 19.25, 0.039, 0.026)])
     cycles = behavioural.read_cycles(path)
     assert list(cycles["length"]) == [19, 20]
-    assert cycles["edge"][1] == pytest.approx(7.948e-9)
+    assert cycles["edge"][1] == pytest.approx(7.948e-9, rel=1e-6, abs=0)
     assert cycles["error"][1] == pytest.approx(0.026)
 
 
@@ -199,7 +199,7 @@ def test_signed_widths_missing_pulse_fails():
 
 def test_expected_widths_follow_the_sequence():
     widths = behavioural.expected_widths([20, 19, 19, 19, 20], 19.25, 200e-12)
-    assert widths == pytest.approx([150e-12, 100e-12, 50e-12, 0.0, 150e-12])
+    assert widths == pytest.approx([150e-12, 100e-12, 50e-12, 0.0, 150e-12], rel=1e-6, abs=0)
     with pytest.raises(behavioural.ModelError):
         behavioural.expected_widths([], 19.25, 200e-12)
 
@@ -247,7 +247,7 @@ def test_cycle_charges_known_answer():
     time = np.arange(0, 8e-9, 1e-12)
     current = np.where((time % 4e-9) < 1e-9, 20e-6, 0.0)
     assert blocks.cycle_charges(time, current, [0.5e-9 - 0.5e-9, 4e-9, 7.9e-9])[0] == \
-        pytest.approx(20e-15, rel=1e-3)
+        pytest.approx(20e-15, rel=1e-3, abs=0)
     with pytest.raises(blocks.BlockError):
         blocks.cycle_charges(time, current, [0.0, 9e-9])
 

@@ -24,8 +24,8 @@ Cwire0 rmid 0 {cwire}
 def test_filter_values_at_a_corner():
     values = linear_bench.filter_values(LF, rscale=1.2, cscale=0.8)
     assert values["r1"] == pytest.approx(4.3e3 * 1.2)
-    assert values["c1"] == pytest.approx(34e-12 * 0.8)
-    assert values["c2"] == pytest.approx(1.5e-12 * 0.8)
+    assert values["c1"] == pytest.approx(34e-12 * 0.8, rel=1e-6, abs=0)
+    assert values["c2"] == pytest.approx(1.5e-12 * 0.8, rel=1e-6, abs=0)
 
 
 def test_resistor_chain_in_any_order_and_direction():
@@ -39,7 +39,7 @@ def test_resistor_chain_in_any_order_and_direction():
 def test_other_subcircuits_are_ignored():
     other = ".subckt ring vdd vss vctrl\nR9 vctrl vss {1k*rscale}\nC9 vctrl vss {9p*cscale}\n.ends\n"
     values = linear_bench.filter_values(other + LF, rscale=1.0, cscale=1.0)
-    assert values["c2"] == pytest.approx(1.5e-12)
+    assert values["c2"] == pytest.approx(1.5e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text", [
@@ -58,7 +58,7 @@ def test_garbled_filter_netlist_fails(text):
 def test_spice_suffixes():
     assert linear_bench.spice_number("{4.7meg}")[0] == pytest.approx(4.7e6)
     assert linear_bench.spice_number("{2m*rscale}") == (pytest.approx(2e-3), "rscale")
-    assert linear_bench.spice_number("1.5e-12")[0] == pytest.approx(1.5e-12)
+    assert linear_bench.spice_number("1.5e-12")[0] == pytest.approx(1.5e-12, rel=1e-6, abs=0)
 
 
 def test_header_params():

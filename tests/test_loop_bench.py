@@ -25,7 +25,7 @@ def test_shift_moves_only_the_slow_train():
     b = shifted.edges(shifted.stop())
     first = plain.slow_first
     assert b[:first] == pytest.approx(a[:first])
-    assert b[first:len(a)] - a[first:len(a)] == pytest.approx(np.full(len(a) - first, 1.3e-9))
+    assert b[first:len(a)] - a[first:len(a)] == pytest.approx(np.full(len(a) - first, 1.3e-9), rel=1e-6, abs=0)
 
 
 def test_step_leads_from_its_cycle_on():
@@ -35,7 +35,7 @@ def test_step_leads_from_its_cycle_on():
     a, b = twin.edges(stop), step.edges(stop)
     first = loop_bench.RUN_EDGE + 1 + loop_bench.STEP_CYCLE
     assert b[:first] == pytest.approx(a[:first])
-    assert a[first:len(b)] - b[first:len(b)] == pytest.approx(np.full(len(b) - first, 0.1e-9))
+    assert a[first:len(b)] - b[first:len(b)] == pytest.approx(np.full(len(b) - first, 0.1e-9), rel=1e-6, abs=0)
 
 
 def test_samples_sit_between_edges():
@@ -101,7 +101,7 @@ def test_modulated_periods():
 
 def test_logged_value():
     log = "noise\nFILTER_C1 3.4e-11\nFILTER_C2 1.5E-12\n"
-    assert loop_bench.logged_value(log, "FILTER_C2") == pytest.approx(1.5e-12)
+    assert loop_bench.logged_value(log, "FILTER_C2") == pytest.approx(1.5e-12, rel=1e-6, abs=0)
     with pytest.raises(run.BenchError):
         loop_bench.logged_value(log, "FILTER_C3")
 
@@ -134,7 +134,7 @@ class Blocks:
 def test_settled_estimate_balances_charge():
     blocks = Blocks()
     lag = loop_bench.settled_estimate(blocks, 0.35)
-    assert 40e-6 * (lag + blocks.treset) == pytest.approx(44e-6 * (blocks.treset + blocks.tos))
+    assert 40e-6 * (lag + blocks.treset) == pytest.approx(44e-6 * (blocks.treset + blocks.tos), rel=1e-6, abs=0)
     assert lag == pytest.approx(0.666e-9, abs=1e-13)
     blocks.iup, blocks.idn = blocks.idn, blocks.iup
     assert loop_bench.settled_estimate(blocks, 0.35) == pytest.approx(0.54e-9, abs=1e-12)

@@ -134,8 +134,8 @@ def test_edge_offsets_sign_and_size():
     lagging = reference + 0.5e-9
     leading = reference - 0.3e-9
     cycles = reference[2:6] + 0.2e-9
-    assert measure.edge_offsets(reference, lagging, cycles, period) == pytest.approx([0.5e-9] * 4)
-    assert measure.edge_offsets(reference, leading, cycles, period) == pytest.approx([-0.3e-9] * 4)
+    assert measure.edge_offsets(reference, lagging, cycles, period) == pytest.approx([0.5e-9] * 4, rel=1e-6, abs=0)
+    assert measure.edge_offsets(reference, leading, cycles, period) == pytest.approx([-0.3e-9] * 4, rel=1e-6, abs=0)
 
 
 def test_edge_offsets_missing_edge_fails():
@@ -152,7 +152,7 @@ def test_filter_charge_known_answer():
     vc1 = 0.35 + 0.01 * (time > 5e-9)
     vctrl = 0.35 + 0.02 * (time > 5e-9)
     charges = measure.filter_charge(time, vctrl, vc1, 34e-12, 1.5e-12, [2e-9, 8e-9])
-    assert np.diff(charges)[0] == pytest.approx(34e-12 * 0.01 + 1.5e-12 * 0.02)
+    assert np.diff(charges)[0] == pytest.approx(34e-12 * 0.01 + 1.5e-12 * 0.02, rel=1e-6, abs=0)
     with pytest.raises(measure.MeasureError):
         measure.filter_charge(time, vctrl, vc1, 34e-12, 1.5e-12, [2e-9, 12e-9])
 

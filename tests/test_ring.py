@@ -392,12 +392,12 @@ def test_guess_table_needs_both_ends_and_positive_frequencies():
 def test_bench_plan():
     guess = {(9, 0.2): 4.0e9, (9, 0.5): 5.0e9, (0, 0.2): 1.0e9, (0, 0.5): 1.3e9}
     plan = ring.bench_plan(9, 0.2, guess)
-    assert plan.step == pytest.approx(1 / (45 * 4.0e9))
+    assert plan.step == pytest.approx(1 / (45 * 4.0e9), rel=1e-6, abs=0)
     assert plan.skip == 4 and plan.periods == 4 and plan.settle == 0.003
-    assert plan.stop == pytest.approx(0.2e-9 + 9 / (0.95 * 4.0e9))
+    assert plan.stop == pytest.approx(0.2e-9 + 9 / (0.95 * 4.0e9), rel=1e-6, abs=0)
     top = ring.bench_plan(9, 0.5, guess)
     assert top.skip == plan.skip
-    assert top.step == pytest.approx(0.8 * plan.step)
+    assert top.step == pytest.approx(0.8 * plan.step, rel=1e-6, abs=0)
     low = ring.bench_plan(0, 0.2, guess)
     assert low.step == ring.BENCH_MAX_STEP_S and low.skip == 2
 

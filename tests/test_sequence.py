@@ -377,7 +377,7 @@ def test_deck_window_follows_a_stepped_reference(tmp_path):
     reference = behavioural.Reference(delay=0.7e-9, step=0.1e-9, step_cycle=40)
     card = model_card(model_deck(tmp_path, blocks=PARTS, reference=reference))
     assert card["ref_delay"] == 0.7e-9
-    assert card["ref_shift"] == pytest.approx(0.1e-9)
+    assert card["ref_shift"] == pytest.approx(0.1e-9, rel=1e-6, abs=0)
     # the shift takes effect half a period before the first late edge
     assert card["ref_shift_time"] == pytest.approx(0.7e-9 + 39.5 * 4e-9)
 
