@@ -84,3 +84,13 @@ def test_missing_files_fail(tmp_path):
         margins.read_values(tmp_path / "none.csv")
     with pytest.raises(margins.MarginError):
         margins.read_rows(tmp_path / "none.toml")
+
+
+def test_corner_table_puts_each_corner_in_its_column(tmp_path):
+    lines = ["bandwidth,ff,12.5,MHz,schematic", "bandwidth,tt,9.8,MHz,schematic",
+             "bandwidth,ss,7.5,MHz,schematic", "ref_spur_2x,ss cwire=3e-16,-39.5,dBc,schematic"]
+    rows, values = write(tmp_path, lines)
+    table = margins.corner_table(rows, values)
+    assert "| closed-loop bandwidth | at least 6, at most 14 MHz | 9.8 | 7.5 | 12.5 |  |" in table[2]
+    spur = next(line for line in table if line.startswith("| reference spur |"))
+    assert "| not measured |  |  | -39.5 (ss cwire=3e-16) |" in spur
