@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it,
 each working concrete cases through it. A second reading of the plan added the
 cases R1 to R5. Rows 10 to 19 came from reading and rerunning the first loop
-and from a review of the changed plan, and row 20 from the hop runs of the
-model. Every row below names its failing case,
-how serious it is, the fix, and the test or run that covers it. The last
+and from a review of the changed plan, row 20 from the hop runs of the
+model, and rows 21 to 23 from the noise budget and the pump bench. Every row
+below names its failing case, how serious it is, the fix, and the test or run that covers it. The last
 column says whether that test or run exists in the project today.
 
 .. list-table::
@@ -91,7 +91,7 @@ column says whether that test or run exists in the project today.
      - The offset is a DN pulse of width tos started by the reference edge,
        overlapping the UP pulse.
      - ``cp`` schematic; ``spur`` bench in fractional mode
-     - pump yes, spur bench no
+     - yes (``make spur-frac``)
    * - R1
      - N = 15.5 moves P between 12 and 19. A cell bypassed at P = 15 rejoins
        at P = 16 in whatever state it holds, so an output cycle can last 8
@@ -253,3 +253,47 @@ column says whether that test or run exists in the project today.
      - ``tests/test_pump_gear.py`` (offset width in gear within 3% of normal,
        transistors at tt) and ``sequence.hop_settle_us``
      - yes
+   * - 21
+     - The bias core's white noise reaches all three ring stages at once
+       through vbn_ring and vbp_ring. The free-running ring gave
+       -65.1 dBc/Hz at 1 MHz at ss, about 13 ps rms through the loop against
+       the 5 ps integer-mode jitter limit (``ring_noise``, schematic, an
+       estimate from simulated device noise).
+     - serious
+     - Local 40 µA copies of the bias voltages feed the fixed-share gates
+       through 4 MΩ and 6 pF, shorted by a transmission gate while pump_en
+       is low, and the tuning diodes carry 32/14 of a stage's tuning share.
+       The ring gives about -79 dBc/Hz at 1 MHz at ss.
+     - ``model/ring_noise.py`` at ss, tt and ff; ``model`` bench
+       (jitter_int_ring_ps); ``ring`` bench rows; ``tests/test_ring.py`` and
+       ``tests/test_ring_noise.py`` (filter engaged on the benches)
+     - yes
+   * - 22
+     - The pump's replica was one 10 µA unit and every source a short
+       bias-contract unit at a gm/I of 13 to 17 /V, so threshold mismatch
+       gave a worst of 30 seeds of 25.2% UP/DN mismatch at tt against the
+       5% limit (``pump`` bench, schematic).
+     - serious
+     - The replica is a 40 µA copy of the main leg, the sources are long
+       units (UP 240 nm, 20 fins, DN 306 nm, 24 fins per 10 µA), and the
+       replica amplifier has 16 times its area.
+     - ``pump`` bench (``mismatch_pct``, 30 seeds, every corner and doubled
+       wires); ``tests/faults/replica_length.patch``
+     - yes
+   * - 23
+     - With the offset on, the loop settles with the divider edge where the
+       offset pulse ends, and the charge-against-phase curve has a 0.33 fC
+       bump there. The modulator sweeps the edge across it, so the folded
+       floor rises from -123 to -103.5 dBc/Hz and the worst
+       integer-boundary spur from -45.8 to -28.3 dBc at ss (``model``
+       bench, model from the curve of the pump before its sources were
+       resized).
+     - moderate
+     - The resized pump (row 22) shrinks the bump, and the worst
+       integer-boundary spur reads -40.3 dBc at ss. Keeping the end of the
+       offset pulse clear of the divider edge by about ±2.4 VCO periods (a
+       shorter, stronger pulse or a separate sink) is the remaining
+       candidate.
+     - ``model`` bench (``ibs_dbc``, folded floor with and without the
+       offset)
+     - open

@@ -208,6 +208,18 @@ after an aborted analysis restarted the run from zero and once hung in
 d_cosim. The sequence bench resumes only after a stage that ended normally,
 and its log check catches "simulation aborted".
 
+**Tests that could not fail.** ``pytest.approx`` adds an absolute tolerance of
+1e-12 unless told otherwise, so comparisons of femtocoulombs, picoseconds,
+picofarads and noise densities passed whatever the value. tests/conftest.py
+now makes every comparison relative unless a test gives an absolute
+tolerance, and the whole suite still passes.
+
+**Transistor PFD and pump in the settling run, again.** With the present
+behavioural VCO (a 1.2 ns window of short steps after each reference edge) the
+settling run with the bias, PFD and pump on transistors stopped with "time
+step too small" at 109 ns at tt, after 172 CPU-seconds. The settling run in CI
+keeps the model's PFD and pump (``signoff/pending``).
+
 Ring
 ----
 
@@ -283,6 +295,21 @@ overlap early in that drift, about 0.4 points low. With one step for a whole
 band, points landed on different grid alignments and Kvco/f scattered by 50
 to 100 ppm, and choosing the enable source per deck moved a point by up to
 57 ppm. One enable source now serves the whole sweep.
+
+**Ring phase noise from the bias core.** The free-running ring gave L(1 MHz)
+of -65.1 dBc/Hz at ss, about 13 ps rms through a 6.5 MHz loop against the
+5 ps integer-mode limit, nearly all of it white noise of the bias's
+beta-multiplier core (N18, N12, N11, N17, R1, N10), which reaches all three
+stages at once through vbn_ring and vbp_ring. The tuning diode came next at
+-79 dBc/Hz. The ring now copies the bias voltages into local 40 µA diodes and
+feeds its fixed-share gates through 4 MΩ and 6 pF (a 6.6 kHz corner), shorted
+by a transmission gate until pump_en rises, and its tuning diodes carry 32/14
+of a stage's tuning share. ``ring_noise`` then gives -79.0 dBc/Hz at 1 MHz at
+ss, and the ``model`` bench at ss gives 3.28 ps of integer-mode jitter, 3.16 ps
+of it from the ring (estimates from simulated device noise on the schematic).
+A first filter of 50 MΩ and 2 pF failed because the mirror gates leak about
+0.25 nA at 125 °C, which put 11.7 mV on the filtered vbp and moved the ring by
+3% at ss.
 
 Divider
 -------
@@ -382,6 +409,41 @@ singular. The chain uses capacitors scaled by cscale.
 **Enable on the amplifiers.** Turning the amplifiers and the delay chain off
 with en left nodes floating. en and gear switch only the output sources'
 gates.
+
+**Pump mismatch from short sources.** With the replica and the output sources
+drawn as bias-contract units (l = 40 nm, 4 fins), the pump bench's worst of 30
+mismatch seeds was 25.2% at tt (schematic), and moving one device at a time by
+its sigma put 99% of the variance in the replica's and the main leg's sources,
+which run at a gm/I of 13 to 17 /V. The replica is now a 40 µA copy of the main
+leg, both are drawn in long units (UP l = 240 nm with 20 fins, DN l = 306 nm
+with 24 fins per 10 µA), and the replica amplifier has 16 times its former
+area, because at ss its offset moves the UP source's drain where only about
+100 mV is left at vctrl 0.5 V. The worst seed is now 3.1% at tt and 3.7% at ss
+on the bench's mismatch deck (schematic), with UP and DN at 0.35 V within 1% of
+their former values. The gear leg keeps bias-contract units, because long units
+there put drain capacitance on the steering nodes and shortened the offset
+pulse by 5% with gear off and 14% in gear (``blocks.pfd_and_offset`` at tt).
+
+**Mismatch seeds lost at ff.** With the long sources one seed's DC operating
+point (seed 26) was not found at ff under KLU, although the sparse solver
+finds it. The pump bench's mismatch decks use the default solver.
+
+**Offset pulse that eats into the folding.** The charge-against-phase curve
+with the offset on has a bump of about +0.33 fC at the lock lag, because the
+loop settles with UP pulses of the offset's width, so the divider edge, and
+with it the PFD's reset, falls where the offset pulse ends. The modulator moves
+the divider edge across that point every cycle. The noise budget reads a
+folded floor of -103.5 dBc/Hz and a worst integer-boundary spur of -28.3 dBc at
+ss with the offset, against -123 dBc/Hz and -45.8 dBc without it (``model``
+bench, model with the curve measured on the pump before its sources were
+resized). With the resized pump the bump is smaller and the same bench reads
+-40.3 dBc at ss. The fractional-mode jitter row is met with the offset on.
+
+**Offset width under mismatch.** The offset one-shot's ramp runs on a
+one-fin source, so the offset width spreads from 459 to 1089 ps over the spur
+bench's 10 seeds at tt (nominal 668 ps, ``make spur-frac`` on the pump before
+its sources were resized). The narrow end lies under the 2.5 VCO periods
+that keep the pump off its kink at 4.8125 GHz.
 
 Bias, filter and buffer
 -----------------------

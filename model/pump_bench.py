@@ -18,6 +18,10 @@ import run  # noqa: E402
 import spice  # noqa: E402
 
 SEEDS = tuple(range(1, 31))
+# At ff some seeds' DC operating point is found by one solver and not the
+# other (seed 26 only without KLU, seed 10 only with it), so a seed whose
+# sweep fails is run once more on the next solver.
+SOLVERS = ("klu", "sparse")
 VCTRLS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
 VNOMINAL = 0.35
 MARK = "TUPELO_PUMP_DONE"
@@ -63,7 +67,7 @@ def copy_lines(netlists, tag, bias_name, cp_name):
             ".ends"]
 
 
-def mismatch_deck(header, netlists, seeds, vctrls):
+def mismatch_deck(header, netlists, seeds, vctrls, solver="klu"):
     """One pump a seed (None for nominal devices), all at one swept vctrl, each through its
     own ammeter.
 
@@ -100,7 +104,7 @@ def mismatch_deck(header, netlists, seeds, vctrls):
         ".ends",
         "* Without a shunt on every node the operating point of some seeds is lost at ff.",
         "* 1 Tohm draws under 1 pA against the pump's 40 uA.",
-        ".options klu rshunt=1e12",
+        f".options {'klu ' if solver == 'klu' else ''}rshunt=1e12",
         "vsupply vdd 0 {vdd}",
         "vsweep vsweep 0 0.35",
         "vup_n up_n 0 0",
@@ -191,23 +195,33 @@ def worst_seed(seeds, values):
 
 
 def pump_mismatch(header, netlists, workdir, seeds=SEEDS, vctrls=VCTRLS):
-    """UP and DN currents [copy, point] (A, positive), copy 0 nominal and then one a seed.
+    """UP and DN currents [copy, point] (A, positive), copy 0 nominal and then one a seed,
+    and the number of copies that needed the second solver.
 
     Each copy gets a deck of its own, because at ff one copy whose operating
     point is hard to find stalled the DC sweep of a shared deck.
     """
     workdir = pathlib.Path(workdir).resolve()
     up, dn = [], []
+    retries = 0
     for seed in (None,) + tuple(seeds):
         folder = workdir / ("nominal" if seed is None else f"s{seed}")
-        for name in ("up.txt", "dn.txt"):
-            if (folder / name).exists():
-                (folder / name).unlink()
-        text, tags = mismatch_deck(header, netlists, [seed], vctrls)
-        spice.run(folder, "mismatch", text, end=MARK, error=PumpBenchError)
+        for attempt, solver in enumerate(SOLVERS):
+            for name in ("up.txt", "dn.txt"):
+                (folder / name).unlink(missing_ok=True)
+            text, tags = mismatch_deck(header, netlists, [seed], vctrls, solver)
+            try:
+                spice.run(folder, f"mismatch_{solver}", text, end=MARK, error=PumpBenchError)
+            except PumpBenchError:
+                if attempt == len(SOLVERS) - 1:
+                    raise
+                continue
+            retries += attempt
+            break
         up.append(read_sweep(folder / "up.txt", tags, vctrls)[0])
         dn.append(read_sweep(folder / "dn.txt", tags, vctrls)[0])
-    return branch_currents(np.array(up), np.array(dn))
+    iup, idn = branch_currents(np.array(up), np.array(dn))
+    return iup, idn, retries
 
 
 def branch_currents(up, dn):
@@ -219,14 +233,15 @@ def branch_currents(up, dn):
 
 
 def bench_mismatch(header, netlists, workdir):
-    iup, idn = pump_mismatch(header, netlists, pathlib.Path(workdir) / "mismatch")
+    iup, idn, retries = pump_mismatch(header, netlists, pathlib.Path(workdir) / "mismatch")
     spread = mismatch_pct(iup, idn)
     seed, worst = worst_seed(SEEDS, spread[1:])
     return {"mismatch_pct": worst,
             "mismatch_nominal_pct": float(spread[0]),
             "worst_seed": seed,
             "iup_ua": float(np.interp(VNOMINAL, VCTRLS, iup[0])) * 1e6,
-            "idn_ua": float(np.interp(VNOMINAL, VCTRLS, idn[0])) * 1e6}
+            "idn_ua": float(np.interp(VNOMINAL, VCTRLS, idn[0])) * 1e6,
+            "solver_retries": retries}
 
 
 # charge against phase

@@ -226,3 +226,38 @@ def test_charge_curve_on_transistors(tmp_path):
     charges = pump_bench.charge_curve(header, netlists, tmp_path, 0.7, 0.35, False, [-100e-12, 100e-12])
     assert charges[1] == pytest.approx(4e-15, rel=0.25)
     assert charges[0] == pytest.approx(-4e-15, rel=0.25)
+
+
+def fake_sweeps(folder, fails):
+    """A spice.run stand-in that fails the solvers in fails and otherwise writes both sweeps."""
+    def run(where, name, text, end=None, error=RuntimeError):
+        solver = name.split("_")[-1]
+        if (pathlib.Path(where).name, solver) in fails:
+            raise error(f"no operating point with {solver}")
+        tag = pathlib.Path(where).name
+        pathlib.Path(where).mkdir(parents=True, exist_ok=True)
+        for sweep, current in (("up.txt", 40e-6), ("dn.txt", -39e-6)):
+            rows = [f"vsweep i(vm_{tag})"] + [f"{v} {current}" for v in pump_bench.VCTRLS]
+            (pathlib.Path(where) / sweep).write_text("\n".join(rows) + "\n")
+        return end
+    return run
+
+
+def deck_tags(header, netlists, seeds, vctrls, solver):
+    return "deck", ["nominal" if seeds[0] is None else f"s{seeds[0]}"]
+
+
+def test_a_seed_lost_by_one_solver_runs_on_the_next(tmp_path, monkeypatch):
+    monkeypatch.setattr(pump_bench, "mismatch_deck", deck_tags)
+    monkeypatch.setattr(pump_bench.spice, "run", fake_sweeps(tmp_path, {("s2", "klu")}))
+    iup, idn, retries = pump_bench.pump_mismatch("h", ["n"], tmp_path, seeds=(1, 2, 3))
+    assert retries == 1
+    assert iup.shape == (4, len(pump_bench.VCTRLS))
+    assert iup[2] == pytest.approx(40e-6) and idn[2] == pytest.approx(39e-6)
+
+
+def test_a_seed_lost_by_every_solver_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(pump_bench, "mismatch_deck", deck_tags)
+    monkeypatch.setattr(pump_bench.spice, "run", fake_sweeps(tmp_path, {("s2", "klu"), ("s2", "sparse")}))
+    with pytest.raises(pump_bench.PumpBenchError):
+        pump_bench.pump_mismatch("h", ["n"], tmp_path, seeds=(1, 2, 3))

@@ -2,6 +2,12 @@
 
 import sch
 
+# one 10 uA unit of the main leg and the replica
+# Long units keep UP/DN matching under threshold mismatch. The bias contract's l=40n nfin=4 unit gave a
+# worst seed of 25% at tt (pump bench, schematic). The NMOS length sets 10 uA from the bias diode's vbn.
+UNIT_P = dict(l="240n", nfin=20)
+UNIT_N = dict(l="306n", nfin=24)
+
 s = sch.Schematic("cp")
 for kind, net in (("io", "vdd"), ("io", "vss"), ("in", "up"), ("in", "upb"), ("in", "dn"), ("in", "dnb"),
                   ("in", "en"), ("in", "gear"), ("in", "ofs"), ("in", "os0"), ("in", "os1"),
@@ -34,43 +40,47 @@ s.pfet("vbp_g", "geari", "vdd")
 s.note("gear switches only the gear leg's source gates, so no switch sits in the output path")
 
 
-def leg(tag, units, bias_p, bias_n):
+def leg(tag, units, bias_p, bias_n, unit_p=UNIT_P, unit_n=UNIT_N):
     s.group(f"{tag} leg, {10 * units} uA")
-    s.pfet(f"ps_{tag}", bias_p, "vdd", l="40n", nfin=4, nf=units)
+    s.pfet(f"ps_{tag}", bias_p, "vdd", nf=units, **unit_p)
     s.pfet("vctrl", "upb_s", f"ps_{tag}", nf=units)
     s.pfet("dummy", "up_s", f"ps_{tag}", nf=units)
     s.nfet("vctrl", "dn_s", f"ns_{tag}", nf=units)
     s.nfet("dummy", "dnb_s", f"ns_{tag}", nf=units)
-    s.nfet(f"ns_{tag}", bias_n, "vss", l="40n", nfin=4, nf=units)
-    s.note(f"{units} unit devices of the bias contract, switches 2 fins per unit like the replica")
+    s.nfet(f"ns_{tag}", bias_n, "vss", nf=units, **unit_n)
+    s.note(f"{units} units, switches 2 fins per unit like the replica")
 
 
 leg("main", 4, "vbp_int", "vbn")
-leg("gear", 12, "vbp_g", "vbn_g")
 
-s.group("replica, 10 uA, switches held on")
-s.pfet("pr", "vbp_int", "vdd", l="40n", nfin=4)
-s.pfet("vrep", "vss", "pr")
-s.nfet("vrep", "vdd", "nr")
-s.nfet("nr", "vbn", "vss", l="40n", nfin=4)
-s.note("one unit of a leg with both switches on")
+# Long units in the gear leg put their drain capacitance on the steering nodes with gear off and cut the
+# offset width by 5% (14% in gear) in blocks.pfd_and_offset at tt (schematic). Its mismatch gates no row.
+leg("gear", 12, "vbp_g", "vbn_g", dict(l="40n", nfin=4), dict(l="40n", nfin=4))
+
+s.group("replica, 40 uA, switches held on")
+s.pfet("pr", "vbp_int", "vdd", nf=4, **UNIT_P)
+s.pfet("vrep", "vss", "pr", nf=4)
+s.nfet("vrep", "vdd", "nr", nf=4)
+s.nfet("nr", "vbn", "vss", nf=4, **UNIT_N)
+s.note("a copy of the main leg with both switches on")
 
 
-def amplifier(tag, title, plus, minus, out, tail_fins, ratio):
+def amplifier(tag, title, plus, minus, out, tail_fins, ratio, length="40n", fins=1):
     s.group(f"{title}, symmetrical OTA, output mirrors x{ratio}")
-    s.nfet(f"xa_{tag}", plus, f"tn_{tag}", model="nmos_slvt", l="40n", nfin=4, nf=2)
-    s.nfet(f"xb_{tag}", minus, f"tn_{tag}", model="nmos_slvt", l="40n", nfin=4, nf=2)
+    s.nfet(f"xa_{tag}", plus, f"tn_{tag}", model="nmos_slvt", l=length, nfin=4 * fins, nf=2)
+    s.nfet(f"xb_{tag}", minus, f"tn_{tag}", model="nmos_slvt", l=length, nfin=4 * fins, nf=2)
     s.nfet(f"tn_{tag}", "vbn", "vss", l="40n", nfin=tail_fins)
-    s.pfet(f"xa_{tag}", f"xa_{tag}", "vdd", model="pmos_slvt", l="40n")
-    s.pfet(f"xb_{tag}", f"xb_{tag}", "vdd", model="pmos_slvt", l="40n")
-    s.pfet(f"xc_{tag}", f"xb_{tag}", "vdd", model="pmos_slvt", l="40n")
-    s.nfet(f"xc_{tag}", f"xc_{tag}", "vss", model="nmos_slvt", l="40n")
-    s.pfet(out, f"xa_{tag}", "vdd", model="pmos_slvt", l="40n", nf=ratio)
-    s.nfet(out, f"xc_{tag}", "vss", model="nmos_slvt", l="40n", nf=ratio)
+    s.pfet(f"xa_{tag}", f"xa_{tag}", "vdd", model="pmos_slvt", l=length, nfin=2 * fins)
+    s.pfet(f"xb_{tag}", f"xb_{tag}", "vdd", model="pmos_slvt", l=length, nfin=2 * fins)
+    s.pfet(f"xc_{tag}", f"xb_{tag}", "vdd", model="pmos_slvt", l=length, nfin=2 * fins)
+    s.nfet(f"xc_{tag}", f"xc_{tag}", "vss", model="nmos_slvt", l=length, nfin=2 * fins)
+    s.pfet(out, f"xa_{tag}", "vdd", model="pmos_slvt", l=length, nfin=2 * fins, nf=ratio)
+    s.nfet(out, f"xc_{tag}", "vss", model="nmos_slvt", l=length, nfin=2 * fins, nf=ratio)
     s.note("slvt diode loads leave the pair room up to vctrl 0.5 V at 0.665 V, the mirrors free the output level")
 
 
-amplifier("replica", "replica amplifier", "vrep", "vctrl", "vbp_int", 2, 4)
+amplifier("replica", "replica amplifier", "vrep", "vctrl", "vbp_int", 2, 4, length="160n", fins=4)
+s.note("16 times the area of the dummy buffer, because its offset moves the UP source's drain near vctrl 0.5 V")
 s.cap("vdd", "vbp_int", "1p", note="dominant pole of the replica loop")
 amplifier("dummy", "dummy buffer", "vctrl", "dummy", "dummy", 4, 4)
 s.cap("dummy", "vss", "1p", note="holds the dummy node through one pulse")
@@ -114,7 +124,7 @@ s.note("the NOR trips when the ramp crosses its threshold, then rst_os clears ob
 s.group("offset leg, 40 uA, on only during the pulse")
 s.nfet("vctrl", "osp", "ns_os", nf=4)
 s.nfet("ns_os", "vbn", "vss", l="40n", nfin=4, nf=4)
-s.note("matched to the main DN leg")
+s.note("bias-contract units, the same 40 uA as the main DN leg")
 
 s.group("offset gear leg, 110 uA, on with the gear leg")
 s.inverter("osp", "osp_b")
