@@ -51,6 +51,10 @@ def deck_text(header, netlists, vctrls, gear):
         "vos0 os0 0 {vdd}",
         "vos1 os1 0 {vdd}",
         "xcp vdd 0 up upb dn dnb en gear ofs os0 os1 vbn_cp vbp_cp vctrl cp",
+        "",
+        "* The operating point in gear was lost at ff with the long pump sources",
+        "* until every node got a shunt. 1 Tohm draws under 1 pA against 40 uA.",
+        ".options rshunt=1e12",
         ".control",
     ]
     for state, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
