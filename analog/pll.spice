@@ -8,7 +8,7 @@ xbias vdd vss enable preset psel_lo psel_hi vbn_cp vbp_cp vbn_ring vbp_ring vmid
 xpfd vdd vss ref_in div_out pump_en up upb dn dnb pfd
 xcp vdd vss up upb dn dnb pump_en gear ofs os0 os1 vbn_cp vbp_cp vctrl cp
 xlf vdd vss vctrl vc1 vmid preset gear lf
-xring vdd vss vctrl b0 b1 b2 b3 enable pump_en vbn_ring vbp_ring ckp ckn ring
+xring vdd vss vctrl b0 b1 b2 b3 enable vbn_ring vbp_ring ckp ckn ring
 
 * ckp feeds the tile clock, ckn the divider; both see the same first inverter
 xbuf vdd vss ckp clk_out clkbuf

@@ -33,17 +33,14 @@ DRIFT_DEGREE = 6
 STAGE_NODES = ("p1", "n1", "foot1", "head1")
 KICKED = ("p1", "foot1", "head1")
 STAGES = 3
-BIAS_NODES = ("vbn_lp", "vbp_lp", "tune_n", "tune_p")
-# the filtered nodes take their test current at the local copies ahead of R, which carries no DC current
-INJECTED_AT = {"vbn_lp": "vbn_copy", "vbp_lp": "vbp_copy"}
+BIAS_NODES = ("vbn", "vbp", "tune_n", "tune_p")
 HELD_INPUTS = ("p0", "n0", "ckp", "ckn")
 OUTPUT_KICKS = 20
 RAIL_KICKS = 10
 STAGE_CHARGE = 0.2e-15
 # p1's ISF peaks about 0.06 of a cycle before p1 - n1 rises (tt, schematic, kicks of this module)
 PEAK_OFFSET = -0.06
-# about 1 mV on each node: the ring's bias copies carry 40 uA, the tuning diodes 32/14 of a stage's tuning share
-BIAS_CURRENTS = {"vbn_lp": 400e-9, "vbp_lp": 400e-9, "tune_n": 1.6e-6, "tune_p": 1.6e-6}
+BIAS_CURRENT = 100e-9
 VCTRL_STEP = 0.01
 STAGE_SETTLE = 1.25
 STAGE_GAP = 2.25
@@ -348,8 +345,7 @@ def bench_lines(header, netlists, band, vctrl, enable_edge):
         "cvmid vmid 0 2f",
         "cwbn vbn 0 {cwire}",
         "cwbp vbp 0 {cwire}",
-        "vpump pump_en 0 {vdd}",
-        "xring vdd 0 vctrl b0 b1 b2 b3 en pump_en vbn vbp ckp ckn ring",
+        "xring vdd 0 vctrl b0 b1 b2 b3 en vbn vbp ckp ckn ring",
         "Nlp1 lp ckp 0 0 nmos_lvt l=20n nfin=2 nf=1",
         "Nlp2 lp ckp vddl vddl pmos_lvt l=20n nfin=2 nf=1",
         "Nln1 ln ckn 0 0 nmos_lvt l=20n nfin=2 nf=1",
@@ -370,8 +366,7 @@ def transient_deck(header, netlists, band, vctrl, step, stop, kicks=(), times=()
     and a DC current (node, amperes) into one node when injection is given."""
     lines = ["* ring phase noise, kick transient", *bench_lines(header, netlists, band, vctrl, True)]
     if injection:
-        node = INJECTED_AT.get(injection[0], injection[0])
-        lines.append(f"iinject 0 {node_name(node)} dc {injection[1]:.6e}")
+        lines.append(f"iinject 0 {node_name(injection[0])} dc {injection[1]:.6e}")
     # Gaussian kicks from behavioural sources: PWL corners would be breakpoints, and the step cuts
     # around them move the time grid against the waveform, which shifted the phase by tens of fs
     # whatever the sign of the kick (tt, schematic, first trial with 2 ps PWL pulses).
@@ -663,8 +658,8 @@ def phase_noise(header, netlists, band, vctrl, workdir, offsets_hz, workers=WORK
     Returns a dict: l_dbc_hz, its parts l_white_dbc_hz, l_flicker_dbc_hz and
     (included in both) l_bias_dbc_hz, one value an offset; f_hz; nodes,
     with q_max, gamma_rms and gamma_dc of the kicked nodes and the gain of
-    each bias node; stage_flicker_corner_hz, from the stage devices alone;
-    the checks linearity_ratio, symmetry_ratio, stage_ratio_p0, stage_ratio_ckp and
+    each bias node; flicker_corner_hz; the checks linearity_ratio,
+    symmetry_ratio, stage_ratio_p0, stage_ratio_ckp and
     kvco_from_gains_hz_per_v (the tuning gain that the bias-node gains
     predict, to hold against the ring bench); steps and cpu_s.
     Raises RingNoiseError when a run or a measurement fails.
@@ -698,7 +693,7 @@ def phase_noise(header, netlists, band, vctrl, workdir, offsets_hz, workers=WORK
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         sizing_job = pool.submit(transient, "sizing", transient_deck(header, netlists, band, vctrl, step, stop))
         bias_jobs = {node: pool.submit(transient, f"dc_{node}", transient_deck(header, netlists, band, vctrl, step, stop,
-                                                                                 injection=(node, BIAS_CURRENTS[node])))
+                                                                                 injection=(node, BIAS_CURRENT)))
                      for node in BIAS_NODES}
         data = sizing_job.result()
         period, reference, phases, points, swing, levels = sizing(data, vdd)
@@ -810,13 +805,8 @@ def phase_noise(header, netlists, band, vctrl, workdir, offsets_hz, workers=WORK
                 ssb_level(bias_white + bias_flick, at_hz))
 
     white_l, flicker_l, bias_l = parts(offsets)
-
-    # the corner of the stages' own noise: below the bias filter's corner its resistors' white noise
-    # outweighs every flicker source, so the whole ring's parts need not cross at all
     grid = np.geomspace(1e3, 1e9, 601)
-    stage_flicker = sum(term * (NOISE_FREQUENCIES[0] / grid) ** slope for term, slope in flicker_terms)
-    stage_corner = flicker_corner_hz(grid, 10 * np.log10(ssb_level(white_rate, grid)),
-                                     10 * np.log10(ssb_level(stage_flicker, grid)))
+    grid_white, grid_flicker, _ = parts(grid)
 
     nodes = {}
     for node in KICKED:
@@ -837,7 +827,7 @@ def phase_noise(header, netlists, band, vctrl, workdir, offsets_hz, workers=WORK
         "period_s": period,
         "nodes": nodes,
         "kvco_from_gains_hz_per_v": sum(gains[n] * slopes[n] for n in BIAS_NODES) / (2 * math.pi),
-        "stage_flicker_corner_hz": stage_corner,
+        "flicker_corner_hz": flicker_corner_hz(grid, 10 * np.log10(grid_white), 10 * np.log10(grid_flicker)),
         "fit_residual_s": residual,
         "kicks": len(kicks),
         **checks,
@@ -882,7 +872,7 @@ def main(argv=None):
     for offset, name in ((1e5, "100k"), (1e6, "1m"), (1e7, "10m")):
         print(f"l_{name}_dbc_hz = {at('l_dbc_hz', offset):.2f}")
     print(f"l_1m_bias_dbc_hz = {at('l_bias_dbc_hz', 1e6):.2f}")
-    print(f"stage_flicker_corner_khz = {result['stage_flicker_corner_hz'] / 1e3:.1f}")
+    print(f"flicker_corner_khz = {result['flicker_corner_hz'] / 1e3:.1f}")
     for node in KICKED:
         print(f"gamma_rms_{node} = {result['nodes'][node]['gamma_rms']:.4f}")
         print(f"gamma_dc_{node} = {result['nodes'][node]['gamma_dc']:.4f}")

@@ -416,13 +416,6 @@ def test_long_steps_hold_the_enable_edge_short(tmp_path):
     assert ".save v(ckp) v(ckn) i(vsup) v(vdd)" in text
 
 
-def test_bench_engages_the_bias_filter(tmp_path):
-    plans = {(15, 0.5): ring.Plan(2e-12, 1e-9)}
-    lines = ring.deck_text("h.spice", ["ring.spice"], list(plans), tmp_path, plans).splitlines()
-    assert "vpump pump_en 0 {vdd}" in lines
-    assert "xring vdd 0 vctrl b0 b1 b2 b3 en pump_en vbn vbp ckp ckn ring" in lines
-
-
 def test_points_are_dealt_by_their_steps(monkeypatch):
     shares = []
     monkeypatch.setattr(ring, "simulate", lambda h, n, points, *a, **k: shares.append(points) or {})

@@ -322,17 +322,9 @@ def test_noise_decks_use_the_default_solver(tmp_path):
         ring_noise.default_solver(text + ".options klu\n")
 
 
-def test_filtered_bias_nodes_take_their_current_ahead_of_the_filter(tmp_path):
-    for node, port in (("vbn_lp", "xring.vbn_copy"), ("vbp_lp", "xring.vbp_copy"), ("tune_n", "xring.tune_n")):
-        text = ring_noise.transient_deck(tmp_path / "h.spice", [tmp_path / "ring.spice"], 13, 0.34, 1e-12, 1e-9,
-                                         injection=(node, 1e-7))
-        assert f"iinject 0 {port} dc 1.000000e-07" in text.splitlines()
-    assert "vpump pump_en 0 {vdd}" in text.splitlines()
-
-
 # bias gains
 
-GAINS = {"vbn_lp": 3e10, "vbp_lp": -2.5e10, "tune_n": 1.5e10, "tune_p": -4e10}
+GAINS = {"vbn": 3e10, "vbp": -2.5e10, "tune_n": 1.5e10, "tune_p": -4e10}
 
 
 def bias_runs(coupling):
@@ -361,14 +353,14 @@ def test_bias_gains_known_answer(coupling):
 
 def test_bias_gains_need_every_node():
     base, shifted = bias_runs(0.0)
-    del shifted["vbp_lp"]
+    del shifted["vbp"]
     with pytest.raises(ring_noise.RingNoiseError):
         ring_noise.bias_gains(base, shifted)
 
 
 def test_bias_gains_refuse_a_run_that_moves_nothing():
     base, shifted = bias_runs(0.0)
-    shifted["vbp_lp"] = (base[0], dict(base[1]))
+    shifted["vbp"] = (base[0], dict(base[1]))
     with pytest.raises(ring_noise.RingNoiseError):
         ring_noise.bias_gains(base, shifted)
 
@@ -438,7 +430,7 @@ def test_sizing_known_period_and_phases():
     # the first bias point is the rising crossing of ckp - ckn, a quarter later ckp is at its top
     assert points[0]["ckp"] == pytest.approx(0.35, abs=1e-3)
     assert points[ring_noise.BIAS_POINTS // 4]["ckp"] == pytest.approx(0.7, abs=1e-3)
-    assert levels["vbn_lp"] == pytest.approx(0.3, abs=1e-4)
+    assert levels["vbn"] == pytest.approx(0.3, abs=1e-4)
     assert swing["p1"] == pytest.approx(0.7, abs=0.01)
 
 

@@ -7,11 +7,10 @@ P_NODES = ("p0", "p1", "ckp")
 N_NODES = ("n0", "n1", "ckn")
 FIXED_UNITS = 13
 TUNING_UNITS = 14
-TUNING_DIODE_UNITS = 32
 
 s = sch.Schematic("ring")
 for kind, net in (("io", "vdd"), ("io", "vss"), ("in", "vctrl"), ("in", "b0"), ("in", "b1"),
-                  ("in", "b2"), ("in", "b3"), ("in", "en"), ("in", "pump_en"), ("in", "vbn"), ("in", "vbp"),
+                  ("in", "b2"), ("in", "b3"), ("in", "en"), ("in", "vbn"), ("in", "vbp"),
                   ("out", "ckp"), ("out", "ckn")):
     s.port(kind, net)
 s.note("band 15 (all bits high) is the highest frequency, band 0 the lowest")
@@ -28,18 +27,16 @@ s.nfet("eni", "enb", "vss", nfin=4, nf=4)
 s.pfet("eni", "enb", "vdd", nfin=4, nf=4)
 
 s.group("tuning transconductor")
-s.nfet("tune_p", "vctrl", "tune_s", model="nmos_slvt", l="40n", nf=32,
+s.nfet("tune_p", "vctrl", "tune_s", model="nmos_slvt", l="40n", nf=2,
        note="slvt, in weak inversion at 0.2 V, so the tuning current bends upward across the window")
-s.res("tune_s", "vss", "1.25k", note="degeneration, holds the tuning share near 1/R over corners")
-s.pfet("tune_p", "tune_p", "vdd", l="40n", nfin=4, nf=TUNING_DIODE_UNITS, note="tuning diode, gate of the tuning headers")
-s.pfet("tune_n", "tune_p", "vdd", l="40n", nfin=4, nf=TUNING_DIODE_UNITS)
-s.nfet("tune_n", "tune_n", "vss", l="40n", nfin=4, nf=TUNING_DIODE_UNITS, note="gate of the tuning footers")
+s.res("tune_s", "vss", "20k", note="degeneration, holds the tuning share near 1/R over corners")
+s.pfet("tune_p", "tune_p", "vdd", l="40n", nfin=4, nf=2, note="tuning diode, gate of the tuning headers")
+s.pfet("tune_n", "tune_p", "vdd", l="40n", nfin=4, nf=2)
+s.nfet("tune_n", "tune_n", "vss", l="40n", nfin=4, nf=2, note="gate of the tuning footers")
 s.note("the starving sources are 40n units of 4 fins, like the bias's unit diodes, so the fixed share mirrors 1 to 1")
 s.note("the ring's frequency rises more slowly than its current, and the upward bend of the tuning current offsets that")
-s.note("the diodes carry 32/14 of a stage's tuning share, since their noise reaches all three stages at once")
-s.note("at 2/14 the tuning diode alone gave -79 dBc/Hz at 1 MHz (ss, schematic, ring_noise, an estimate)")
 s.note("the tuning path has no enable switch, one in series with R stalled the time step at the enable edge at ff")
-s.note("so the tuning path draws 30 to 240 uA while the ring is stopped")
+s.note("so the tuning path draws 2 to 15 uA while the ring is stopped")
 
 for stage in range(3):
     p_in, n_in = P_NODES[stage - 1], N_NODES[stage - 1]
@@ -76,9 +73,9 @@ for stage in range(3):
     s.pfet(p_out, n_out, head, l="40n", nf=6)
 
     # starving
-    s.pfet(head, "vbp_lp", "vdd", l="40n", nfin=4, nf=FIXED_UNITS, note="fixed share from the bias" if first else "")
+    s.pfet(head, "vbp", "vdd", l="40n", nfin=4, nf=FIXED_UNITS, note="fixed share from the bias" if first else "")
     s.pfet(head, "tune_p", "vdd", l="40n", nfin=4, nf=TUNING_UNITS, note="tuning share" if first else "")
-    s.nfet(foot, "vbn_lp", "vss", l="40n", nfin=4, nf=FIXED_UNITS)
+    s.nfet(foot, "vbn", "vss", l="40n", nfin=4, nf=FIXED_UNITS)
     s.nfet(foot, "tune_n", "vss", l="40n", nfin=4, nf=TUNING_UNITS)
 
     # band bank
@@ -90,26 +87,5 @@ for stage in range(3):
                   note="bank bit 0, LSB 2.52 fF, a top band step near 15 % against the stage's own load" if lsb else "")
             s.nfet(switch, f"bb{bit}", "vss", nfin=2 * 2**bit, nf=6,
                    note="bank switches scale with their capacitors" if lsb else "")
-
-s.group("bias filter")
-s.nfet("pumpb", "pump_en", "vss", note="pump_en input inverter")
-s.pfet("pumpb", "pump_en", "vdd")
-s.nfet("pump", "pumpb", "vss")
-s.pfet("pump", "pumpb", "vdd")
-s.pfet("vbn_copy", "vbp", "vdd", l="40n", nfin=4, nf=4, note="local copies at four units, 40 uA, charge the caps fast")
-s.nfet("vbn_copy", "vbn_copy", "vss", l="40n", nfin=4, nf=4)
-s.nfet("vbp_copy", "vbn", "vss", l="40n", nfin=4, nf=4)
-s.pfet("vbp_copy", "vbp_copy", "vdd", l="40n", nfin=4, nf=4)
-s.res("vbn_copy", "vbn_lp", "4meg", note="with C, a 6.6 kHz corner on the bias core's noise")
-s.cap("vbn_lp", "vss", "6p", note="R noise above the corner falls as 1/(R C^2)")
-s.nfet("vbn_copy", "pumpb", "vbn_lp", nfin=4, nf=4, note="shorts R until the pump starts, so start-up and band search stay fast")
-s.pfet("vbn_copy", "pump", "vbn_lp", nfin=4, nf=4, note="open, both halves sit 0.3 V beyond off, which keeps their leakage far below 1/R")
-s.res("vbp_copy", "vbp_lp", "4meg")
-s.cap("vbp_lp", "vdd", "6p", note="to vdd, so the headers' gate follows the supply as the bias's diode does")
-s.nfet("vbp_copy", "pumpb", "vbp_lp", nfin=4, nf=4)
-s.pfet("vbp_copy", "pump", "vbp_lp", nfin=4, nf=4)
-s.note("the bias's outputs only see the copies' gates, so its unit diodes stay as they are")
-s.note("the mirror gates leak about 0.25 nA at ss and 125 C, so R is kept at 4 Mohm, 1 mV of offset on vbp_lp (schematic, op)")
-s.note("the switch opens with both ends settled, so no step reaches the ring")
 
 sch.main(s)
