@@ -260,14 +260,13 @@ column says whether that test or run exists in the project today.
        the 5 ps integer-mode jitter limit (``ring_noise``, schematic, an
        estimate from simulated device noise).
      - serious
-     - Local 40 µA copies of the bias voltages feed the fixed-share gates
-       through 4 MΩ and 6 pF, shorted by a transmission gate while pump_en
-       is low, and the tuning diodes carry 32/14 of a stage's tuning share.
-       The ring gives about -79 dBc/Hz at 1 MHz at ss.
-     - ``model/ring_noise.py`` at ss, tt and ff; ``model`` bench
-       (jitter_int_ring_ps); ``ring`` bench rows; ``tests/test_ring.py`` and
-       ``tests/test_ring_noise.py`` (filter engaged on the benches)
-     - yes
+     - Open. A low-pass on local copies of the bias (4 MΩ and 6 pF, bypassed
+       while pump_en is low) gave about -79 dBc/Hz and 3.3 ps at ss, but its
+       capacitors did not settle before the pump started in the loop bench,
+       and it was taken out (``runs/attempts/jitter_int.md``).
+     - ``model/ring_noise.py``; ``model`` bench (jitter_int_ps,
+       jitter_int_ring_ps)
+     - open
    * - 22
      - The pump's replica was one 10 µA unit and every source a short
        bias-contract unit at a gm/I of 13 to 17 /V, so threshold mismatch

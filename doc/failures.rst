@@ -296,20 +296,20 @@ band, points landed on different grid alignments and Kvco/f scattered by 50
 to 100 ppm, and choosing the enable source per deck moved a point by up to
 57 ppm. One enable source now serves the whole sweep.
 
-**Ring phase noise from the bias core.** The free-running ring gave L(1 MHz)
-of -65.1 dBc/Hz at ss, about 13 ps rms through a 6.5 MHz loop against the
-5 ps integer-mode limit, nearly all of it white noise of the bias's
+**Ring phase noise from the bias core.** The free-running ring gives L(1 MHz)
+of -65.1 dBc/Hz at ss, about 15 ps rms through the loop against the 5 ps
+integer-mode limit, nearly all of it white noise of the bias's
 beta-multiplier core (N18, N12, N11, N17, R1, N10), which reaches all three
-stages at once through vbn_ring and vbp_ring. The tuning diode came next at
--79 dBc/Hz. The ring now copies the bias voltages into local 40 µA diodes and
-feeds its fixed-share gates through 4 MΩ and 6 pF (a 6.6 kHz corner), shorted
-by a transmission gate until pump_en rises, and its tuning diodes carry 32/14
-of a stage's tuning share. ``ring_noise`` then gives -79.0 dBc/Hz at 1 MHz at
-ss, and the ``model`` bench at ss gives 3.28 ps of integer-mode jitter, 3.16 ps
-of it from the ring (estimates from simulated device noise on the schematic).
-A first filter of 50 MΩ and 2 pF failed because the mirror gates leak about
-0.25 nA at 125 °C, which put 11.7 mV on the filtered vbp and moved the ring by
-3% at ss.
+stages at once through vbn_ring and vbp_ring (``ring_noise`` and the
+``model`` bench, estimates from simulated device noise on the schematic). A
+low-pass inside the ring (4 MΩ and 6 pF on local copies of the bias,
+bypassed by a transmission gate while pump_en is low) brought it to
+-79.0 dBc/Hz and 3.3 ps, but its capacitors charge through the bypass far
+slower than the loop bench's start, so the ring ran at 3.1 GHz instead of
+4.8 GHz when the pump started and the loop slipped. It was taken out, and
+the row stays open (``runs/attempts/jitter_int.md``). A first filter of
+50 MΩ and 2 pF failed because the mirror gates leak about 0.25 nA at 125 °C,
+which put 11.7 mV on the filtered vbp and moved the ring by 3% at ss.
 
 Divider
 -------
