@@ -105,6 +105,15 @@ def cell(result):
     return f"{value:.4g} ({where})", f"{distance:+.3g}"
 
 
+def described(name, row):
+    """(bench, label, source) of a row; a bench with no known source raises."""
+    bench = row["figure"].split(".")[0]
+    if bench not in SOURCES:
+        raise MarginError(f"row {name}: no source known for bench {bench}")
+    label = row.get("about", name) + (" (stretch)" if row.get("stretch") else "")
+    return bench, label, SOURCES.get(row["figure"], SOURCES[bench])
+
+
 def table(rows, values):
     """Markdown lines: one line per row that has no doubled twin of its own name."""
     lines = ["| Row | Limit | Worst, normal wires | Margin | Worst, doubled wires | Margin | From |",
@@ -112,14 +121,10 @@ def table(rows, values):
     for name, row in rows.items():
         if name.endswith(DOUBLED):
             continue
-        bench = row["figure"].split(".")[0]
-        if bench not in SOURCES:
-            raise MarginError(f"row {name}: no source known for bench {bench}")
+        bench, label, source = described(name, row)
         normal = cell(worst(row, values.get(name, [])))
         twin = rows.get(name + DOUBLED)
         doubled = cell(worst(twin, values.get(name + DOUBLED, []))) if twin else ("no such row", "")
-        label = row.get("about", name) + (" (stretch)" if row.get("stretch") else "")
-        source = SOURCES.get(row["figure"], SOURCES[bench])
         lines.append(f"| {label} | {limit_text(row)} | {normal[0]} | {normal[1]} | {doubled[0]} | "
                      f"{doubled[1]} | `{bench}`, {source} |")
     return lines
@@ -132,9 +137,7 @@ def corner_table(rows, values):
     for name, row in rows.items():
         if name.endswith(DOUBLED):
             continue
-        bench = row["figure"].split(".")[0]
-        if bench not in SOURCES:
-            raise MarginError(f"row {name}: no source known for bench {bench}")
+        bench, label, source = described(name, row)
         found = values.get(name, [])
         figures = []
         for corner in CORNERS:
@@ -144,8 +147,6 @@ def corner_table(rows, values):
         doubled = cell(worst(twin, values.get(name + DOUBLED, [])))[0] if twin else ""
         if not found:
             figures = ["not measured", "", ""]
-        label = row.get("about", name) + (" (stretch)" if row.get("stretch") else "")
-        source = SOURCES.get(row["figure"], SOURCES[bench])
         lines.append(f"| {label} | {limit_text(row)} | {' | '.join(figures)} | {doubled} | "
                      f"`{bench}`, {source} |")
     return lines
