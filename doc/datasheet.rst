@@ -166,7 +166,8 @@ Block figures
 Figures from each block's own testbench on its schematic, at tt unless noted.
 The ring figures come from the ``ring`` bench (``model/ring.py --bench``), the
 lock point and the pump currents there from the ``model`` bench, both in the
-clean-clone ``signoff run`` of commit 44e031d. The preset settling comes from
+clean-clone ``signoff run`` of commit 44e031d, and the pump's rows from that
+of commit bedf35c, after its sources were resized. The preset settling comes from
 ``model/preset_settle.py`` at each corner (``runs/preset_settle.txt``). The
 bias currents, the filter leakage and the buffer come from block decks run
 while those blocks were designed, which are not kept and not part of CI.
@@ -200,10 +201,17 @@ while those blocks were designed, which are not kept and not part of CI.
      -
      -
    * - cp
-     - UP and DN current at the lock point (``model`` bench)
-     - 39.6, 39.6 µA at 0.342 V
-     - 32.7, 32.6 µA at 0.301 V
-     - 50.2, 50.1 µA at 0.361 V
+     - UP and DN current at the lock point (``model`` bench, commit
+       bedf35c)
+     - 39.3, 39.3 µA at 0.342 V
+     - 32.6, 32.6 µA at 0.301 V
+     - 50.7, 50.6 µA at 0.361 V
+   * - cp
+     - UP/DN mismatch over 0.2 to 0.5 V, worst of 30 seeds (``pump`` bench,
+       commit bedf35c)
+     - 3.10%
+     - 3.72%
+     - 3.89%
    * - bias
      - unit current, start-up from en, power
      - 10.0 µA, 0.7 ns, 53 µW
@@ -230,6 +238,21 @@ while those blocks were designed, which are not kept and not part of CI.
      - 5.1, 4.5 ps, 50.6%, 0.092 mW
      - 7.5, 6.5 ps, 50.9% (5 GHz)
      - 3.6, 3.3 ps, 50.5% (5 GHz)
+
+Noise and spurs
+---------------
+
+Jitter and phase noise are estimates from simulated device noise, made by the
+``model`` bench's noise budget at ss (commit bedf35c): the ring's impulse
+sensitivity function and .noise of its devices, .noise of the pump, filter,
+PFD inputs and divider output, the modulator's shaped quantization noise, and
+the folding of that noise by the pump's measured charge-against-phase curve.
+Integer-mode jitter from 10 kHz to 100 MHz is 15.2 ps against the 5 ps limit,
+nearly all from the ring's bias, and fractional-mode jitter is 15.3 ps
+against 20 ps. The worst fractional integer-boundary spur reads -39.9 dBc at
+tt, -40.3 dBc at ss and -36.2 dBc at ff (stretch row, -35 dBc). The
+integer-mode reference spur (``spur`` bench, transistors, 10 mismatch seeds)
+is -82.2 dBc at tt, -74.2 dBc at ss and -76.5 dBc at ff.
 
 The ring's starving current is a fixed share mirrored from the bias plus a
 share from a degenerated transconductor driven by vctrl, so its tuning is
