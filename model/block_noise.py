@@ -13,6 +13,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import pump_dc  # noqa: E402
 import spice  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -172,20 +173,9 @@ def pump_deck(header, netlists, vctrl, cwire_nodes=("vbn_cp", "vbp_cp")):
              "cbp_ring vbp_ring 0 2f"]
     lines += [f"cw_{node} {node} 0 {{cwire}}" for node in cwire_nodes]
     lines += [
-        "",
-        "* switch drives, sized like the PFD's output stage",
-        ".subckt pump_driver in out vdd",
-        "Np out in vdd vdd pmos_lvt l=20n nfin=5 nf=1",
-        "Nn out in 0 0 nmos_lvt l=20n nfin=5 nf=1",
-        ".ends",
-        "vup_n up_n 0 {(1-up_on)*vdd}",
-        "vup_p up_p 0 {up_on*vdd}",
-        "vdn_n dn_n 0 {(1-dn_on)*vdd}",
-        "vdn_p dn_p 0 {dn_on*vdd}",
-        "xdup up_n up vdd pump_driver",
-        "xdupb up_p upb vdd pump_driver",
-        "xddn dn_n dn vdd pump_driver",
-        "xddnb dn_p dnb vdd pump_driver",
+        ""]
+    lines += pump_dc.driver_lines()
+    lines += [
         "",
         "* locked: enabled, gear and offset off, offset code held as in the pump bench",
         "ven en 0 {vdd}",

@@ -96,25 +96,13 @@ def mismatch_deck(header, netlists, seeds, vctrls, solver="klu"):
         lines.append(mismatch.draw(cp, 1000 + seed, rename=f"cp_s{seed}").rstrip())
         lines += copy_lines(netlists, f"s{seed}", f"bias_s{seed}", f"cp_s{seed}")
 
+    lines += pump_dc.driver_lines(up="0", dn="0")
     lines += [
-        "* switch drives through inverters sized like the PFD's output stage",
-        ".subckt pump_driver in out vdd",
-        "Np out in vdd vdd pmos_lvt l=20n nfin=5 nf=1",
-        "Nn out in 0 0 nmos_lvt l=20n nfin=5 nf=1",
-        ".ends",
         "* Without a shunt on every node the operating point of some seeds is lost at ff.",
         "* 1 Tohm draws under 1 pA against the pump's 40 uA.",
         f".options {'klu ' if solver == 'klu' else ''}rshunt=1e12",
         "vsupply vdd 0 {vdd}",
         "vsweep vsweep 0 0.35",
-        "vup_n up_n 0 0",
-        "vup_p up_p 0 0",
-        "vdn_n dn_n 0 0",
-        "vdn_p dn_p 0 0",
-        "xdup up_n up vdd pump_driver",
-        "xdupb up_p upb vdd pump_driver",
-        "xddn dn_n dn vdd pump_driver",
-        "xddnb dn_p dnb vdd pump_driver",
         "* enabled, not in gear, offset off; both code bits high, so that no section floats",
         "ven en 0 {vdd}",
         "vgear gear 0 0",

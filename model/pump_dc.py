@@ -14,6 +14,26 @@ class PumpError(RuntimeError):
     pass
 
 
+def driver_lines(up="{up_on*vdd}", dn="{dn_on*vdd}"):
+    """UP, UPB, DN and DNB through inverters sized like the PFD's output stage, from sources
+    whose values (numbers or expressions) hold UP and DN high when they reach vdd."""
+    return [
+        "* switch drives through inverters sized like the PFD's output stage",
+        ".subckt pump_driver in out vdd",
+        "Np out in vdd vdd pmos_lvt l=20n nfin=5 nf=1",
+        "Nn out in 0 0 nmos_lvt l=20n nfin=5 nf=1",
+        ".ends",
+        f"vup_n up_n 0 {{vdd-({up.strip('{}')})}}",
+        f"vup_p up_p 0 {{{up.strip('{}')}}}",
+        f"vdn_n dn_n 0 {{vdd-({dn.strip('{}')})}}",
+        f"vdn_p dn_p 0 {{{dn.strip('{}')}}}",
+        "xdup up_n up vdd pump_driver",
+        "xdupb up_p upb vdd pump_driver",
+        "xddn dn_n dn vdd pump_driver",
+        "xddnb dn_p dnb vdd pump_driver",
+    ]
+
+
 def deck_text(header, netlists, vctrls, gear):
     """One deck that holds UP on, then DN on, and solves the operating point at each vctrl."""
     lines = ["* pump DC currents", f".include {header}"]
@@ -28,19 +48,9 @@ def deck_text(header, netlists, vctrls, gear):
         "cbn_ring vbn_ring 0 2f",
         "cbp_ring vbp_ring 0 2f",
         "",
-        "* switch drives through inverters sized like the PFD's output stage",
-        ".subckt pump_driver in out vdd",
-        "Np out in vdd vdd pmos_lvt l=20n nfin=5 nf=1",
-        "Nn out in 0 0 nmos_lvt l=20n nfin=5 nf=1",
-        ".ends",
-        "vup_n up_n 0 {(1-up_on)*vdd}",
-        "vup_p up_p 0 {up_on*vdd}",
-        "vdn_n dn_n 0 {(1-dn_on)*vdd}",
-        "vdn_p dn_p 0 {dn_on*vdd}",
-        "xdup up_n up vdd pump_driver",
-        "xdupb up_p upb vdd pump_driver",
-        "xddn dn_n dn vdd pump_driver",
-        "xddnb dn_p dnb vdd pump_driver",
+    ]
+    lines += driver_lines()
+    lines += [
         "",
         "* control bits: enabled, offset off",
         "* Both offset code bits are held high. A released code section floats,",
