@@ -651,13 +651,6 @@ def model_cpu(workdir, duration, bias=None):
     return run.steps, run.cpu_s, stop
 
 
-def children_cpu():
-    import resource
-
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     import argparse
 
@@ -670,9 +663,9 @@ def main():
     parser.add_argument("--workdir", default=str(BUILD / "runs" / "model_cpu"))
     args = parser.parse_args()
     workdir = pathlib.Path(args.workdir).resolve()
-    start = children_cpu()
+    start = spice.children_cpu()
     bias = blocks.measure_bias(CPU_HEADER, CPU_NETLISTS, workdir / "bias")
-    bias_cpu = children_cpu() - start
+    bias_cpu = spice.children_cpu() - start
     steps, cpu, stop = model_cpu(workdir / "model", args.duration, bias)
     cell_steps, cell_cpu, _ = model_cpu(workdir / "model_cell", args.duration)
     old_steps, old_cpu, _ = baseline_cpu(args.baseline, workdir, args.duration)

@@ -7,7 +7,6 @@ schematic, flicker included), single-sided, on the frequency grid that the calle
 import argparse
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
@@ -573,10 +572,6 @@ def timing_noise(header, netlists, workdir, freqs_hz):
 
 # command line
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
 
 def main():
     import run
@@ -595,7 +590,7 @@ def main():
         return 1
 
     freqs = np.array([1e5, 1e6])
-    start = children_cpu()
+    start = spice.children_cpu()
     try:
         pump, currents = pump_run(s.header, s.netlists, s.workdir / "pump", args.vctrl, freqs)
         lf = filter_noise(s.header, s.netlists, s.workdir / "filter", freqs, args.vctrl)
@@ -621,7 +616,7 @@ def main():
         print(f"timing_divider_s2hz_{label} = {times['divider_stage'][index] + times['pfd_div'][index]:.4e}")
     for tag in ("reference", "pfd_div", "divider_stage"):
         print(f"slew_{tag}_mv_per_ps = {slews[tag] * 1e-9:.3f}")
-    print(f"cpu_s = {children_cpu() - start:.1f}")
+    print(f"cpu_s = {spice.children_cpu() - start:.1f}")
     return 0
 
 

@@ -1,7 +1,6 @@
 """Loop bench: the transistor run with its twin, the settling run and the model's replay."""
 import concurrent.futures
 import pathlib
-import resource
 import shutil
 import subprocess
 
@@ -812,11 +811,6 @@ def model_replay(s, coefficients, band, vctrl, blocks, transistor):
 PRERUN_TARGET = 1.5e-9
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def settled_estimate(blocks, vctrl):
     """Divider lag at which the pump's UP charge balances its reset blip and offset pulse."""
     iup = float(np.interp(vctrl, blocks.vctrl, blocks.iup))
@@ -846,7 +840,7 @@ def bench(s, plot=None):
     import blocks as block_bench
     import ring
 
-    cpu_start = children_cpu()
+    cpu_start = spice.children_cpu()
     s = snapshot(s)
     band, vctrl, kvco = operating_point(s)
     figures = {"band": band, "vctrl_preset_v": vctrl, "kvco_ghz_per_v": kvco / 1e9}
@@ -866,7 +860,7 @@ def bench(s, plot=None):
     figures.update(settling_figures)
     figures.update(pair_figures)
     figures.update(model_figures)
-    figures["cpu_s"] = children_cpu() - cpu_start
+    figures["cpu_s"] = spice.children_cpu() - cpu_start
     print_figures(figures)
     if plot:
         plot_bench(settled, transistor, model, plot, s.corner)
@@ -875,7 +869,7 @@ def bench(s, plot=None):
 def bench_full(s, plot=None):
     import blocks as block_bench
 
-    cpu_start = children_cpu()
+    cpu_start = spice.children_cpu()
     s = snapshot(s)
     try:
         band, vctrl, _ = operating_point(s)
@@ -884,7 +878,7 @@ def bench_full(s, plot=None):
         print(f"settled_estimate_ns = {target * 1e9:.4f}")
         full_loop(s, band, vctrl, target, plot)
     finally:
-        print(f"cpu_s = {children_cpu() - cpu_start:.1f}")
+        print(f"cpu_s = {spice.children_cpu() - cpu_start:.1f}")
 
 
 def plot_bench(settled, transistor, model, path, corner):

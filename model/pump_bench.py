@@ -3,7 +3,6 @@
 import os
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
@@ -29,11 +28,6 @@ MARK = "TUPELO_PUMP_DONE"
 
 class PumpBenchError(RuntimeError):
     pass
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def subckt_text(netlists, name):
@@ -511,11 +505,11 @@ def main():
     try:
         header, netlists, workdir = setup()
         vdd = behavioural.header_vdd(header)
-        start = child_cpu()
+        start = spice.children_cpu()
         figures = bench_mismatch(header, netlists, workdir)
-        middle = child_cpu()
+        middle = spice.children_cpu()
         figures.update(charge_summary(header, netlists, workdir, vdd))
-        end = child_cpu()
+        end = spice.children_cpu()
         figures.update(mismatch_cpu_s=middle - start, charge_cpu_s=end - middle, cpu_s=end - start)
     except (PumpBenchError, spice.SpiceError, mismatch.MismatchError, behavioural.ModelError) as error:
         sys.exit(f"pump: {error}")

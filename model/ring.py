@@ -6,7 +6,6 @@ import math
 import os
 import pathlib
 import re
-import resource
 import sys
 import typing
 
@@ -628,14 +627,9 @@ def default_paths(corner):
     return header, netlists
 
 
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def bench(header, netlists, workdir, vctrls=BENCH_VCTRLS):
     """Bench figures: range, overlap and tuning slope over every band, and the sweep's CPU time."""
-    start = child_cpu_seconds()
+    start = spice.children_cpu()
     table = window_sweep(header, netlists, workdir, vctrls)
     edges = band_edges(table, (vctrls[0], vctrls[-1]))
     ratio, _ = kvco_ratio(table, vctrls)
@@ -647,7 +641,7 @@ def bench(header, netlists, workdir, vctrls=BENCH_VCTRLS):
         "kvco_ratio": ratio,
         "kvco_per_f_035": slope,
         "span_min_pct": least_span(table, vctrls),
-        "cpu_s": child_cpu_seconds() - start,
+        "cpu_s": spice.children_cpu() - start,
     }, table
 
 

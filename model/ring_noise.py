@@ -6,7 +6,6 @@ import math
 import os
 import pathlib
 import re
-import resource
 import sys
 import typing
 
@@ -631,10 +630,6 @@ def bias_gains(base, shifted, nodes=BIAS_NODES):
 
 # the analysis
 
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
 
 def vdd_of(header):
     match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", pathlib.Path(header).read_text(), re.M)
@@ -677,7 +672,7 @@ def phase_noise(header, netlists, band, vctrl, workdir, offsets_hz, workers=WORK
     workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     vdd = vdd_of(header)
-    cpu_start = child_cpu_seconds()
+    cpu_start = spice.children_cpu()
 
     names = ["time"] + [vector(n) for n in SAVED]
     logs = []
@@ -832,7 +827,7 @@ def phase_noise(header, netlists, band, vctrl, workdir, offsets_hz, workers=WORK
         "kicks": len(kicks),
         **checks,
         "steps": int(steps),
-        "cpu_s": child_cpu_seconds() - cpu_start,
+        "cpu_s": spice.children_cpu() - cpu_start,
     }
 
 

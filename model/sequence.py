@@ -2,7 +2,6 @@
 import dataclasses
 import pathlib
 import re
-import resource
 
 import numpy as np
 
@@ -352,11 +351,6 @@ MAX_STEP = 50e-12
 SETTLE_WAIT = 128
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def searched_band(fits, vmid, hz):
     """The band that the search should keep: of the highest band at or below hz
     at vmid and the next one up, the nearer in frequency."""
@@ -530,7 +524,7 @@ def bench(args):
     import ring
     import run
 
-    cpu_start = children_cpu()
+    cpu_start = spice.children_cpu()
     s = run.setup(args)
 
     # ring sweep and block measurements at this corner
@@ -540,7 +534,7 @@ def bench(args):
     figures, traces, hop_error = cold_start_and_hop(s, fits, measured, s.workdir / "sequence")
     for name, value in figures.items():
         print(f"{name} = " + FORMATS.get(name, "{:.3f}").format(value))
-    print(f"cpu_s = {children_cpu() - cpu_start:.0f}")
+    print(f"cpu_s = {spice.children_cpu() - cpu_start:.0f}")
     if args.plot and hop_error is None:
         plot_sequence(traces, args.plot, s.corner)
     if hop_error is not None:

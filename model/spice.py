@@ -2,6 +2,7 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -67,3 +68,15 @@ def statistics(output, error=SpiceError):
     if not points or not cpu:
         raise error("rusage output missing from the log")
     return sum(int(value) for value in points), sum(float(value) for value in cpu)
+
+
+def children_cpu():
+    """CPU seconds of every ngspice run (and other child) this process has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def process_cpu():
+    """children_cpu() and this process's own CPU seconds."""
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return children_cpu() + usage.ru_utime + usage.ru_stime

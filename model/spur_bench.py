@@ -6,7 +6,6 @@ import math
 import os
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
@@ -562,13 +561,6 @@ def copy_figures(bench, copy, result, kvco):
             "offset": float(np.mean(offset))}
 
 
-def own_cpu():
-    """CPU seconds of this process and of every ngspice run it has waited for."""
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
-
-
 def lock_copy(bench, copy, kvco):
     result, _, residual, runs = static_phase(bench, copy)
     figures = copy_figures(bench, copy, result, kvco)
@@ -579,14 +571,14 @@ def lock_copy(bench, copy, kvco):
 def bench_run(bench):
     import ring
 
-    cpu_start = own_cpu()
+    cpu_start = spice.process_cpu()
     ratio = run.RATIO if bench.mode == "fractional" else NINT
     point = ring.find_operating_point(ratio * FREF, bench.header, bench.netlists, bench.workdir / "ring")
     bench.band, bench.vctrl = point["band"], point["vctrl"]
     kvco = point["kvco_hz_per_v"]
     if not (math.isfinite(kvco) and kvco > 0):
         raise SpurError(f"ring sweep gave Kvco {kvco} Hz/V")
-    ring_cpu = own_cpu() - cpu_start
+    ring_cpu = spice.process_cpu() - cpu_start
 
     copies = [Copy()] + [Copy(seed) for seed in SEEDS]
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
@@ -622,7 +614,7 @@ def bench_run(bench):
         "lock_runs_most": max(f["runs"] for f in figures),
         "time_steps": sum(f["steps"] for f in figures),
         "ring_cpu_s": ring_cpu,
-        "cpu_s": own_cpu() - cpu_start,
+        "cpu_s": spice.process_cpu() - cpu_start,
     }
     if bench.mode == "fractional":
         out["nominal_offset_width_ps"] = nominal["offset"] * 1e12
