@@ -6,18 +6,21 @@ import dataclasses
 import math
 import pathlib
 import re
-import resource
 import threading
 
 import numpy as np
 
+import block_noise
 import blocks
 import logic_bench
 import loop
 import noise_budget
+import pump_bench
 import pump_dc
 import ring
+import ring_noise
 import run
+import spice
 
 WINDOW_POINTS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -194,15 +197,9 @@ def kvco_along(vctrls, frequencies):
     return np.array([f * ring.log_slope_at(vctrls, frequencies, v) for v, f in zip(vctrls, frequencies)])
 
 
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
-
-
 def bench(args):
     s = run.setup(args)
-    start = child_cpu_seconds()
+    start = spice.process_cpu()
     target = run.RATIO * run.FREF
     jitter = s.corner in JITTER_CORNERS
     slots = Slots(SPICE_SLOTS)
@@ -268,16 +265,16 @@ def bench(args):
 
     point = noise_budget.LoopPoint(icp=icp_lock, r1=values["r1"], c1=values["c1"], c2=values["c2"],
                                    kvco=kvco_lock, n=run.RATIO, fref=run.FREF)
-    # A noise run that fails, whose code is missing or whose output is
-    # garbled leaves its figures out, so that the rows reading them fail as
-    # not measured. The bench still exits 0 for it, because signoff drops
-    # every figure of a bench that exits non-zero, the bandwidth rows among them.
+    # A noise run that fails or whose output is garbled leaves its figures
+    # out, so that the rows reading them fail as not measured. The bench still
+    # exits 0 for it, because signoff drops every figure of a bench that exits
+    # non-zero, the bandwidth rows among them.
     try:
         report = noise_report(point, results, missing, jitter)
     except noise_budget.BudgetError as error:
         print(f"# not computed, noise budget: {error}")
         report = None
-    print(f"cpu_s = {child_cpu_seconds() - start:.1f}")
+    print(f"cpu_s = {spice.process_cpu() - start:.1f}")
 
     if getattr(args, "noise_plot", None):
         if report is None:
@@ -305,7 +302,7 @@ def fixed_noise_jobs(pool, slots, s, idn):
 
 
 def lock_noise_jobs(pool, slots, s, band, vctrl):
-    return {"ring": submit(pool, slots, ring_workers(), ring_density, s, band, vctrl),
+    return {"ring": submit(pool, slots, ring_noise.WORKERS, ring_density, s, band, vctrl),
             "pump": submit(pool, slots, 1, pump_densities, s, vctrl)}
 
 
@@ -317,22 +314,13 @@ def curve_jobs(pool, slots, s, vctrl, pfd_job=None):
     return jobs
 
 
-def ring_workers():
-    """ngspice processes that a ring noise run keeps going at once; one when its code is missing."""
-    try:
-        import ring_noise
-    except ImportError:
-        return 1
-    return getattr(ring_noise, "WORKERS", SPICE_SLOTS)
-
-
 def collect(jobs):
-    """Results of the jobs, and a line for each job that failed or whose code is missing."""
+    """Results of the jobs, and a line for each job that failed."""
     results, missing = {}, []
     for name, job in jobs.items():
         try:
             results[name] = job.result()
-        except Exception as error:  # a noise source that did not run leaves its figures out
+        except Exception as error:  # a noise run that failed leaves its figures out
             missing.append(f"{name}: {type(error).__name__}: {error}")
     return results, missing
 
@@ -355,13 +343,10 @@ def curve_phases(centre):
 
 def zero_crossing(phases, charges):
     """Lag (s) where a rising charge curve crosses zero, interpolated between points."""
-    phases = np.asarray(phases, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    above = np.nonzero(charges > 0)[0]
-    if len(above) == 0 or above[0] == 0 or np.any(np.diff(charges) <= 0):
-        raise noise_budget.BudgetError("the offset's scan does not rise through zero charge")
-    k = above[0]
-    return float(np.interp(0.0, charges[k - 1:k + 1], phases[k - 1:k + 1]))
+    try:
+        return pump_bench.quiescent_phase(phases, charges)
+    except pump_bench.PumpBenchError as error:
+        raise noise_budget.BudgetError(f"the offset's scan: {error}") from error
 
 
 def charge_curve(s, vctrl, offset, pfd_job=None):
@@ -371,7 +356,6 @@ def charge_curve(s, vctrl, offset, pfd_job=None):
     where there is one and otherwise from a short scan. The PFD run was
     handed its slot first, so waiting on it here cannot stall the slots.
     """
-    import pump_bench
     name = "curve_offset" if offset else "curve_plain"
     centre = 0.0
     if offset and pfd_job is not None:
@@ -386,23 +370,19 @@ def charge_curve(s, vctrl, offset, pfd_job=None):
 
 
 def filter_density(s):
-    import block_noise
     return np.asarray(block_noise.filter_noise(s.header, s.netlists, s.workdir / "filter_noise",
                                                np.array(NOISE_OFFSETS)), dtype=float)
 
 
 def timing_densities(s):
-    import block_noise
     return block_noise.timing_noise(s.header, s.netlists, s.workdir / "timing_noise", np.array(NOISE_OFFSETS))
 
 
 def pump_densities(s, vctrl):
-    import block_noise
     return block_noise.pump_noise(s.header, s.netlists, s.workdir / "pump_noise", vctrl, np.array(NOISE_OFFSETS))
 
 
 def ring_density(s, band, vctrl):
-    import ring_noise
     found = ring_noise.phase_noise(s.header, s.netlists, band, vctrl, s.workdir / "ring_noise",
                                    np.array(NOISE_OFFSETS))
     return np.asarray(found["offsets_hz"], dtype=float), 2 * 10 ** (np.asarray(found["l_dbc_hz"], dtype=float) / 10)
@@ -495,7 +475,7 @@ def noise_report(point, results, missing, jitter=True):
               + " only, where the rows read them, because they take the bench to about 5.5 CPU-minutes a corner")
         return None
     if missing:
-        print("# jitter_int_ps and jitter_frac_ps are left out because a noise source is missing")
+        print("# jitter_int_ps and jitter_frac_ps are left out because a noise run failed")
         return None
 
     treset, tos = results["pfd"]
