@@ -426,7 +426,12 @@ pulse by 5% with gear off and 14% in gear (``blocks.pfd_and_offset`` at tt).
 
 **Mismatch seeds lost at ff.** With the long sources one seed's DC operating
 point (seed 26) was not found at ff under KLU, although the sparse solver
-finds it. The pump bench's mismatch decks use the default solver.
+finds it. The pump bench's mismatch decks run each seed under KLU and, where that
+fails, once more under the sparse solver (seed 10 at ff needs KLU). The
+pump's DC currents in gear (``model/pump_dc.py``, used by every bench that
+measures the blocks) lost their operating point at ff the same way, which
+stopped the loop bench there; a 1 TΩ shunt on every node (under 1 pA against
+40 µA) restored it at every corner, with and without doubled wires.
 
 **Offset pulse that eats into the folding.** The charge-against-phase curve
 with the offset on has a bump of about +0.33 fC at the lock lag, because the
