@@ -1,9 +1,11 @@
 """Behavioural loop of tupelo-tile: ring fit, deck writer and runner."""
 import dataclasses
+import json
 import math
 import pathlib
 import re
 import subprocess
+import sys
 
 import numpy as np
 
@@ -20,21 +22,34 @@ CPU_NETLISTS = [BUILD / "netlist" / f"{cell}.spice" for cell in ("bias", "lf")]
 
 FREF = 250e6
 BANDS = 16
-VC = 0.35
 WINDOW = (0.2, 0.5)
+# the VCO module's table nodes, the ring bench's sweep points
+NODES = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
 RESET_CYCLES = 2
 SUPPLY_RAMP = 1e-9
 ERROR_FRACTION = 18
 ERROR_WIDTH = 20
 NBAR_RESET = 19
-# The transistor PFD and pump stalled the time step at bounds over about 6 ps,
-# so the step stays short for a while after each reference edge. The falling
-# edge releases the PFD's clear.
-PFD_WINDOW = 1.2e-9
-PFD_FALL_WINDOW = 0.2e-9
-REF_EDGE_WINDOW = 80e-12
-REF_EDGE_FALL_WINDOW = 50e-12
-REF_EDGE_STEP = 5e-12
+# With the PFD and pump on transistors the step is short only while they
+# switch, from just before each event that the VCO module can predict to the
+# end of the gates behind it, with some margin at ss. A Newton step of 9 ps or
+# more across a switching edge diverged, and no shorter retry recovered.
+PFD_WINDOW = 150e-12
+PFD_FALL_WINDOW = 60e-12
+PFD_DIV_WINDOW = 200e-12
+PFD_DIV_FALL_WINDOW = 60e-12
+PFD_STEP = 3e-12
+# The bench's reference inverters stalled the time step after a long step
+# landed on a reference edge (50 ps at ff, -40 C, and 8 ps at tt). With the
+# behavioural PFD a breakpoint REF_EDGE_LEAD before each edge of a plain pulse
+# train keeps the steps onto the edge near 4 ps.
+REF_EDGE_LEAD = 8e-12
+# An offset pulse ends reference.edge + OFFSET_END + tos after its reference
+# pulse starts to rise (6 ps in the bridges, 1 ps in the one-shot). Its end
+# gets a breakpoint too: a time point that happened to fall 43 fs before it
+# took the end with no breakpoint, and the gear step across it, after a 60 ps
+# step, moved vctrl by 2 mV.
+OFFSET_END = 7e-12
 STROBE_STEP = 5e-12
 BIAS_DELAY_R = 1e6
 
@@ -56,12 +71,42 @@ class ModelError(RuntimeError):
 
 # ring fit
 
-def fit(table, vc=VC, window=WINDOW):
-    """Quadratic F(v) = f0 + f1 (v - vc) + f2 (v - vc)^2 for each band of {(band, vctrl): hz}.
+def hermite(volts, logs, vctrl):
+    """ln f at vctrl from a cubic Hermite through the points (volts, logs).
 
-    Every band needs at least three distinct vctrl points with frequency rising
-    at each of them, and the fitted curve must rise over the whole window.
-    Returns {band: (f0, f1, f2)}.
+    The slope at each point is that of the parabola through it and its two
+    neighbours (the ring bench's own local Kvco), limited to three times the
+    neighbouring secants so that the curve rises wherever the points do
+    (Fritsch and Carlson). Outside the points the curve goes on straight
+    with the end slopes. The VCO module computes the same on its node grid.
+    """
+    x = np.asarray(volts, dtype=float)
+    y = np.asarray(logs, dtype=float)
+    h = np.diff(x)
+    secant = np.diff(y) / h
+    slope = np.empty_like(y)
+    slope[1:-1] = (h[:-1] * secant[1:] + h[1:] * secant[:-1]) / (h[:-1] + h[1:])
+    slope[0] = ((2 * h[0] + h[1]) * secant[0] - h[0] * secant[1]) / (h[0] + h[1])
+    slope[-1] = ((2 * h[-1] + h[-2]) * secant[-1] - h[-1] * secant[-2]) / (h[-1] + h[-2])
+    bound = 3 * np.concatenate([[secant[0]], np.minimum(secant[:-1], secant[1:]), [secant[-1]]])
+    slope = np.clip(slope, 0.0, bound)
+    if vctrl <= x[0]:
+        return float(y[0] + slope[0] * (vctrl - x[0]))
+    if vctrl >= x[-1]:
+        return float(y[-1] + slope[-1] * (vctrl - x[-1]))
+    k = min(int(np.searchsorted(x, vctrl, side="right")) - 1, len(h) - 1)
+    t = (vctrl - x[k]) / h[k]
+    return float((2 * t ** 3 - 3 * t ** 2 + 1) * y[k] + (t ** 3 - 2 * t ** 2 + t) * h[k] * slope[k]
+                 + (3 * t ** 2 - 2 * t ** 3) * y[k + 1] + (t ** 3 - t ** 2) * h[k] * slope[k + 1])
+
+
+def fit(table):
+    """ln f at the VCO module's NODES for each band of {(band, vctrl): hz}.
+
+    Every band needs at least three distinct vctrl points with frequency
+    rising at each of them. A band swept at the nodes keeps its points as
+    they are, and one swept elsewhere takes them from hermite() through its
+    points. Returns {band: tuple of ln f at NODES}.
     """
     bands = {}
     for (band, vctrl), hz in table.items():
@@ -70,36 +115,47 @@ def fit(table, vc=VC, window=WINDOW):
         bands.setdefault(int(band), []).append((float(vctrl), float(hz)))
     if not bands:
         raise ModelError("empty ring table")
-    coefficients = {}
+    tables = {}
     for band, points in sorted(bands.items()):
         points.sort()
         volts = np.array([v for v, _ in points])
         hz = np.array([f for _, f in points])
         if len(set(volts)) < 3:
-            raise ModelError(f"band {band}: {len(set(volts))} vctrl points, a quadratic needs 3")
-        if np.any(np.diff(hz) <= 0):
+            raise ModelError(f"band {band}: {len(set(volts))} vctrl points, the table needs 3")
+        if np.any(np.diff(volts) <= 0) or np.any(np.diff(hz) <= 0):
             raise ModelError(f"band {band}: frequency does not rise with vctrl")
-        f2, f1, f0 = np.polyfit(volts - vc, hz, 2)
-        for edge in window:
-            if f1 + 2 * f2 * (edge - vc) <= 0:
-                raise ModelError(f"band {band}: fitted tuning falls at {edge} V")
-        coefficients[band] = (float(f0), float(f1), float(f2))
-    return coefficients
+        logs = np.log(hz)
+        tables[band] = tuple(hermite(volts, logs, node) for node in NODES)
+    return tables
 
 
-def frequency(coefficients, band, vctrl, vc=VC):
-    f0, f1, f2 = coefficients[band]
-    dv = vctrl - vc
-    return f0 + f1 * dv + f2 * dv * dv
+def frequency(tables, band, vctrl):
+    return math.exp(hermite(NODES, tables[band], vctrl))
 
 
-def vctrl_for(coefficients, band, hz, vc=VC):
-    """The vctrl at which the fitted band runs at hz, on the rising branch."""
-    f0, f1, f2 = coefficients[band]
-    if abs(f2) < 1e-6 * abs(f1):
-        return vc + (hz - f0) / f1
-    root = math.sqrt(f1 * f1 - 4 * f2 * (f0 - hz))
-    return vc + (-f1 + root) / (2 * f2)
+def local_kvco(tables, band, vctrl, dv=1e-4):
+    """Slope of the fitted band's frequency at vctrl (Hz/V)."""
+    return (frequency(tables, band, vctrl + dv) - frequency(tables, band, vctrl - dv)) / (2 * dv)
+
+
+def vctrl_for(tables, band, hz):
+    """The vctrl at which the fitted band runs at hz (the curve rises everywhere)."""
+    low, high = -1.0, 2.0
+    if not frequency(tables, band, low) < hz < frequency(tables, band, high):
+        raise ModelError(f"band {band} does not reach {hz:.6g} Hz")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if frequency(tables, band, middle) < hz:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def scaled(tables, scale):
+    """The fitted tables with every frequency multiplied by scale."""
+    shift = math.log(scale)
+    return {band: tuple(value + shift for value in logs) for band, logs in tables.items()}
 
 
 # deck
@@ -123,6 +179,23 @@ class Reference:
     period: float = 1 / FREF
     source: str = None
     reset: float = None
+
+
+@dataclasses.dataclass
+class PumpSteps:
+    """Short time steps that a transistor PFD and pump need beyond the edges the VCO module predicts.
+
+    offset is the (start, stop) of the window where the offset pulse ends, in
+    seconds after each rising edge of the reference source, and release the
+    (start, stop) in the run where the falling reference edge after the
+    pump's enable releases the PFD's clear. step is the short step; 5 ps was
+    too long for the pump's enable at ff. From clock_from on a time point
+    falls on each rising edge of the VCO's clock.
+    """
+    offset: tuple = None
+    release: tuple = None
+    step: float = PFD_STEP
+    clock_from: float = None
 
 
 @dataclasses.dataclass
@@ -207,6 +280,25 @@ def reference_lines(reference):
             f"vref_late ref_mid 0 {pulse(late)}"]
 
 
+def mark_lines(reference, lead, offset_end):
+    """A source whose corners, breakpoints for the time step, come lead before every edge
+    of the reference's pulse trains and before the end of every offset pulse, offset_end
+    after each rising edge."""
+    r = reference
+    marks = sorted([0.0, offset_end, r.period / 2])
+    if marks[1] != offset_end or offset_end <= lead:
+        raise ModelError(f"offset pulse end {offset_end:.4e} s does not fit in the first half period")
+    points = " ".join(f"{time:.6e} {k % 2}" for k, time in enumerate(marks + [r.period]))
+    repeated = f"pwl({points}) r=0"
+    if r.step == 0 or r.step_cycle <= 0:
+        return [f"vmarks marks 0 {repeated} td={r.delay - lead:.6e}", "rmarks marks 0 1k"]
+    late = r.delay + r.step_cycle * r.period + r.step
+    corners = [r.delay - lead + k * r.period + mark for k in range(r.step_cycle) for mark in marks]
+    early = " ".join(f"{time:.6e} {k % 2}" for k, time in enumerate(corners))
+    return [f"vmarks marks marks_late pwl({early})",
+            f"vmarks_late marks_late 0 {repeated} td={late - lead:.6e}", "rmarks marks 0 1k"]
+
+
 def table_expression(volts, amps):
     """A B-source pwl() of vctrl; ngspice extends the end segments, so vctrl is clamped."""
     pairs = ", ".join(f"{v:.5g}, {a:.6e}" for v, a in zip(volts, amps))
@@ -231,8 +323,6 @@ def pump_lines(blocks, vdd):
         f"xpfd ref_in div_out pump_en ofs up dn pump_up pump_dn pump_ofs tupelo_pfd_model "
         f"treset={b.treset:.4e} tos={b.tos:.4e} vdd={vdd:g}",
         f"bpump 0 vctrl i = v(pump_up)*{up} - v(pump_dn)*{dn} - v(pump_ofs)*{offset}",
-        "cup up 0 1f",
-        "cdn dn 0 1f",
     ]
 
 
@@ -276,15 +366,18 @@ def bias_lines(bias, vdd, enable="enable"):
     ]
 
 
-def vco_model_line(coefficients, offset, vdd, reference=None, window=0.0, bias_start=True):
-    if not coefficients:
-        raise ModelError("no ring coefficients")
+def vco_model_line(tables, offset, vdd, reference=None, window=0.0, bias_start=True,
+                   pump_steps=None):
+    if not tables:
+        raise ModelError("no ring tables")
+    step = NODES[1] - NODES[0]
+    if not np.allclose(np.diff(NODES), step):
+        raise ModelError("the VCO module's nodes must be evenly spaced")
     values = []
     for band in range(BANDS):
-        nearest = min(coefficients, key=lambda fitted: abs(fitted - band))
-        f0, f1, f2 = coefficients[nearest]
-        values.append(f"f0_{band}={f0:.9e} f1_{band}={f1:.6e} f2_{band}={f2:.6e}")
-    text = ".model vco_model tupelo_vco_divider vdd=" + f"{vdd:g} vc={VC:g}\n"
+        nearest = min(tables, key=lambda fitted: abs(fitted - band))
+        values.append(" ".join(f"lnf{band}_{k}={value:.9f}" for k, value in enumerate(tables[nearest])))
+    text = (".model vco_model tupelo_vco_divider vdd=" + f"{vdd:g} v_first={NODES[0]:g} v_step={step:g}\n")
     text += "\n".join(f"+ {item}" for item in values)
     if offset is not None:
         ratio, start = offset
@@ -293,29 +386,38 @@ def vco_model_line(coefficients, offset, vdd, reference=None, window=0.0, bias_s
         text += "\n+ start_time=0"
     if window == 0:
         text += f"\n+ strobe_step={STROBE_STEP:.3e}"
-    if window == 0 and reference is not None and reference.source is None:
-        # The bench's reference inverters stalled the time step at ff, -40 C when
-        # a 50 ps step landed on a reference edge, so the step is bounded briefly
-        # at every edge of a plain pulse train.
-        r = reference
-        shift_time = r.delay + (r.step_cycle - 0.5) * r.period if r.step and r.step_cycle > 0 else 1.0
-        text += (f"\n+ ref_window={REF_EDGE_WINDOW:.4e} ref_fall_window={REF_EDGE_FALL_WINDOW:.4e}"
-                 f" ref_step={REF_EDGE_STEP:.3e}"
-                 f"\n+ ref_delay={r.delay:.6e} ref_period={r.period:.6e}"
-                 f"\n+ ref_shift={r.step:.6e} ref_shift_time={shift_time:.6e}")
     if window > 0:
         r = reference
         shift_time = r.delay + (r.step_cycle - 0.5) * r.period if r.step and r.step_cycle > 0 else 1.0
+        steps = pump_steps or PumpSteps()
         text += (f"\n+ gate_load=1 ref_window={window:.4e} ref_fall_window={PFD_FALL_WINDOW:.4e}"
+                 f" ref_step={steps.step:.3e}"
+                 f"\n+ div_window={PFD_DIV_WINDOW:.4e} div_fall_window={PFD_DIV_FALL_WINDOW:.4e}"
                  f"\n+ ref_delay={r.delay:.6e} ref_period={r.period:.6e}"
                  f"\n+ ref_shift={r.step:.6e} ref_shift_time={shift_time:.6e}")
+        if steps.offset is not None:
+            start, stop = steps.offset
+            if not 0 < start < stop < r.period / 2:
+                raise ModelError(f"offset window {start:.4g} to {stop:.4g} s is not inside half a period")
+            text += f"\n+ offset_window_start={start:.4e} offset_window_stop={stop:.4e}"
+        if steps.release is not None:
+            start, stop = steps.release
+            if not 0 < start < stop:
+                raise ModelError(f"release window {start:.4g} to {stop:.4g} s")
+            text += f"\n+ release_start={start:.6e} release_stop={stop:.6e}"
+        if steps.clock_from is not None:
+            text += f"\n+ clock_from={steps.clock_from:.6e}"
     return text
 
 
 def deck(header, netlists, coefficients, plusargs, stop, *, blocks=None, vctrl=None, vc1=None,
          fixed_vctrl=None, reference=None, offset=None, max_step=50e-12, probes=PROBES,
-         vvp="tupelo_model.vvp", raw="model.raw", vdd=None):
-    """Text of one behavioural-loop deck; see simulate() for the arguments."""
+         vvp="tupelo_model.vvp", raw="model.raw", vdd=None, pump_steps=None):
+    """Text of one behavioural-loop deck; see simulate() for the arguments.
+
+    pump_steps, a PumpSteps, places further short steps for the PFD and pump
+    on transistors (blocks None).
+    """
     reference = reference or Reference()
     vdd = header_vdd(header) if vdd is None else vdd
     netlists = [pathlib.Path(path).resolve() for path in netlists]
@@ -372,10 +474,12 @@ def deck(header, netlists, coefficients, plusargs, stop, *, blocks=None, vctrl=N
               f"bnbar nbar 0 v = {NBAR_RESET} + ({nbar_sum}) / 65536", "",
               "* ring and divider",
               vco_model_line(coefficients, offset, vdd, reference, PFD_WINDOW if blocks is None else 0.0,
-                             bias_start=not standin),
+                             bias_start=not standin, pump_steps=pump_steps if blocks is None else None),
               "nvco vctrl b0 b1 b2 b3 enable nbar error phase ckp ckn div_src strobe vco_model",
-              "rdiv div_src div_out 200",
-              "cdiv div_out 0 1f", ""]
+              "rdiv div_src div_out 200"]
+    # With the behavioural PFD only bridges take div_out, and a capacitance
+    # there cost about twenty steps a reference cycle.
+    lines += ["cdiv div_out 0 1f", ""] if blocks is None else [""]
     lf = f"xlf {' '.join(map_nodes(subckt_ports(netlists, 'lf'), {'vss': '0'}))} lf"
     if standin:
         lines += ["* bias stand-in and filter"] + bias_lines(blocks.bias, vdd) + [lf, ""]
@@ -390,9 +494,13 @@ def deck(header, netlists, coefficients, plusargs, stop, *, blocks=None, vctrl=N
                   f"xcp {' '.join(map_nodes(cp_ports, {'vss': '0', 'en': 'pump_en', 'vbn': 'vbn_cp', 'vbp': 'vbp_cp'}))} cp"]
     else:
         lines += ["* behavioural PFD and pump"] + pump_lines(blocks, vdd)
+        if reference.source is None:
+            lines += mark_lines(reference, REF_EDGE_LEAD, reference.edge + OFFSET_END + blocks.tos)
         if not standin:
             lines += ["cbias_cp_n vbn_cp 0 1f", "cbias_cp_p vbp_cp 0 1f"]
-    wires = ["vctrl", "vc1", "vmid", "vbn_cp", "vbp_cp", "vbn_ring", "vbp_ring", "ref_in", "div_out"]
+    wires = ["vctrl", "vc1", "vmid", "vbn_cp", "vbp_cp", "vbn_ring", "vbp_ring", "ref_in"]
+    if blocks is None:
+        wires.append("div_out")
     if standin:
         wires = [node for node in wires if not node.startswith(("vbn", "vbp"))]
     if blocks is None:
@@ -480,7 +588,7 @@ def simulate(workdir, header, netlists, coefficients, plusargs, stop, *, name="m
 
     header and netlists are the corner header and the cell netlists (lf
     always, bias unless blocks carries its stand-in, pfd and cp when they run
-    on transistors). coefficients is fit()'s {band: (f0, f1, f2)}, and bands
+    on transistors). coefficients is fit()'s {band: ln f at NODES}, and bands
     left out take the nearest fitted band. plusargs go to the logic
     (["+nint=19", ...]). blocks holds the measured PFD and pump parameters
     (blocks.measure()) for the behavioural PFD and pump, and in blocks.bias
@@ -604,41 +712,55 @@ def expected_widths(lengths, nbar, tvco):
 
 # CPU record
 
-def baseline_cpu(commit, workdir, duration):
-    """Steps and CPU seconds of the VCO-rate model loop (ring.va with the Icarus divider) at commit."""
+def baseline_cpu(commit, workdir, duration, bias):
+    """(time steps, CPU seconds, stop) of model_cpu() as the model of commit runs it.
+
+    The model and RTL of that commit are unpacked into workdir, its VCO module
+    and logic are built there, and it takes this build's header, netlists and
+    start-up file. bias, a Bias, is its bias stand-in.
+    """
     workdir = pathlib.Path(workdir)
     tree = workdir / "baseline"
     if tree.exists():
         subprocess.run(["rm", "-rf", str(tree)], check=True)
     tree.mkdir(parents=True)
-    archive = subprocess.run(["git", "-C", str(ROOT), "archive", commit, "model", "rtl", "signoff"],
+    archive = subprocess.run(["git", "-C", str(ROOT), "archive", commit, "model", "rtl"],
                              capture_output=True, check=True).stdout
     subprocess.run(["tar", "-x", "-C", str(tree)], input=archive, check=True)
     build = tree / "build"
     (build / "va").mkdir(parents=True)
     (build / "model").mkdir()
-    subprocess.run(["openvaf", str(tree / "model" / "va" / "ring.va"), "-o", str(build / "va" / "ring.osdi")],
-                   capture_output=True, check=True)
+    subprocess.run(["openvaf", str(tree / "model" / "va" / "vco_divider.va"), "-o",
+                    str(build / "va" / "vco_divider.osdi")], capture_output=True, check=True)
     sources = ["model/tupelo_model_cosim.sv", "model/divider_model.sv", "rtl/mash111.sv",
                "rtl/tupelo_regs.sv", "rtl/tupelo_logic.sv", "rtl/tupelo_cosim.sv"]
     subprocess.run(["/usr/local/bin/iverilog", "-g2012", "-o", str(build / "model" / "tupelo_model.vvp"),
                     "-s", "tupelo_model_cosim"] + [str(tree / source) for source in sources],
                    capture_output=True, check=True)
-    (build / "spice").symlink_to(BUILD / "spice")
-    result = subprocess.run(["python3", str(tree / "model" / "run.py"), "model-loop", "--corner", "tt",
-                             "--closed-loop", f"{duration:g}", "--workdir", str(workdir / "baseline_run")],
-                            capture_output=True, text=True, check=False)
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    if result.returncode != 0 or "time_steps" not in figures:
-        raise ModelError(f"baseline model loop failed: {result.stderr[-400:]}")
-    return int(figures["time_steps"]), float(figures["cpu_s"]), float(figures["lock_error_ppm"])
+    for name in ("spice", "header", "netlist"):
+        (build / name).symlink_to(BUILD / name)
+    script = ("import json, sys\n"
+              "sys.path.insert(0, 'model')\n"
+              "import behavioural\n"
+              "bias = behavioural.Bias(**json.loads(sys.argv[1]))\n"
+              "print(*behavioural.model_cpu(sys.argv[2], float(sys.argv[3]), bias))\n")
+    result = subprocess.run([sys.executable, "-c", script, json.dumps(dataclasses.asdict(bias)),
+                             str(workdir / "baseline_run"), repr(duration)],
+                            cwd=tree, capture_output=True, text=True, check=False)
+    words = result.stdout.split()
+    if result.returncode != 0 or len(words) != 3:
+        raise ModelError(f"model loop of {commit} failed: {result.stderr[-400:]}")
+    return int(words[0]), float(words[1]), float(words[2])
 
 
 def model_cpu(workdir, duration, bias=None):
-    """Steps and CPU seconds of this model over the baseline's run, with the same nominal values.
+    """(time steps, CPU seconds, stop) of this model's closed loop at tt, N = 19.25, started at
+    vctrl = 0.35 with the VCO 0.1% slow, with the sequence bench's step bound.
 
     bias, a Bias, runs the bias cell's stand-in; None runs the cell on transistors.
     """
+    import sequence
+
     ratio = 19 + 16384 / 65536
     tref = 1 / FREF
     stop = 0.5e-9 + 26 * tref + duration
@@ -646,8 +768,9 @@ def model_cpu(workdir, duration, bias=None):
                    (160e-6, 160e-6), bias=bias)
     plusargs = ["+nint=19", "+nfrac=16384", "+fractional=1", "+dither=1", "+offset=1", "+os=1",
                 "+band=0", "+override=1", "+gear=0", "+enable=1"]
-    run = simulate(workdir, CPU_HEADER, CPU_NETLISTS, {0: (ratio * FREF * 0.999, 7.7e9, 0.0)}, plusargs,
-                   stop, blocks=parts, vctrl=0.35, vc1=0.35, max_step=50e-12)
+    tables = {0: tuple(math.log(ratio * FREF * 0.999 + 7.7e9 * (v - 0.35)) for v in NODES)}
+    run = simulate(workdir, CPU_HEADER, CPU_NETLISTS, tables, plusargs,
+                   stop, blocks=parts, vctrl=0.35, vc1=0.35, max_step=sequence.MAX_STEP)
     return run.steps, run.cpu_s, stop
 
 
@@ -655,37 +778,36 @@ def main():
     import argparse
 
     import blocks
+    import sequence
 
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("command", choices=["cpu"])
-    parser.add_argument("--baseline", default="528258d")
+    parser.add_argument("--baseline", default="4574816")
     parser.add_argument("--duration", type=float, default=0.9e-6)
     parser.add_argument("--workdir", default=str(BUILD / "runs" / "model_cpu"))
     args = parser.parse_args()
     workdir = pathlib.Path(args.workdir).resolve()
-    start = spice.children_cpu()
     bias = blocks.measure_bias(CPU_HEADER, CPU_NETLISTS, workdir / "bias")
-    bias_cpu = spice.children_cpu() - start
     steps, cpu, stop = model_cpu(workdir / "model", args.duration, bias)
-    cell_steps, cell_cpu, _ = model_cpu(workdir / "model_cell", args.duration)
-    old_steps, old_cpu, _ = baseline_cpu(args.baseline, workdir, args.duration)
+    old_steps, old_cpu, old_stop = baseline_cpu(args.baseline, workdir, args.duration, bias)
+    if abs(old_stop - stop) > 1e-15:
+        raise ModelError(f"the runs stop at {old_stop:.6e} and {stop:.6e} s")
+    cycles = stop * FREF
     print(f"# generated by python3 model/behavioural.py cpu --baseline {args.baseline} --duration {args.duration:g}")
-    print(f"# model runs at tt, {stop * 1e6:.4f} us of simulated time each, closed loop, nominal PFD and pump")
-    print("# the baseline is the VCO-rate model (ring.va, Icarus divider) of that commit, model_cell the")
-    print("# model with the bias cell on transistors, model the model with the bias stand-in measured at tt")
-    print("# in the same run. CPU seconds follow the machine's load, time steps do not")
+    print("# Both models run model_cpu(): the closed loop at tt, N = 19.25, from vctrl = 0.35 with the")
+    print("# VCO 0.1% slow, nominal PFD and pump and the bias stand-in measured at tt in this run, for")
+    print(f"# {stop * 1e6:.4f} us ({cycles:.0f} reference cycles). The baseline is the model of that commit,")
+    print("# run from its own tree with its own step settings, and the model is this tree's with the")
+    print(f"# sequence bench's step bound of {sequence.MAX_STEP * 1e12:g} ps. Time steps include the rejected ones.")
+    print("# CPU seconds follow the machine's load, time steps do not.")
     print(f"baseline_commit = {args.baseline}")
     print(f"baseline_time_steps = {old_steps}")
+    print(f"baseline_steps_per_cycle = {old_steps / cycles:.1f}")
     print(f"baseline_cpu_s = {old_cpu:.1f}")
-    print(f"baseline_ms_per_step = {1e3 * old_cpu / old_steps:.3f}")
-    print(f"model_cell_time_steps = {cell_steps}")
-    print(f"model_cell_cpu_s = {cell_cpu:.1f}")
-    print(f"model_cell_ms_per_step = {1e3 * cell_cpu / cell_steps:.3f}")
-    print(f"model_cell_cpu_s_per_us = {cell_cpu / (stop * 1e6):.1f}")
-    print(f"bias_measure_cpu_s = {bias_cpu:.1f}")
+    print(f"baseline_cpu_s_per_us = {old_cpu / (stop * 1e6):.1f}")
     print(f"model_time_steps = {steps}")
+    print(f"model_steps_per_cycle = {steps / cycles:.1f}")
     print(f"model_cpu_s = {cpu:.1f}")
-    print(f"model_ms_per_step = {1e3 * cpu / steps:.3f}")
     print(f"model_cpu_s_per_us = {cpu / (stop * 1e6):.1f}")
     print(f"step_ratio = {old_steps / steps:.2f}")
     print(f"cpu_ratio = {old_cpu / cpu:.2f}")

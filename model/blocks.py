@@ -205,20 +205,24 @@ def pump_tables(header, netlists, workdir, vctrls=PUMP_VCTRLS):
     return tables
 
 
-def measure(header, netlists, workdir, vctrls=PUMP_VCTRLS, os_code=OS_CODE, bias=True):
+def measure(header, netlists, workdir, vctrls=PUMP_VCTRLS, os_code=OS_CODE, bias=True, gear=True):
     """The behavioural PFD, pump and bias parameters at the corner of header, as behavioural.Blocks.
 
     netlists must define bias, pfd and cp, and lf unless bias is False. The
-    pump tables cover vctrls, and tos and tos_gear are taken at the offset code os_code.
-    With bias False the Blocks carry no bias stand-in, and the model runs the
-    bias cell on transistors.
+    pump tables cover vctrls, and tos and tos_gear are taken at the offset code
+    os_code, which must be the code of the run the Blocks serve. With bias
+    False the Blocks carry no bias stand-in, and the model runs the bias cell
+    on transistors. With gear False the offset in gear is not measured
+    (tos_gear None), which serves only runs that never assert gear.
     """
     workdir = pathlib.Path(workdir)
     tables = pump_tables(header, netlists, workdir / "pump", vctrls)
     idn = float(np.interp(VHOLD, vctrls, tables[False][1]))
     idn_gear = float(np.interp(VHOLD, vctrls, tables[True][1]))
     treset, tos = pfd_and_offset(header, netlists, workdir / "pfd", idn, os_code)
-    _, tos_gear = pfd_and_offset(header, netlists, workdir / "pfd_gear", idn_gear, os_code, gear=True)
+    tos_gear = None
+    if gear:
+        _, tos_gear = pfd_and_offset(header, netlists, workdir / "pfd_gear", idn_gear, os_code, gear=True)
     preset = measure_bias(header, netlists, workdir / "bias") if bias else None
     return behavioural.Blocks(treset=treset, tos=tos, vctrl=tuple(vctrls),
                               iup=tables[False][0], idn=tables[False][1],

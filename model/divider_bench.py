@@ -273,6 +273,7 @@ def main():
             parser.error(f"{path}: no such file")
     pathlib.Path(args.workdir).mkdir(parents=True, exist_ok=True)
 
+    start = spice.children_cpu()
     try:
         miscounts = periods = 0
         for tag, f_ghz, p_delay_ps in plan(args.corner, args.freq, args.p_delay_ps, args.top,
@@ -293,6 +294,7 @@ def main():
             power_miscounts, _, power_uw = run_case(args, header, netlist, 4.8125, fractional, "power")
             print(f"divider_miscounts_power = {power_miscounts}")
             print(f"divider_power_uw = {power_uw:.1f}")
+        print(f"cpu_s = {spice.children_cpu() - start:.1f}")
     except BenchError as error:
         print(f"divider bench: {error}", file=sys.stderr)
         return 1

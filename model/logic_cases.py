@@ -47,6 +47,9 @@ HOP_WAIT = 32
 EDGE_SKEW = 30e-12
 EDGE_MARGIN = 10e-12
 SKEW_HOLD = 1e-6
+# The logic takes the skewed edges through an RC, where no step lands, so
+# those cases keep the 50 ps step bound that the skew was set with.
+SKEW_STEP = 50e-12
 
 EXTRA_PROBES = ["v(psel_lo)", "v(psel_hi)", "v(enable)"]
 
@@ -189,11 +192,6 @@ def registered(ratio):
     return NINT_RANGE[0] <= math.floor(ratio) <= NINT_RANGE[1]
 
 
-def scaled(fits, scale):
-    """Fitted ring coefficients with every frequency multiplied by scale."""
-    return {band: tuple(scale * value for value in values) for band, values in fits.items()}
-
-
 def unreachable_ratio(fits, margin=0.05):
     """The nearest integer N, 7 to 24, beyond an end band's window edge by margin, or None."""
     top = behavioural.frequency(fits, BANDS - 1, WINDOW[1])
@@ -230,7 +228,7 @@ class Case:
     recount: str = None
     hop_ratio: float = None
     skew: float = 0.0
-    max_step: float = 50e-12
+    max_step: float = sequence.MAX_STEP
     scale: float = 1.0
 
     @property
@@ -305,7 +303,7 @@ def build_cases(fits, vmid):
         top_vmid = behavioural.frequency(fits["ss"], BANDS - 1, vmid["ss"])
         top_edge = behavioural.frequency(fits["ss"], BANDS - 1, WINDOW[1])
         scale = 19.25 * FREF / (0.5 * (top_vmid + top_edge))
-        target = recount_target(scaled(fits["ss"], scale), vmid["ss"], True)
+        target = recount_target(behavioural.scaled(fits["ss"], scale), vmid["ss"], True)
         if target is None or not registered(target[0]):
             raise CaseError("no target needs the edge recount, even on the slowed ss ring")
         ratio, fractional = target
@@ -321,7 +319,7 @@ def build_cases(fits, vmid):
     else:
         scale = UNREACHABLE_SHARE * 19.25 * FREF / behavioural.frequency(fits["ss"], BANDS - 1,
                                                                           WINDOW[1])
-        ratio = unreachable_ratio(scaled(fits["ss"], scale))
+        ratio = unreachable_ratio(behavioural.scaled(fits["ss"], scale))
         if ratio is None or not registered(ratio):
             raise CaseError("every N in the register's range is within reach, even on the slowed ss ring")
         cases.append(Case("search_fail_ss_slow", "ss", float(ratio), kind="fail", fractional=False,
@@ -333,7 +331,7 @@ def build_cases(fits, vmid):
     band, vctrl = lock_point(fits["tt"], 19 * FREF)
     for side, skew in (("early", -EDGE_SKEW), ("late", EDGE_SKEW)):
         cases.append(Case(f"integer_divider_{side}_tt", "tt", 19.0, kind="skew", fractional=False,
-                          band=band, start_vctrl=vctrl, skew=skew, stop=3.0e-6))
+                          band=band, start_vctrl=vctrl, skew=skew, stop=3.0e-6, max_step=SKEW_STEP))
     band = sequence.searched_band(fits["tt"], vmid["tt"], 19.25 * FREF)
     hop = sequence.choose_hop(fits["tt"][band], 19.25 * FREF)
     if hop.extra_hop:
@@ -581,7 +579,7 @@ def skew_problems(case, waves):
 def run_case(case, workdir, headers, fits, parts, vdd):
     folder = pathlib.Path(workdir) / case.name
     try:
-        text = case_deck(case, headers[case.corner], scaled(fits[case.corner], case.scale),
+        text = case_deck(case, headers[case.corner], behavioural.scaled(fits[case.corner], case.scale),
                          parts[case.corner], vdd[case.corner])
         waves, log, cpu = sequence.run_deck(folder, text, behavioural.VCO_OSDI,
                                             behavioural.MODEL_VVP)

@@ -437,25 +437,53 @@ def window_sweep(header, netlists, workdir, vctrls=BENCH_VCTRLS, workers=WORKERS
     """
     workdir = pathlib.Path(workdir)
     ends = (vctrls[0], vctrls[-1])
-    middle = vctrls[len(vctrls) // 2]
-    sizing = {(band, v): sizing_plan(band) for band in (0, BANDS - 1) for v in ends}
-    found = run_points(header, netlists, sizing, workdir / "sizing", workers, sizing)
-    guess = guess_table({key: value[0] for key, value in found.items()}, vctrls)
-
+    guess = sizing_guess(header, netlists, workdir, vctrls, workers)
     near = [band for band in range(BANDS)
             if 1.05 * guess[(band, ends[1])] >= frange[0] and 0.95 * guess[(band, ends[0])] <= frange[1]]
-    points = [(band, v) for band in range(BANDS) for v in vctrls if band in near or v in (*ends, middle)]
-    plans = {point: bench_plan(*point, guess, ends[1]) for point in points}
-    table = {key: value[0] for key, value in run_points(header, netlists, points, workdir / "sweep",
-                                                           workers, plans).items()}
+    table = planned_sweep(header, netlists, workdir / "sweep", spread_points(near, vctrls), guess, workers)
 
     inside = bands_in_range({key: hz for key, hz in table.items() if key[1] in ends}, ends, frange)
     late = [(band, v) for band in inside for v in vctrls if (band, v) not in table]
     if late:
-        plans = {point: bench_plan(*point, guess, ends[1]) for point in late}
-        table.update({key: value[0] for key, value in run_points(header, netlists, late, workdir / "late",
-                                                                    workers, plans).items()})
+        table.update(planned_sweep(header, netlists, workdir / "late", late, guess, workers))
     return table
+
+
+def model_sweep(header, netlists, workdir, target_hz, vctrls=BENCH_VCTRLS, workers=WORKERS):
+    """Every band at the window's ends and middle, and at every point in the bands that
+    may hold target_hz, for the behavioural VCO's tables.
+
+    The runs are sized as the ring bench's. Band search only sees a band at
+    vmid, near the middle point, and the loop runs at the window's inside
+    only in the band it locks in.
+    """
+    workdir = pathlib.Path(workdir)
+    guess = sizing_guess(header, netlists, workdir, vctrls, workers)
+    holding = [band for band in range(BANDS)
+               if 0.95 * guess[(band, vctrls[0])] <= target_hz <= 1.05 * guess[(band, vctrls[-1])]]
+    return planned_sweep(header, netlists, workdir / "sweep", spread_points(holding, vctrls), guess, workers)
+
+
+def sizing_guess(header, netlists, workdir, vctrls, workers):
+    """Guessed frequencies at every band and vctrl from short runs of the bottom and top bands."""
+    ends = (vctrls[0], vctrls[-1])
+    sizing = {(band, v): sizing_plan(band) for band in (0, BANDS - 1) for v in ends}
+    found = run_points(header, netlists, sizing, pathlib.Path(workdir) / "sizing", workers, sizing)
+    return guess_table({key: value[0] for key, value in found.items()}, vctrls)
+
+
+def spread_points(full_bands, vctrls):
+    """Every band at the window's ends and middle, and the full_bands at every vctrl."""
+    middle = vctrls[len(vctrls) // 2]
+    return [(band, v) for band in range(BANDS) for v in vctrls
+            if band in full_bands or v in (vctrls[0], middle, vctrls[-1])]
+
+
+def planned_sweep(header, netlists, workdir, points, guess, workers):
+    """{(band, vctrl): hz} over points, each run sized from the guessed frequencies."""
+    top = max(v for _, v in guess)
+    plans = {point: bench_plan(*point, guess, top) for point in points}
+    return {key: value[0] for key, value in run_points(header, netlists, points, workdir, workers, plans).items()}
 
 
 # tuning slope

@@ -26,22 +26,53 @@ class BenchError(RuntimeError):
     pass
 
 
+class Division:
+    """The divide value and offset code that a loop run writes into the registers."""
+
+    def __init__(self, nint=NINT, nfrac=NFRAC, os_code=TOS_CODE):
+        # the modulator reaches NINT - 3 to NINT + 4, and the divider counts 7 to 24
+        if not 10 <= nint <= 20:
+            raise BenchError(f"NINT = {nint} is outside 10 to 20")
+        if not 0 <= nfrac < 65536:
+            raise BenchError(f"NFRAC = {nfrac} is outside 0 to 65535")
+        if not 0 <= os_code <= 3:
+            raise BenchError(f"offset code {os_code} is outside 0 to 3")
+        self.nint = nint
+        self.nfrac = nfrac
+        self.os_code = os_code
+
+    @property
+    def ratio(self):
+        return self.nint + self.nfrac / 65536
+
+
 class Setup:
     """Where a bench finds its corner header and cell netlists, and where it works."""
 
-    def __init__(self, corner, workdir, header, netlists, vdd):
+    def __init__(self, corner, workdir, header, netlists, vdd, division=None):
         self.corner = corner
         self.workdir = pathlib.Path(workdir)
         self.header = pathlib.Path(header)
         self.netlists = [pathlib.Path(path) for path in netlists]
         self.vdd = vdd
+        self.division = division or Division()
+
+    @property
+    def ratio(self):
+        return self.division.ratio
+
+
+def division(args):
+    """The Division of the command line; the other benches' own parsers have none."""
+    return Division(getattr(args, "nint", NINT), getattr(args, "nfrac", NFRAC),
+                    getattr(args, "os_code", TOS_CODE))
 
 
 def setup(args, cells=True):
     if os.environ.get("SIGNOFF_HEADER"):
         return Setup(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_DIR"],
                      os.environ["SIGNOFF_HEADER"], [os.environ["SIGNOFF_NETLIST"]],
-                     float(os.environ["SIGNOFF_VDD"]))
+                     float(os.environ["SIGNOFF_VDD"]), division(args))
     workdir = pathlib.Path(args.workdir or BUILD / "runs" / f"{args.bench}_{args.corner}")
     workdir.mkdir(parents=True, exist_ok=True)
     header = workdir / "header.spice"
@@ -50,7 +81,8 @@ def setup(args, cells=True):
     missing = [str(path) for path in netlists if not path.is_file()]
     if missing:
         raise BenchError("netlists missing (run make netlist): " + ", ".join(missing))
-    return Setup(args.corner, workdir, header, netlists, corners.corners()[args.corner]["vdd"])
+    return Setup(args.corner, workdir, header, netlists, corners.corners()[args.corner]["vdd"],
+                 division(args))
 
 
 LOGIC_OUTPUTS = ("p4 p3 p2 p1 p0 b3 b2 b1 b0 enable pump_en preset gear ofs os1 os0 psel_lo psel_hi "
@@ -74,9 +106,11 @@ adac_out [{events}]
 """
 
 
-def plusargs_for(band):
-    values = {"nint": NINT, "nfrac": NFRAC, "fractional": 1, "dither": 1, "offset": 1,
-              "os": TOS_CODE, "band": band, "override": 1, "gear": 0, "enable": 1}
+def plusargs_for(band, division=None):
+    division = division or Division()
+    values = {"nint": division.nint, "nfrac": division.nfrac, "fractional": 1, "dither": 1,
+              "offset": 1, "os": division.os_code, "band": band, "override": 1, "gear": 0,
+              "enable": 1}
     return [f"+{key}={value}" for key, value in values.items()]
 
 
@@ -122,8 +156,18 @@ def main():
     parser.add_argument("--cwire", type=float)
     parser.add_argument("--workdir")
     parser.add_argument("--plot")
+    parser.add_argument("--nint", type=int, help="loop benches: integer part of N (default %(default)s)",
+                        default=NINT)
+    parser.add_argument("--nfrac", type=int, default=NFRAC,
+                        help="loop benches: fractional part of N in 1/65536 (default %(default)s)")
+    parser.add_argument("--os-code", type=int, default=TOS_CODE,
+                        help="loop benches: pump offset width code, 0 to 3 (default %(default)s)")
     parser.add_argument("--noise-plot", help="model bench: output phase noise by source, integer and fractional")
     args = parser.parse_args()
+    division_given = (args.nint, args.nfrac, args.os_code) != (NINT, NFRAC, TOS_CODE)
+    if args.bench not in ("loop", "loop-full") and division_given:
+        parser.error(f"--nint, --nfrac and --os-code serve the loop benches, and {args.bench} runs at "
+                     f"N = {RATIO} with offset code {TOS_CODE}")
     try:
         BENCHES[args.bench](args)
     except (BenchError, measure.MeasureError, RuntimeError) as error:

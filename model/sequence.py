@@ -1,5 +1,7 @@
 """Cold start and frequency hop of the behavioural loop (bench `sequence`)."""
+import concurrent.futures
 import dataclasses
+import math
 import pathlib
 import re
 
@@ -156,10 +158,9 @@ def divide_words(ratio):
 
 
 def band_frequency(fit, vctrl):
-    """F(vctrl) of a fitted band, fit being (f0, f1, f2) about 0.35 V."""
-    f0, f1, f2 = fit
-    dv = vctrl - 0.35
-    return f0 + f1 * dv + f2 * dv * dv
+    """F(vctrl) of a fitted band, fit being its ln f at the VCO module's nodes."""
+    import behavioural
+    return math.exp(behavioural.hermite(behavioural.NODES, fit, vctrl))
 
 
 PRODUCT_RANGE = (2.5e9, 5.0e9)
@@ -193,7 +194,7 @@ def choose_hop(fit, lock_hz, step=HOP_STEP, window=(0.2, 0.5), margin=VCTRL_MARG
                product=PRODUCT_RANGE, nint_range=(10, 20)):
     """The pair of divide values f and (1 + step) f for a hop inside one band.
 
-    fit is the lock band's (f0, f1, f2). Both ends must lie in the band with
+    fit is the lock band's table (ln f at the VCO module's nodes). Both ends must lie in the band with
     vctrl margin inside the window, in the product range, and on register
     values. A pair with an end at the lock point wins, the one with more room
     to the nearer limit where both directions fit. Otherwise the pair with the
@@ -336,10 +337,12 @@ RESIDUAL_WINDOW = 256e-9
 # save only what the figures and the plot read.
 PROBES = ["v(phase)", "v(vctrl)", "v(locked)", "v(rst_a)", "v(b3)", "v(b2)", "v(b1)", "v(b0)"]
 
-# Steps of 100 or 200 ps between the reference edges moved the divider edges
-# by 1.2 ps rms against a 25 ps run, and the settling time by 20 ns at tt.
-# At 50 ps they stay within 0.2 ps and 0.5 ns.
-MAX_STEP = 50e-12
+# The model lands its steps on its own edges and on breakpoints before the
+# reference's, so between them the step may grow to 1 ns. Against 50 ps steps
+# the cold start read the same at tt, ss and ff, and the hop's settling time
+# moved by 30 ns at most, at ss, where its frequency error runs along the
+# 100 ppm tolerance for about 100 ns.
+MAX_STEP = 1e-9
 
 # Where the lock point starts no pair, the timed hop runs in a second deck,
 # because the cosimulation wrapper writes one hop a run. That deck starts in
@@ -527,9 +530,11 @@ def bench(args):
     cpu_start = spice.children_cpu()
     s = run.setup(args)
 
-    # ring sweep and block measurements at this corner
-    fits = behavioural.fit(ring.sweep(s.header, s.netlists, s.workdir / "ring"))
-    measured = blocks.measure(s.header, s.netlists, s.workdir / "blocks")
+    # ring sweep and block measurements at this corner, side by side
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        parts = pool.submit(blocks.measure, s.header, s.netlists, s.workdir / "blocks")
+        fits = behavioural.fit(ring.model_sweep(s.header, s.netlists, s.workdir / "ring", RATIO * FREF))
+        measured = parts.result()
 
     figures, traces, hop_error = cold_start_and_hop(s, fits, measured, s.workdir / "sequence")
     for name, value in figures.items():

@@ -9,6 +9,12 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 STARTUP = ROOT / "build" / "spice"
 
 FAILURE = re.compile(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", re.M)
+# ngspice drops a model parameter it does not know with a warning and runs on.
+# The kit's BSIM-CMG cards carry a few that the OSDI model lacks, so only the
+# project's own models are held to it.
+MODEL_ISSUE = re.compile(r"Model issue on line \d+ :\s*\n\s*\.model\s+(\S+)\s+(\S+)[^\n]*\n"
+                         r"((?:unrecognized parameter \([^)]*\) - ignored\n)+)", re.I)
+KIT_MODEL = "bsimcmg_va"
 DIVIDER_FAULT = re.compile(r"tupelo_divider_model: ERROR.*")
 
 
@@ -32,6 +38,10 @@ def check(output, log, end=None, error=SpiceError):
         raise error(f"ngspice did not reach the end of the run, see {log}")
     if FAILURE.search(output):
         raise error(f"ngspice reported an error or an aborted analysis, see {log}")
+    for name, kind, ignored in MODEL_ISSUE.findall(output):
+        if kind.lower() != KIT_MODEL:
+            first = re.search(r"\(([^)]*)\)", ignored).group(1)
+            raise error(f"ngspice ignored the parameter {first} of model {name}, see {log}")
     fault = DIVIDER_FAULT.search(output)
     if fault:
         raise error(f"divider bookkeeping: {fault.group(0)} (see {log})")

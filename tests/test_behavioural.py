@@ -1,3 +1,4 @@
+import math
 import re
 
 import numpy as np
@@ -9,26 +10,62 @@ import blocks
 FREF = 250e6
 
 
-def quadratic_table(band, f0, f1, f2, vctrls=(0.2, 0.275, 0.35, 0.425, 0.5)):
-    return {(band, v): f0 + f1 * (v - 0.35) + f2 * (v - 0.35) ** 2 for v in vctrls}
+def log_linear_table(band, f_mid, slope, vctrls=behavioural.NODES):
+    """Points of a band whose ln f rises by slope (1/V) about 0.35 V."""
+    return {(band, v): f_mid * math.exp(slope * (v - 0.35)) for v in vctrls}
 
 
 # fit
 
-def test_known_quadratic_comes_back():
-    table = quadratic_table(8, 4.8e9, 5.1e9, -2.0e9)
-    table.update(quadratic_table(3, 3.1e9, 3.0e9, 1.5e9, vctrls=(0.2, 0.35, 0.5)))
-    coefficients = behavioural.fit(table)
-    assert coefficients[8] == pytest.approx((4.8e9, 5.1e9, -2.0e9), rel=1e-9)
-    assert coefficients[3] == pytest.approx((3.1e9, 3.0e9, 1.5e9), rel=1e-9)
-    assert sorted(coefficients) == [3, 8]
+def test_points_at_the_nodes_come_back():
+    table = log_linear_table(8, 4.8e9, 1.1)
+    table[(8, 0.3)] *= 0.99
+    tables = behavioural.fit(table)
+    for vctrl in behavioural.NODES:
+        assert behavioural.frequency(tables, 8, vctrl) == pytest.approx(table[(8, vctrl)], rel=1e-12)
+    assert sorted(tables) == [8]
+
+
+def test_log_linear_band_keeps_its_kvco_between_and_beyond_the_points():
+    # three points only; ln f straight, so Kvco = 1.1 f everywhere, also outside the window
+    tables = behavioural.fit(log_linear_table(3, 3.1e9, 1.1, vctrls=(0.2, 0.35, 0.5)))
+    for vctrl in (0.15, 0.2, 0.27, 0.35, 0.43, 0.5, 0.6):
+        hz = behavioural.frequency(tables, 3, vctrl)
+        assert hz == pytest.approx(3.1e9 * math.exp(1.1 * (vctrl - 0.35)), rel=1e-9)
+        assert behavioural.local_kvco(tables, 3, vctrl) == pytest.approx(1.1 * hz, rel=1e-6)
+
+
+def test_kvco_at_a_node_is_the_parabola_slope_of_its_neighbours():
+    # ln f = 22 + 2 (v - 0.2) - 1.5 (v - 0.2)^2 at the nodes: a parabola, so the
+    # three-point slope is exact at every node, 2 - 3 (v - 0.2)
+    table = {(5, v): math.exp(22 + 2 * (v - 0.2) - 1.5 * (v - 0.2) ** 2) for v in behavioural.NODES}
+    tables = behavioural.fit(table)
+    for vctrl in (0.2, 0.35, 0.5):
+        expected = (2 - 3 * (vctrl - 0.2)) * table[(5, vctrl)]
+        assert behavioural.local_kvco(tables, 5, vctrl) == pytest.approx(expected, rel=1e-3)
+
+
+def test_sharp_knee_stays_monotone():
+    # a flat stretch after a steep one: the unlimited three-point slope would overshoot
+    table = {(2, 0.2): 2.0e9, (2, 0.25): 2.5e9, (2, 0.3): 2.51e9, (2, 0.35): 2.52e9,
+             (2, 0.4): 2.53e9, (2, 0.45): 2.54e9, (2, 0.5): 2.55e9}
+    tables = behavioural.fit(table)
+    volts = np.linspace(0.15, 0.55, 401)
+    hz = np.array([behavioural.frequency(tables, 2, v) for v in volts])
+    assert np.all(np.diff(hz) > 0)
 
 
 def test_vctrl_for_inverts_the_fit():
-    coefficients = behavioural.fit(quadratic_table(5, 4.0e9, 4.5e9, -3.0e9))
-    vctrl = behavioural.vctrl_for(coefficients, 5, 4.2e9)
-    assert behavioural.frequency(coefficients, 5, vctrl) == pytest.approx(4.2e9, rel=1e-12)
-    assert 0.35 < vctrl < 0.5
+    tables = behavioural.fit(log_linear_table(5, 4.0e9, 0.9))
+    vctrl = behavioural.vctrl_for(tables, 5, 4.2e9)
+    assert behavioural.frequency(tables, 5, vctrl) == pytest.approx(4.2e9, rel=1e-12)
+    assert vctrl == pytest.approx(0.35 + math.log(4.2 / 4.0) / 0.9, rel=1e-9)
+
+
+def test_scaled_tables_move_every_frequency():
+    tables = behavioural.fit(log_linear_table(0, 1.5e9, 1.0))
+    slow = behavioural.scaled(tables, 0.6)
+    assert behavioural.frequency(slow, 0, 0.41) == pytest.approx(0.6 * behavioural.frequency(tables, 0, 0.41))
 
 
 def test_two_points_fail():
@@ -37,16 +74,9 @@ def test_two_points_fail():
 
 
 def test_falling_band_fails():
-    table = quadratic_table(8, 4.8e9, 5.1e9, 0.0)
-    table[(8, 0.425)] = 4.6e9
+    table = log_linear_table(8, 4.8e9, 1.0)
+    table[(8, 0.4)] = 4.6e9
     with pytest.raises(behavioural.ModelError, match="band 8"):
-        behavioural.fit(table)
-
-
-def test_fit_that_turns_over_in_the_window_fails():
-    # rises at every sample point, but the fitted parabola peaks before 0.5 V
-    table = {(1, 0.2): 3.0e9, (1, 0.35): 3.6e9, (1, 0.5): 3.61e9}
-    with pytest.raises(behavioural.ModelError, match="falls"):
         behavioural.fit(table)
 
 
@@ -70,11 +100,13 @@ def test_deck_holds_the_fit_and_the_step(tmp_path):
     parts = behavioural.Blocks(45e-12, 500e-12, (0.2, 0.5), (40e-6, 41e-6), (39e-6, 40e-6),
                                (160e-6, 161e-6), (159e-6, 160e-6))
     reference = behavioural.Reference(delay=0.5e-9, step=0.1e-9, step_cycle=4)
-    text = behavioural.deck(header, [netlist], {8: (4.8e9, 5e9, 0.0)}, ["+nint=19"], 1e-6,
+    tables = behavioural.fit(log_linear_table(8, 4.8e9, 1.0))
+    text = behavioural.deck(header, [netlist], tables, ["+nint=19"], 1e-6,
                             blocks=parts, vctrl=0.3, reference=reference)
-    assert "f0_8=4.812500000e+09" not in text and "f0_8=4.800000000e+09" in text
+    assert f"lnf8_3={math.log(4.8e9):.9f}" in text
     # bands not fitted take the nearest fitted one
-    assert "f0_0=4.800000000e+09" in text
+    assert f"lnf0_3={math.log(4.8e9):.9f}" in text and f"lnf15_6={math.log(4.8e9) + 0.15:.9f}" in text
+    assert "v_first=0.2 v_step=0.05" in text
     assert ".ic v(vctrl)=0.300000 v(vc1)=0.300000" in text
     # cycles 0 to 3 from the first train, later edges 0.1 ns late from the second
     assert "4.000000e-09 4)" in text
@@ -326,9 +358,9 @@ def test_deck_swaps_the_bias_cell_for_its_stand_in(tmp_path):
                        ".subckt lf vdd vss vctrl vc1 vmid preset gear\n.ends\n")
     parts = behavioural.Blocks(45e-12, 500e-12, (0.2, 0.5), (40e-6, 41e-6), (39e-6, 40e-6),
                                (160e-6, 161e-6), (159e-6, 160e-6))
-    cell = behavioural.deck(header, [netlist], {8: (4.8e9, 5e9, 0.0)}, ["+nint=19"], 1e-6, blocks=parts)
+    cell = behavioural.deck(header, [netlist], behavioural.fit(log_linear_table(8, 4.8e9, 1.0)), ["+nint=19"], 1e-6, blocks=parts)
     parts.bias = NOMINAL_BIAS
-    standin = behavioural.deck(header, [netlist], {8: (4.8e9, 5e9, 0.0)}, ["+nint=19"], 1e-6, blocks=parts)
+    standin = behavioural.deck(header, [netlist], behavioural.fit(log_linear_table(8, 4.8e9, 1.0)), ["+nint=19"], 1e-6, blocks=parts)
     assert "\nxbias " in cell and "bbias_buffer" not in cell and "start_time=0" not in cell
     assert "\nxbias " not in standin and "bbias_buffer 0 vmid" in standin and "start_time=0" in standin
     # the buffer is half on 1 ns after the enable, and the table's middle point is its zero

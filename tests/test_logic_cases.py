@@ -254,8 +254,8 @@ def test_register_range_of_a_target():
 
 
 def test_scaled_table_moves_every_band():
-    fits = {0: (1.0e9, 2.0e9, 1.0e8), 15: (6.0e9, 5.0e9, -2.0e8)}
-    slow = logic_cases.scaled(fits, 0.5)
+    fits = behavioural.fit(synthetic_table())
+    slow = behavioural.scaled(fits, 0.5)
     for band in fits:
         for vctrl in (0.2, 0.35, 0.5):
             assert behavioural.frequency(slow, band, vctrl) == pytest.approx(

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 import behavioural
+import sequence
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 HEADER = ROOT / "build" / "header" / "tt.spice"
@@ -25,14 +26,15 @@ def words(n):
     return nint, round((n - nint) * 65536)
 
 
-def open_loop(workdir, n, stop, extra=()):
+def open_loop(workdir, n, stop, extra=(), max_step=MAX_STEP):
     """The model at a held vctrl, with the VCO at exactly N times the reference."""
     nint, nfrac = words(n)
     exact = nint + nfrac / 65536
     plusargs = [f"+nint={nint}", f"+nfrac={nfrac}", "+fractional=1", "+dither=1", "+offset=0",
                 "+os=1", "+band=8", "+override=1", "+gear=0", "+enable=1", *extra]
-    return behavioural.simulate(workdir, HEADER, NETLISTS, {8: (exact * FREF, 5e9, 0.0)}, plusargs,
-                                stop, blocks=PARTS, fixed_vctrl=0.35, max_step=MAX_STEP, probes=PROBES)
+    fits = behavioural.fit({(8, v): exact * FREF + 5e9 * (v - 0.35) for v in (0.2, 0.35, 0.5)})
+    return behavioural.simulate(workdir, HEADER, NETLISTS, fits, plusargs,
+                                stop, blocks=PARTS, fixed_vctrl=0.35, max_step=max_step, probes=PROBES)
 
 
 def vco_edges(time, phase):
@@ -80,3 +82,19 @@ def test_periods_match_across_a_hop(tmp_path):
     hop = int(np.nonzero(np.isclose(nbar, 17.5))[0][0])
     assert checked > hop + 20
     assert abs(np.mean(run.cycles["length"][hop + 10:]) - 17.5) < 0.2
+
+
+def test_edges_land_just_past_their_time_in_few_steps(tmp_path):
+    # The divided edges come whole VCO cycles apart, so the VCO phase where the
+    # logic saw each edge, less its bridge's 1 ps, gives how late it was seen.
+    stop = 240e-9
+    run = open_loop(tmp_path, 19.25, stop, max_step=sequence.MAX_STEP)
+    time, phase = run.waves["time"], run.waves["v(phase)"]
+    seen = run.cycles["edge"][20:] - 1e-12
+    at = np.interp(seen, time, phase)
+    rate = np.interp(seen, time, np.gradient(phase, time))
+    late = (at - np.round(at)) / rate
+    assert len(late) >= 30
+    assert np.all(late > 0.3e-12) and np.all(late < 1.5e-12)
+    assert np.ptp(late) < 0.2e-12
+    assert run.steps < 100 * stop * FREF

@@ -25,10 +25,15 @@ REFERENCE = behavioural.Reference(delay=0.5e-9, step=0.65e-9, step_cycle=12)
 TOLERANCE = 5e-12
 
 
+def line_fit(hz_at_035):
+    """The ring fit of band 8 running at hz_at_035 at 0.35 V, with a 5 GHz/V tuning."""
+    return behavioural.fit({(8, v): hz_at_035 + 5e9 * (v - 0.35) for v in (0.2, 0.35, 0.5)})
+
+
 def test_pfd_widths_follow_the_divide_sequence(tmp_path):
     plusargs = [f"+nint={NINT}", f"+nfrac={NFRAC}", "+fractional=1", "+dither=1", "+offset=0", "+os=1",
                 "+band=8", "+override=1", "+gear=0", "+enable=1"]
-    run = behavioural.simulate(tmp_path, HEADER, NETLISTS, {8: (NBAR * FREF, 5e9, 0.0)}, plusargs,
+    run = behavioural.simulate(tmp_path, HEADER, NETLISTS, line_fit(NBAR * FREF), plusargs,
                                420e-9, blocks=PARTS, fixed_vctrl=0.35, reference=REFERENCE,
                                max_step=50e-12, probes=PROBES)
     waves = run.waves

@@ -200,8 +200,9 @@ def test_bus_reads_msb_first():
 # hop choice
 
 def linear_band(low, high):
-    """(f0, f1, f2) of a straight band from low at 0.2 V to high at 0.5 V."""
-    return (0.5 * (low + high), (high - low) / 0.3, 0.0)
+    """Fitted table of a straight band from low at 0.2 V to high at 0.5 V."""
+    table = {(0, v): low + (high - low) * (v - 0.2) / 0.3 for v in behavioural.NODES}
+    return behavioural.fit(table)[0]
 
 
 def test_divide_words():
@@ -265,7 +266,7 @@ def test_band_without_a_10pct_pair_raises():
 
 def test_falling_band_fit_raises():
     with pytest.raises(sequence.SequenceError):
-        sequence.choose_hop(linear_band(5.6e9, 4.0e9), F_OLD)
+        sequence.choose_hop(tuple(np.log(np.linspace(5.6e9, 4.0e9, len(behavioural.NODES)))), F_OLD)
 
 
 # hop figures
@@ -359,34 +360,70 @@ def reference_edges(text):
     return float(pulse.group(1)), float(pulse.group(2))
 
 
-def test_deck_bounds_the_step_at_every_reference_edge(tmp_path):
+def mark_corners(text, stop):
+    """Corner times up to stop of the deck's breakpoint source."""
+    corners = []
+    for line in re.findall(r"^vmarks\S* .*$", text, re.M):
+        times = [float(time) for time in re.search(r"pwl\(([^)]*)\)", line).group(1).split()[::2]]
+        repeat = re.search(r"\) r=0 td=(\S+)", line)
+        if repeat:
+            delay, period = float(repeat.group(1)), times[-1]
+            corners += [delay + k * period + time for k in range(int(stop / period) + 1) for time in times[:-1]]
+        else:
+            corners += times
+    return np.array(sorted(corner for corner in corners if corner <= stop + 1e-15))
+
+
+def expected_marks(delay, cycles, tos, edge=20e-12, period=4e-9):
+    """Every rising and falling reference edge and every end of an offset pulse, less the lead."""
+    rising = delay + period * np.arange(cycles)
+    times = np.concatenate([rising, rising + period / 2, rising + edge + behavioural.OFFSET_END + tos])
+    return np.sort(times) - behavioural.REF_EDGE_LEAD
+
+
+def test_deck_marks_every_reference_edge_and_offset_end_just_before_it(tmp_path):
     text = model_deck(tmp_path, blocks=PARTS)
     card = model_card(text)
     delay, period = reference_edges(text)
     assert (delay, period) == (0.5e-9, 4e-9)
-    assert card["ref_delay"] == delay and card["ref_period"] == period
-    assert card["ref_window"] == 80e-12 and card["ref_fall_window"] == 50e-12
-    assert card["ref_step"] == 5e-12 and card["ref_shift"] == 0.0
-    assert "gate_load" not in card
-    # the bench's own edits leave the card as it is
+    expected = expected_marks(delay, 10, PARTS.tos)
+    assert 1e-12 < behavioural.REF_EDGE_LEAD < 20e-12
+    assert mark_corners(text, expected[-1]) == pytest.approx(expected, rel=0, abs=1e-15)
+    assert card["strobe_step"] == behavioural.STROBE_STEP
+    assert "gate_load" not in card and "ref_window" not in card
+    # only bridges take the PFD's and the divider's outputs
+    assert not re.search(r"^c\S* (up|dn|div_out) ", text, re.M)
+    # the bench's own edits leave the card and the marks as they are
     edited = sequence.edit_deck(text, [("when", "v(locked) > 0.35"), ("after", 1e-6)], stop=5e-6)
     assert model_card(edited) == card
+    assert list(mark_corners(edited, expected[-1])) == list(mark_corners(text, expected[-1]))
 
 
-def test_deck_window_follows_a_stepped_reference(tmp_path):
+def test_deck_marks_follow_a_stepped_reference(tmp_path):
     reference = behavioural.Reference(delay=0.7e-9, step=0.1e-9, step_cycle=40)
-    card = model_card(model_deck(tmp_path, blocks=PARTS, reference=reference))
-    assert card["ref_delay"] == 0.7e-9
-    assert card["ref_shift"] == pytest.approx(0.1e-9, rel=1e-6, abs=0)
-    # the shift takes effect half a period before the first late edge
-    assert card["ref_shift_time"] == pytest.approx(0.7e-9 + 39.5 * 4e-9)
+    text = model_deck(tmp_path, blocks=PARTS, reference=reference)
+    late = 0.7e-9 + 40 * 4e-9 + 0.1e-9
+    expected = np.concatenate([expected_marks(0.7e-9, 40, PARTS.tos), expected_marks(late, 20, PARTS.tos)])
+    assert mark_corners(text, expected[-1]) == pytest.approx(expected, rel=0, abs=1e-15)
 
 
-def test_deck_window_for_transistor_pump_and_for_a_reference_of_its_own(tmp_path):
-    card = model_card(model_deck(tmp_path))
+def test_marks_need_the_offset_inside_the_first_half_period():
+    reference = behavioural.Reference()
+    with pytest.raises(behavioural.ModelError):
+        behavioural.mark_lines(reference, 8e-12, 2.5e-9)
+    with pytest.raises(behavioural.ModelError):
+        behavioural.mark_lines(reference, 8e-12, 5e-12)
+
+
+def test_deck_window_for_transistor_pump_and_no_marks_for_a_reference_of_its_own(tmp_path):
+    text = model_deck(tmp_path)
+    card = model_card(text)
     assert card["gate_load"] == 1 and card["ref_window"] == behavioural.PFD_WINDOW
+    assert "vmarks" not in text
+    assert re.search(r"^cdiv div_out 0 ", text, re.M) and re.search(r"^cw_div_out ", text, re.M)
     source = behavioural.Reference(source="vref ref_src 0 pwl(0 0 1n 0.7)")
-    assert "ref_window" not in model_card(model_deck(tmp_path, blocks=PARTS, reference=source))
+    text = model_deck(tmp_path, blocks=PARTS, reference=source)
+    assert "ref_window" not in model_card(text) and "vmarks" not in text
 
 
 def test_deck_edit_needs_its_line():

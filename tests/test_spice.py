@@ -22,10 +22,18 @@ def test_missing_rusage_fails(log):
     "run simulation(s) aborted\n",
     "Error: no such vector v(locked)\n",
     "tupelo_divider_model: ERROR cycle 12\n",
+    "Warning: Model issue on line 9 :\n  .model vco_fit tupelo_vco_divider vdd=0.7 f0_3=1e9 ...\n"
+    "unrecognized parameter (f0_3) - ignored\n",
 ])
 def test_aborted_or_faulty_run_fails(damage, tmp_path):
     with pytest.raises(spice.SpiceError):
         spice.check(damage + FINISHED, tmp_path / "x.log", DONE)
+
+
+def test_the_kits_own_unknown_parameters_pass(tmp_path):
+    kit = ("Warning: Model issue on line 35 :\n  .model nmos_lvt bsimcmg_va type=1 version=107 ...\n"
+           "unrecognized parameter (version) - ignored\nunrecognized parameter (nseg) - ignored\n")
+    spice.check(kit + FINISHED, tmp_path / "x.log", DONE)
 
 
 def test_log_without_end_fails(tmp_path):

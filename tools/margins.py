@@ -21,7 +21,7 @@ SOURCES = {
     "pump": "schematic",
     "spur": "schematic",
     "loop": "model and schematic",
-    "loop.lock_error_ppm": "model (settling run)",
+    "loop.lock_error_ppm": "schematic bias, PFD, pump and filter with model VCO and divider (settling run)",
     "loop.power_mw": "schematic (transistor run)",
     "loop.count_errors": "schematic (transistor run)",
     "loop.wrong_sign_cycles": "schematic (transistor run and twin)",
