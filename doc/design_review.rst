@@ -4,10 +4,13 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it,
 each working concrete cases through it. A second reading of the plan added the
 cases R1 to R5. Rows 10 to 19 came from reading and rerunning the first loop
-and from a review of the changed plan, row 20 from the hop runs of the
-model, and rows 21 to 23 from the noise budget and the pump bench. Every row
-below names its failing case, how serious it is, the fix, and the test or run that covers it. The last
-column says whether that test or run exists in the project today.
+and from a review of the changed plan. Rows P1 to P4 came from the project's
+own runs (the hop runs of the model, the noise budget and the pump bench).
+Rows 20 to 34 came from a review of the loop over its corners, made by
+rerunning it from a clean clone and reading its netlists, logic and benches.
+Every row below names its failing case, how serious it is, the fix, and the
+test or run that covers it. The last column says whether that test or run
+exists in the project today.
 
 .. list-table::
    :header-rows: 1
@@ -156,11 +159,16 @@ column says whether that test or run exists in the project today.
      - A transistor lock run costs about 14 ms a time step, so CI's 0.5 µs
        run left ss at 328 ppm and put the loop run on CI's critical path.
      - serious
-     - The lock rows use the two-run form at every corner: a settling run
-       with behavioural ring and divider and the bias, PFD, pump and filter
-       on transistors, and a 16-cycle transistor run started in lock with a
-       0.1 ns phase step and a twin without it. The whole transistor loop
-       at tt is ``make loop-full``, recorded in ``runs/loop_tt.txt``.
+     - The lock rows use the two-run form at every corner. The settling run
+       has the bias, PFD, pump and filter on transistors and only the ring
+       and divider behavioural, fitted at that corner. It starts from the
+       preset band and vctrl with the reference 0.5 ns from the settled
+       phase, runs 0.6 µs, and reads the signed frequency error of the
+       behavioural VCO's clock edges over its last 64 reference cycles. The
+       transistor run has every block on transistors, starts near lock and
+       runs 10 reference cycles with a 0.1 ns phase step at cycle 2, beside
+       a twin without it. The whole transistor loop at tt is
+       ``make loop-full``, recorded in ``runs/loop_tt.txt``.
      - ``loop`` bench at every corner; rows ``count_errors`` and
        ``wrong_sign_cycles``
      - yes; the whole transistor loop at tt is recorded once
@@ -242,7 +250,7 @@ column says whether that test or run exists in the project today.
      - ``loop`` bench, first enabled cycles' UP and DN widths at every
        corner
      - yes
-   * - 20
+   * - P1
      - The offset pulse sank the normal DN current in gear too, so the loop
        locked in gear with UP pulses a quarter of the offset width, and the
        release of gear 128 cycles after a hop moved the divider phase by
@@ -253,7 +261,7 @@ column says whether that test or run exists in the project today.
      - ``tests/test_pump_gear.py`` (offset width in gear within 3% of normal,
        transistors at tt) and ``sequence.hop_settle_us``
      - yes
-   * - 21
+   * - P2
      - The bias core's white noise reaches all three ring stages at once
        through vbn_ring and vbp_ring. The free-running ring gave
        -65.1 dBc/Hz at 1 MHz at ss, about 13 ps rms through the loop against
@@ -267,7 +275,7 @@ column says whether that test or run exists in the project today.
      - ``model/ring_noise.py``; ``model`` bench (jitter_int_ps,
        jitter_int_ring_ps)
      - open
-   * - 22
+   * - P3
      - The pump's replica was one 10 µA unit and every source a short
        bias-contract unit at a gm/I of 13 to 17 /V, so threshold mismatch
        gave a worst of 30 seeds of 25.2% UP/DN mismatch at tt against the
@@ -279,7 +287,7 @@ column says whether that test or run exists in the project today.
      - ``pump`` bench (``mismatch_pct``, 30 seeds, every corner and doubled
        wires); ``tests/faults/replica_length.patch``
      - yes
-   * - 23
+   * - P4
      - With the offset on, the loop settles with the divider edge where the
        offset pulse ends, and the charge-against-phase curve has a 0.33 fC
        bump there. The modulator sweeps the edge across it, so the folded
@@ -288,7 +296,7 @@ column says whether that test or run exists in the project today.
        bench, model from the curve of the pump before its sources were
        resized).
      - moderate
-     - The resized pump (row 22) shrinks the bump, and the worst
+     - The resized pump (row P3) shrinks the bump, and the worst
        integer-boundary spur reads -40.3 dBc at ss. Keeping the end of the
        offset pulse clear of the divider edge by about ±2.4 VCO periods (a
        shorter, stronger pulse or a separate sink) is the remaining
@@ -296,3 +304,162 @@ column says whether that test or run exists in the project today.
      - ``model`` bench (``ibs_dbc``, folded floor with and without the
        offset)
      - open
+   * - 20
+     - A single cycle slip is never flagged. In lock the divider edge stays
+       on one side of the reference edge, so one lost divider edge moves the
+       running difference of edge counts by 1, which the rule of R2 ignores.
+       LOCKED stayed high for 1000 cycles after one dropped edge at N = 19
+       and 19.25.
+     - serious
+     - A slip is seen when the running difference leaves the band it showed
+       over the first good window.
+     - logic bench: one dropped divider edge at N = 19 and 19.25
+     - open
+   * - 21
+     - LOCKED rises on a loop 1% off, because one count in 64 is 1.56% and
+       both 64-cycle windows pass before the difference moves by two.
+     - serious
+     - LOCKED needs five good 64-cycle windows with no slip (row 31).
+     - logic bench: loops 0.5%, 1% and 1.2% off over 1000 cycles
+     - open
+   * - 22
+     - The modulator's P path gives -292 ps of setup slack at ss on a
+       1058 ps divider period, through the 16-bit ripple from the
+       accumulators to P (synthesis on the kit's cells, ideal clock).
+     - serious
+     - Pipeline P, which the divider reads late in its cycle, or shorten the
+       carry path.
+     - flow rows ``flow_setup_slow`` with the divider clock from the ring
+       bench's top band at N = 10
+     - open
+   * - 23
+     - The lock rows rested on a settling run with the model's PFD, offset
+       one-shot, pump and bias, and read the VCO's phase node.
+     - serious
+     - The settling run has the bias, PFD, pump and filter on transistors
+       (row 11). The VCO module bounds the time step only near the pump's
+       events: the reference edge, the divided edge, the PFD's reset after
+       the later of the two, the end of the offset pulse and the
+       reference's falling edge. The lock figure comes from the module's
+       clock edges.
+     - ``loop`` bench at every corner (``lock_error_ppm``, rows ``lock``,
+       ``lock_tt``, ``lock_2x``)
+     - yes
+   * - 24
+     - Peaking was held only at the lock point. At ff with vctrl at 0.2 V
+       the lock band gives 1.84 dB against the 2 dB limit.
+     - serious
+     - Project rows on the greatest peaking over 0.2 to 0.5 V in the lock
+       band, with doubled-wire twins, beside the bandwidth-window rows.
+     - ``model`` bench, rows ``peaking_window`` and ``peaking_window_2x``
+       (and ``bandwidth_window_min_2x``, ``bandwidth_window_max_2x``)
+     - yes
+   * - 25
+     - The VCO module was one quadratic in vctrl for every band, fitted to
+       five points of one band. Its Kvco was 19 to 25% high at 0.2 V and 11
+       to 13% high at 0.5 V against seven points of the ring bench.
+     - serious
+     - Each band holds ln f at the ring bench's seven points, joined by a
+       cubic Hermite with the bench's own three-point slopes, limited so
+       that the curve keeps rising. The loop bench sweeps its lock band at
+       those seven points, and the sequence bench sweeps every band at 0.2,
+       0.35 and 0.5 V and the bands that may hold its target at all seven.
+     - ``tests/test_vco_fit.py`` (the module's Kvco within 5% of the
+       bench's at 0.2, 0.35 and 0.5 V in band 13 and band 0 at tt and ff;
+       a fit with twice the slope fails); ``sequence`` and ``loop`` at every
+       corner
+     - yes
+   * - 26
+     - The integer jitter misses its limit three times over (15.2 ps at ss
+       against 5 ps). Of the bias figure at 1 MHz, 64% comes from the core
+       and its CTAT branch, 27% from the output mirrors and 8% from the
+       ring's tuning mirror.
+     - serious
+     - A low-pass on the fixed share's gates inside the ring, bypassed until
+       the pump starts, and a larger tuning mirror. The noise report splits
+       the ring's noise by node and device.
+     - ``model`` bench ``jitter_int`` and ``jitter_int_2x`` at ss
+     - open
+   * - 27
+     - The pump's offset width spreads from 459 to 1089 ps over mismatch
+       seeds, because the one-shot's ramp source is one fin, and the narrow
+       end is under 2.5 VCO periods at 4.8125 GHz.
+     - serious
+     - Size the ramp source for matching, or time the offset from the VCO's
+       own edges.
+     - ``pump`` bench offset width over its seeds; ``make spur-frac``
+     - open
+   * - 28
+     - CI cost 61 minutes on eight cores and 395 CPU-minutes, and a machine
+       of two cores could not finish it within two hours. The model took
+       about 220 time steps a reference cycle.
+     - serious
+     - The model steps at its edges (about 98 steps a cycle, from 256,
+       ``runs/model_cpu.txt``). The loop bench sweeps its lock band once, its
+       transistor runs start near lock and run 10 cycles, and its runs that
+       do not depend on each other run side by side. The sequence bench
+       sweeps only the points its model needs. ``make test`` prints every
+       bench run's CPU time and the totals.
+     - CI's printed CPU table; ``runs/attempts/ci_time.md``
+     - partly: the CPU is still over its aim (``signoff/pending``, row
+       ``ci_time``)
+   * - 29
+     - On the override path START goes to RUN without the modulator
+       running, and any write of NINT or NFRAC, the same value included,
+       clears LOCKED and applies gear.
+     - minor
+     - START goes through ARM on the override path, a write of the N in
+       force changes nothing, and a write of a different N during band
+       search restarts it.
+     - logic bench cases for each
+     - open
+   * - 30
+     - The CPU budget did not close at the measured rates: the loop bench
+       alone would need about 135 CPU-minutes.
+     - serious
+     - Every run is budgeted at its measured rate (``runs/attempts/ci_time.md``).
+     - CI's printed CPU table
+     - partly, as row 28
+   * - 31
+     - A phase check for lock qualification rejects a correctly locked
+       fractional loop below about 3 GHz, where the UP pulse runs past the
+       reference's falling edge.
+     - serious
+     - No phase check. LOCKED needs five good 64-cycle windows with no
+       slip.
+     - logic bench: loops 0.5%, 1% and 1.2% off; fractional lock at
+       N = 10.01; ``sequence`` cold start
+     - open
+   * - 32
+     - A write of NINT during band search, held until the search ends,
+       becomes a hop onto a band chosen for the old N, and LOCKED never
+       rises.
+     - serious
+     - A write of a different N during band search restarts the search.
+     - logic bench: a write of NINT = 10 during the search locks at 2.5 GHz
+     - open
+   * - 33
+     - Near the bottom of the range at ff the transistor run aborted at
+       18 ns, because its step bound, 90 points a VCO period, was 4.3 ps
+       there, above the 3.5 ps that the FinFET models need at ff.
+     - serious
+     - The transistor runs' step is 50 points a VCO period and at most
+       4.2 ps (2.3 ps at ff). ``make loop-ends`` runs the loop bench near
+       both ends of the range at ss and ff.
+     - ``make loop-ends`` (``runs/loop_ends.txt``)
+     - yes
+   * - 34
+     - Near the bottom of the range the offset width is a register code that
+       the host must choose by frequency (code 01 gives 1.56 VCO periods at
+       2.6 GHz). The model took tos at code 01 whatever code was in force,
+       and the settling check held every window within 20 ps of the last
+       one, so one outlier called a locked loop unsettled.
+     - serious
+     - The model takes tos measured at the code in force, and the settling
+       check compares with a mean over several windows in a band of a tenth
+       of a VCO period. The offset that follows the frequency by itself is
+       row 27's.
+     - ``loop`` bench near both ends of the range (``make loop-ends``);
+       ``tests/test_loop_bench.py`` (settling check)
+     - partly: the offset width that holds without a code chosen by the
+       host is open

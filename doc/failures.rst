@@ -121,14 +121,16 @@ shrink, which catches a reversed VCO gain.
 divider and the PFD and pump on transistors, the run stopped with "time step
 too small" just after the first UP pulse ended, outside a 1.2 ns window of
 short steps after each reference edge. UP pulses last up to 1.7 ns there. A
-2 ns window runs, at about 2 CPU-seconds a nanosecond, so the settling run in
-CI uses the model's PFD and pump measured at the corner (see
-``signoff/pending``).
+2 ns window runs, at about 2 CPU-seconds a nanosecond, so for a while the
+settling run in CI used the model's PFD and pump measured at the corner. The
+entries under Model below say how it came onto transistors.
 
 **Reference inverters at ff, -40 C.** In the model the bench's reference
 inverters stalled the time step when a 50 ps step landed on a reference edge.
-The VCO module bounds the step to 5 ps for 80 ps around every reference edge
-of a plain pulse train.
+The VCO module first bounded the step to 5 ps for 80 ps around every
+reference edge of a plain pulse train. The behavioural-PFD decks now put a
+breakpoint 8 ps before every reference edge instead, which costs two steps an
+edge where the window cost about 45.
 
 Model
 -----
@@ -172,8 +174,15 @@ offset from 19.
 inputs collapsed the time step. They go through a smooth step.
 
 **Edge jitter of the ADC bridge.** The bridge samples up to one step late,
-which moved divided edges by up to 0.06 VCO cycles. The module bounds the step
-towards each divided edge and each strobe.
+which moved divided edges by up to 0.06 VCO cycles. The module first halved
+the step towards each divided edge and each strobe. ngspice checks
+``$bound_step`` at the trial point and rejects a trial whose own bound is below
+0.9 of the step, so that crawl rejected a step at almost every point. With the
+behavioural PFD the module now lands the step 1 ps past each divided edge and
+5 ps past each strobe, predicted from the present rate, and takes a point up
+to 0.5 ps short as landed. Landing 0.2 ps past the edge left ``div_out`` below
+the threshold behind its RC, so some edges were seen one step late, and the
+1 fF on ``div_out`` is dropped in that mode.
 
 **Error jump into a transistor PFD.** Switching the accumulated error made a
 steep falling edge that stalled a transistor PFD. The error bits ramp over
@@ -214,11 +223,84 @@ picofarads and noise densities passed whatever the value. tests/conftest.py
 now makes every comparison relative unless a test gives an absolute
 tolerance, and the whole suite still passes.
 
-**Transistor PFD and pump in the settling run, again.** With the present
-behavioural VCO (a 1.2 ns window of short steps after each reference edge) the
-settling run with the bias, PFD and pump on transistors stopped with "time
-step too small" at 109 ns at tt, after 172 CPU-seconds. The settling run in CI
-keeps the model's PFD and pump (``signoff/pending``).
+**Steps of the behavioural PFD.** The model took about 256 time steps a
+reference cycle (rejected ones counted), 80 of them from a 50 ps bound that
+held everywhere. The bound is now 1 ns between events (``model/sequence.py``),
+and three more causes went: the PFD's outputs and pump switches moved 1 ps
+apart from the logic's outputs through d_cosim, and each bridge ramp cut the
+step to 0.1 ps (they now move 6 ps after their input, with the logic); 1 fF
+on ``up`` and ``dn`` held the step near 5 ps after every pump edge; and the
+pump switches ramped over 10 ps, so a gear step across the end of a ramp took
+the full current for the whole step and moved vctrl by up to 0.2 mV (they ramp
+in 1 ps). A time point 43 fs before the end of an offset pulse missed its
+breakpoint, and the gear step across it raised the hop residual to 30 ppm, so
+a breakpoint sits before every offset end too. The model now takes about 98
+steps a cycle (``runs/model_cpu.txt``). The reference inverters, d_cosim's
+cut to 1.67 ps after each change of a logic output, and the logic's 20 ps
+output ramps take most of what is left.
+
+**One quadratic for every band.** The VCO module took one quadratic in
+vctrl, fitted to five points of the lock band, for every band. Against seven
+points of the ring bench its Kvco was 19 to 25% high at 0.2 V and 11 to 13%
+high at 0.5 V, so the settling, cold-start and hop runs had loop gain near the
+window's edges that the transistors lack. Each band now holds ln f at the
+ring bench's seven points, joined by a cubic Hermite whose slope at each point
+is the bench's own three-point slope, limited so that the curve keeps rising
+(``tests/test_vco_fit.py`` holds the module's Kvco within 5% of the bench's).
+
+**OpenVAF and functions in a case.** OpenVAF 23.5 crashed ("entered
+unreachable code" in its small-signal network) on a module that called the
+band table's analog function in each branch of a case on the band. The case
+now only picks the band's seven values, and the function is called twice.
+
+**Unknown model parameters run on.** ngspice drops a model parameter that the
+OSDI module does not know with a warning and runs the module at its default.
+Runs started before the module's parameters were renamed ran every band at
+the default table, and band search ended one band low. The log check now
+fails on such a warning for any model but the kit's BSIM-CMG cards, which
+always carry a few (capmod, coremod, version, nseg).
+
+**Transistor PFD and pump in the settling run, again.** With a 1.2 ns window
+of short steps after each reference edge the settling run with the bias, PFD
+and pump on transistors stopped with "time step too small" at 109 ns at tt,
+after 172 CPU-seconds. The step had grown back to 9 ps when the PFD's reset
+and the fall of UP and DN came, about 110 ps after a late divided edge.
+
+**Where the transistor PFD and pump need short steps.** The VCO module now
+bounds the step only near the pump's events, and each event that stalled the
+run named its own window:
+
+- A divided falling edge inside one 50 ps step diverged Newton in the PFD's
+  input pair (``div``, ``divb``, ``divd``, the last loaded only by its wire).
+  The same two inverters behind the module failed at 12 ps and ran at 6 ps.
+  ngspice named unrelated nodes as singular, and itl4, rshunt and gear
+  integration did not help, because the divergent iterate spoiled every
+  retry. The step is short around both divided edges, from 40 ps ahead of
+  each predicted one.
+- The PFD's reset after a late divided edge needs 200 ps of short steps
+  after each rising divided edge.
+- The offset pulse ends 93 ps after tos at tt, 171 ps at ss and 75 ps at ff,
+  so a window at tos + 90 ps failed at ss. The window runs from tos + 30 to
+  tos + 230 ps after each reference edge.
+- The release of the PFD's clear at the first falling reference edge after
+  the pump's enable takes up to 160 ps at ss, and an 80 ps window failed at
+  tt. A single 200 ps window covers it.
+- Inside the windows 5 ps failed at ff at the pump's enable. The fine step is
+  4 ps at tt and ss and 3 ps at ff.
+- Clock edges that fell between long steps moved the lock figure by up to
+  8 ppm at ss, so over the last 65 cycles a time point lands on every rising
+  edge of ``ckp``.
+
+The run takes about 365 steps a reference cycle at tt (432 at ff), 0.71 to
+0.89 CPU-seconds a nanosecond on a loaded machine. About a third of its steps
+are the bias start-up window and the first 105 ns that its pre-run repeats.
+
+**Settling check against the last window.** The check held every 32-cycle
+mean within 20 ps of the last one, so one outlier at the end called a locked
+loop unsettled. It now compares with the mean of the last 64 cycles, within a
+tenth of a VCO period. A drift rule on the last two windows was tried too and
+dropped, because it called the settled ss run unsettled on the modulator's
+noise.
 
 Ring
 ----
