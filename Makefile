@@ -131,7 +131,7 @@ loop-ends-record:
 	  echo "# $(LOOP_END_TEXT_low), the code that the datasheet's offset width table asks for"; \
 	  echo "# there, since code 01 gives about 1.5 VCO periods and the pump needs 2.5"; \
 	  echo "# $(LOOP_END_TEXT_high)"; \
-	  echo "# each run's progress lines, its figures and its exit status, with up to $(LOOP_ENDS_JOBS) runs side by side"; \
+	  echo "# each run's progress lines, its figures and its exit status, from make loop-ends LOOP_ENDS_JOBS=$(LOOP_ENDS_JOBS)"; \
 	  $(foreach case,$(LOOP_ENDS),echo "# $(word 1,$(subst _, ,$(case))) $(LOOP_END_TEXT_$(word 2,$(subst _, ,$(case))))"; \
 	  cat $(BUILD)/loop_ends/$(case).txt;) } > runs/loop_ends.txt
 	cat runs/loop_ends.txt; ! grep -q "^# exit status [1-9]" runs/loop_ends.txt

@@ -79,8 +79,8 @@ reference moves, extrapolates the divider edges, moves the reference source
 with ``alter`` and resumes. ``stop when`` must be cleared with ``delete all``
 before ``resume``, or the run stops again at once. At ff the resumed run
 failed with "time step too small" 2 ns later, at the first edge of the moved
-pulse train. The bench no longer alters a source, and the entries below
-show that ff needed a shorter step in any case.
+pulse train. No judged run alters a source now, and the entries below show
+that ff needed a shorter step in any case.
 
 **The ff abort was not only alter.** Without any ``alter``, the transistor
 run at ff still stopped with "time step too small" between pump pulses at a
@@ -108,7 +108,30 @@ is under 2.5 ps, and always judges the step's own cycle.
 shifting the whole reference shifts the divider with it. The bench runs the
 reference with short edges until the ring starts, places a separate 250 MHz
 train from a pre-run of the same deck, and matches the pre-run's divider
-edges to within 0.3 ps. No source changes during a run.
+edges to within 0.3 ps. No source of the step run or its twin changes during
+the run.
+
+**A pre-run that halts.** The pre-run now halts once a divider period until
+the divider's pins show the modulator's first P other than NINT, and adds the
+next link point to its own reference at each halt, before the run reaches
+it. ngspice only takes a PWL's next breakpoint when the run passes one of its
+points, so after an ``alter`` the new points were not breakpoints (a toy deck
+showed no time point at them). The old and new point lists therefore share a
+low link point after each halt, and the step run and its twin carry the same
+link points from the start, so their time grids match the pre-run's up to the
+train. At N = 19.25 the first modulated divider period starts 44.5 to 46 ns
+into the run, because the pins cannot show the modulator's earlier start
+(NINT's reset value is also 19), so shorter wait edges save little.
+
+**CPU time of an ngspice run.** The "Transient analysis time" that rusage
+prints is elapsed time, not CPU: the pre-run, twin and step of one loop bench
+added up to 1957 s against the bench's 1874 CPU-seconds. The loop bench reads
+each run's CPU from the kernel (``os.wait4``).
+
+**Last period of the model's pre-run.** With doubled wires the replay failed
+with "no divider period starts at 60.87 ns": the model pre-run's last divider
+edge starts a period that ends after the run, so the cycle file has no row for
+it. That period is left out of the lookup.
 
 **A correct loop overshoots inside the step run.** The differenced lag of the
 0.1 ns step crosses zero at cycle 14 or 15 with the redrawn ring, and at
