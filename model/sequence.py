@@ -7,6 +7,7 @@ import re
 
 import numpy as np
 
+import behavioural
 import measure
 import spice
 
@@ -159,7 +160,6 @@ def divide_words(ratio):
 
 def band_frequency(fit, vctrl):
     """F(vctrl) of a fitted band, fit being its ln f at the VCO module's nodes."""
-    import behavioural
     return math.exp(behavioural.hermite(behavioural.NODES, fit, vctrl))
 
 
@@ -194,9 +194,9 @@ def choose_hop(fit, lock_hz, step=HOP_STEP, window=(0.2, 0.5), margin=VCTRL_MARG
                product=PRODUCT_RANGE, nint_range=(10, 20)):
     """The pair of divide values f and (1 + step) f for a hop inside one band.
 
-    fit is the lock band's table (ln f at the VCO module's nodes). Both ends must lie in the band with
-    vctrl margin inside the window, in the product range, and on register
-    values. A pair with an end at the lock point wins, the one with more room
+    fit is the lock band's table (ln f at the VCO module's nodes). Both ends
+    must lie in the band with vctrl margin inside the window, in the product
+    range, and on register values. A pair with an end at the lock point wins, the one with more room
     to the nearer limit where both directions fit. Otherwise the pair with the
     most room is taken, started from the end nearer the lock point.
     """
@@ -403,7 +403,6 @@ def cold_start_and_hop(s, fits, measured, folder):
     Where no pair fits the lock band, only the cold start runs. Returns the
     figures, the traces to plot and the pair choice's error, or None.
     """
-    import behavioural
 
     level = s.vdd / 2
     vmid = measured.bias.vmid if measured.bias is not None else s.vdd / 2
@@ -522,7 +521,6 @@ FORMATS = {"lock_band": "{:d}", "lock_vctrl_v": "{:.4f}", "hop_from_ghz": "{:.5f
 
 
 def bench(args):
-    import behavioural
     import blocks
     import ring
     import run
