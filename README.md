@@ -236,12 +236,13 @@ sign-off: only a last line of `SIGNOFF PASS` means signed off. While rows of
 the specification are still open, the run ends in `SIGNOFF OPEN` and every
 open item stands in `signoff/pending` with its reason.
 
-In the clean-clone run of `.ci/run` named above, the specification's checks
-took 66 minutes on this machine's 8 cores, against the 30 minutes that the
-specification aims at and the 40 aimed at here (`signoff/pending`, row
-ci_time, and `runs/attempts/ci_time.md`). The benches took about 440
-CPU-minutes, with up to 24 processes sharing the 8 cores, which stretches
-each run's CPU time. Every bench prints its CPU time (`cpu_s`), and
+The clean-clone run of `.ci/run` named above took 79 minutes on this
+machine's 8 cores (the specification's checks 66 minutes, the three planted
+faults 12, pytest beside them), against the 30 minutes that the specification
+aims at and the 40 aimed at here (`signoff/pending`, row ci_time, and
+`runs/attempts/ci_time.md`). It used 495 CPU-minutes: the specification's
+bench runs 440, the faults' reruns 47, pytest the rest. Up to 24 processes
+shared the 8 cores, which stretches each run's CPU time. Every bench prints its CPU time (`cpu_s`), and
 `make test` lists every run with the totals (`tools/cpu_table.py`). The loop
 bench is the long path: 2608 to 3788 CPU-seconds a corner, of which the
 transistor settling run takes about 775 with its pre-run, the transistor

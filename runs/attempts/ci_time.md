@@ -33,8 +33,10 @@ keeps the judged runs' reference fixed cost more than the shorter transistor
 runs saved.
 
 Outcome, from the clean-clone `.ci/run` of commit 40fe49d on this machine's
-8 cores: the specification's checks took 3980 s (66 minutes), and the bench
-runs about 440 CPU-minutes (`tools/cpu_table.py` on its sign-off folder). Up
+8 cores: 79 minutes in all (the specification's checks 3980 s, the three
+planted faults 716 s, pytest beside them) and 495 CPU-minutes, of which the
+specification's bench runs took 440 and the faults' reruns 47
+(`tools/cpu_table.py` on its sign-off folder). Up
 to 24 processes shared the 8 cores while the loop, model, sequence and ring
 benches overlapped, so each run's CPU time is stretched against the single
 runs above (the sequence bench at tt: 531 CPU-seconds here, 395 alone). The
