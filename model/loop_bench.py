@@ -432,10 +432,10 @@ class HaltedRun:
     def halted(self, time):
         """The waveforms at the halt that request_halt() asked for."""
         self.wait_for(f"{HALT_MARK} {self.halts}")
-        log = self.log_text()
-        if spice.FAILURE.search(log):
-            raise run.BenchError(f"{self.name}: ngspice reported an error or an aborted analysis before "
-                                 f"the halt at {time:.4g} s, see {self.folder / 'loop.log'}")
+        try:
+            spice.check(self.log_text(), self.folder / "loop.log", None, run.BenchError)
+        except run.BenchError as problem:
+            raise run.BenchError(f"{self.name}, before the halt at {time:.4g} s: {problem}") from problem
         columns = measure.read_raw(self.folder / "halt.raw")
         if not time <= columns["time"][-1] < time + 4 * MAX_STEP:
             raise run.BenchError(f"{self.name}: the run halted at {columns['time'][-1]:.6g} s, "
