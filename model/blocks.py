@@ -12,11 +12,40 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 PUMP_VCTRLS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
 VHOLD = 0.35
 OS_CODE = 1
+FIRST_EDGE = 2e-9
+EDGE = 20e-12
+# The run starts from its operating point with the PFD cleared, and the PFD
+# releases on the first fall of ref. At ff the net charge without the offset
+# still moves by up to 0.1 fC a cycle after that (0.24, 0.24, 0.12, 0.07 fC,
+# schematic), so the compared cycles start at SETTLE.
 SETTLE = 12e-9
-CYCLES = 4
+CYCLES = 3
+# The released sections of the offset delay line float, and their level
+# depends on history. From the operating point, where they sit near vdd, the
+# offset charge settled 1.2% above its value from 0 V (tt, schematic). They
+# start at 0 V, as after power-up and in every transistor run from rest, and
+# the first offset cycle is left out (0.15 fC more at tt, 0.21 at ff).
+OFFSET_WARMUP = 1
+OFFSET_CYCLES = 2
 # The PFD stalled the time step (time step too small) at a 10 ps bound, and at 4 ps at ff.
 MAX_STEP = 3.5e-12
 LAG = 5e-12
+# Only the edges need a short step. A sine into a dummy capacitor, on only in
+# a window around each edge, holds the step there to about 3 ps through the
+# truncation error control, and between the windows the step grows to
+# QUIET_STEP. The offset pulse ends up to 1.6 ns after its edge, so with the
+# offset on a window stays open until the reference falls.
+TICK_PERIOD = 25e-12
+TICK_CAPACITANCE = 10e-15
+QUIET_STEP = 100e-12
+# At ss with doubled wire loads UP and DN fall 200 ps after the reference
+# edge, where its window ends. A 300 ps window moved treset by 0.2% and
+# stalled the time step at ff, so only the run goes on to TAIL past the last
+# edge, to see its pulses end.
+EDGE_WINDOW = (-20e-12, 200e-12)
+TAIL = 300e-12
+PFD_HIGH = ("a_r", "a_d", "a_e", "qub", "qdb", "qeb")
+PFD_LOW = ("qu", "qd", "qe", "rst", "rstb", "qut", "qdt")
 
 
 class BlockError(RuntimeError):
@@ -84,11 +113,71 @@ def offset_width(charges_off, charges_on, idn):
     return removed / idn
 
 
-def deck_text(header, netlists, os_code, raw, gear=False):
-    """PFD and pump with the bias, ref and div from one source through equal inverter pairs."""
+def timeline():
+    """(time the offset turns on, stop) of the PFD run.
+
+    The offset turns on as ref falls, CYCLES cycles after SETTLE, and the run
+    ends just after the reference edge that closes the last offset cycle.
+    """
     tref = 1 / behavioural.FREF
     ofs_on = SETTLE + CYCLES * tref
-    stop = SETTLE + 2 * CYCLES * tref
+    last_edge = ofs_on + tref / 2 + (OFFSET_WARMUP + OFFSET_CYCLES) * tref
+    return ofs_on, last_edge + TAIL
+
+
+def edge_windows(ofs_on, stop):
+    """(start, stop) around every edge of the PFD run, in time order.
+
+    Each reference edge (with the div edge LAG after it) and each fall of
+    the reference gets a window, and with the offset on a second window runs
+    from the reference edge to the fall. Windows are not merged, because a
+    long window's sine fades in over a tenth of its width.
+    """
+    tref = 1 / behavioural.FREF
+    windows = [(0.0, EDGE_WINDOW[1]), (ofs_on + EDGE_WINDOW[0], ofs_on + EDGE_WINDOW[1])]
+    edge = FIRST_EDGE
+    while edge < stop:
+        fall = edge + tref / 2
+        windows += [(edge + EDGE_WINDOW[0], edge + LAG + EDGE_WINDOW[1]),
+                    (fall + EDGE_WINDOW[0], fall + EDGE_WINDOW[1])]
+        if edge > ofs_on:
+            windows.append((edge + EDGE_WINDOW[1] / 2, fall))
+        edge += tref
+    return sorted(windows)
+
+
+def tick_lines(windows):
+    """Dummy sources whose sine, on only inside windows, bounds the step there."""
+    bumps = [f"exp(-pow((time-{(low + high) / 2:.6e})/{(high - low) / 2:.4e},8))" for low, high in windows]
+    window = "(" + "+".join(bumps) + ")"
+    phase = f"6.2831853*time/{TICK_PERIOD:.4e}"
+    return [f"btick_sin tick_sin 0 v = sin({phase})*{window}",
+            f"btick_cos tick_cos 0 v = cos({phase})*{window}",
+            f"ctick_sin tick_sin 0 {TICK_CAPACITANCE:.3e}",
+            f"ctick_cos tick_cos 0 {TICK_CAPACITANCE:.3e}"]
+
+
+def released_sections(netlists, os_code):
+    """Nodes of the offset code sections that os_code leaves floating, checked in the cp cell."""
+    nodes = [f"k{bit}" for bit in (0, 1) if not (os_code >> bit) & 1]
+    text = "\n".join(pathlib.Path(path).read_text().lower() for path in netlists)
+    body = text.split(".subckt cp ", 1)[-1].split(".ends", 1)[0] if ".subckt cp " in text else ""
+    for node in nodes:
+        if node not in body.split():
+            raise BlockError(f"the cp cell has no offset section node {node}")
+    return nodes
+
+
+def deck_text(header, netlists, os_code, raw, gear=False, windowed=True, gmin_stepping=False):
+    """PFD and pump with the bias, ref and div from one source through equal inverter pairs.
+
+    windowed bounds the step only around the edges, otherwise the step is
+    held to MAX_STEP throughout. gmin_stepping lets ngspice try gmin stepping
+    for the operating point before source stepping.
+    """
+    tref = 1 / behavioural.FREF
+    ofs_on, stop = timeline()
+    vdd = behavioural.header_vdd(header)
     pfd_ports = behavioural.subckt_ports(netlists, "pfd")
     cp_ports = behavioural.subckt_ports(netlists, "cp")
     bias_ports = behavioural.subckt_ports(netlists, "bias")
@@ -97,20 +186,22 @@ def deck_text(header, netlists, os_code, raw, gear=False):
                                                  "vbp": "vbp_cp"})
     bias_nodes = behavioural.map_nodes(bias_ports, {"vss": "0", "en": "enable"})
     os0, os1 = os_code & 1, (os_code >> 1) & 1
+    released = released_sections(netlists, os_code)
+    high = f"{tref / 2 - EDGE:.6e}"
     lines = ["PFD reset delay and pump offset, written by model/blocks.py",
              f".include {pathlib.Path(header).resolve()}"]
     lines += [f".include {pathlib.Path(path).resolve()}" for path in netlists]
     lines += [
-        ".options method=trap klu",
-        "vsupply vdd 0 pwl(0 0 1n {vdd})",
-        "vbench vdd_bench 0 pwl(0 0 1n {vdd})",
+        ".options method=trap klu" + ("" if gmin_stepping else " gminsteps=0"),
+        "vsupply vdd 0 {vdd}",
+        "vbench vdd_bench 0 {vdd}",
         ".subckt bench_inverter in out vdd",
         "nn out in 0 0 nmos_lvt l=20n nfin=4",
         "np out in vdd vdd pmos_lvt l=20n nfin=4",
         ".ends",
         "* div a little after ref, because exactly coinciding edges stalled the time step",
-        f"vclock clock 0 pulse(0 {{vdd}} 2n 20p 20p {tref / 2 - 20e-12:.6e} {tref:.6e})",
-        f"vclock_late clock_late 0 pulse(0 {{vdd}} {2e-9 + LAG:.6e} 20p 20p {tref / 2 - 20e-12:.6e} {tref:.6e})",
+        f"vclock clock 0 pulse(0 {{vdd}} {FIRST_EDGE:.6e} {EDGE:g} {EDGE:g} {high} {tref:.6e})",
+        f"vclock_late clock_late 0 pulse(0 {{vdd}} {FIRST_EDGE + LAG:.6e} {EDGE:g} {EDGE:g} {high} {tref:.6e})",
         "rref clock ref_a 200",
         "rdiv clock_late div_a 200",
         "xref1 ref_a ref_b vdd_bench bench_inverter",
@@ -122,13 +213,13 @@ def deck_text(header, netlists, os_code, raw, gear=False):
         "cref_b ref_b 0 0.5f",
         "cdiv_b div_b 0 0.5f",
         "* logic levels from the sequencer, driven like its outputs",
-        "venable enable 0 pwl(0 0 1n {vdd})",
-        "vpump_en pump_en 0 pwl(0 0 1n {vdd})",
+        "venable enable 0 {vdd}",
+        "vpump_en pump_en 0 {vdd}",
         "vpreset preset 0 0",
         "vpsel_lo psel_lo 0 0",
         "vpsel_hi psel_hi 0 0",
         f"vgear gear 0 {'{vdd}' if gear else 0}",
-        f"vofs ofs 0 pwl(0 0 {ofs_on:.6e} 0 {ofs_on + 20e-12:.6e} {{vdd}})",
+        f"vofs ofs 0 pwl(0 0 {ofs_on:.6e} 0 {ofs_on + EDGE:.6e} {{vdd}})",
         f"vos0 os0 0 {{{os0}*vdd}}",
         f"vos1 os1 0 {{{os1}*vdd}}",
         f"xbias {' '.join(bias_nodes)} bias",
@@ -138,7 +229,16 @@ def deck_text(header, netlists, os_code, raw, gear=False):
         "cbias_ring_p vbp_ring 0 1f",
         "cvmid vmid 0 1f",
         f"vhold vctrl 0 {VHOLD}",
-        f".tran 1e-12 {stop:.6e} 0 {MAX_STEP:.3e} uic",
+        "* the PFD's cleared state as a first guess for the operating point",
+        ".nodeset " + " ".join(f"v(xpfd.{node})={vdd:g}" for node in PFD_HIGH),
+        ".nodeset " + " ".join(f"v(xpfd.{node})=0" for node in PFD_LOW),
+    ]
+    if released:
+        lines.append(".ic " + " ".join(f"v(xcp.{node})=0" for node in released))
+    if windowed:
+        lines += ["* step bound near the edges"] + tick_lines(edge_windows(ofs_on, stop))
+    lines += [
+        f".tran 1e-12 {stop:.6e} 0 {QUIET_STEP if windowed else MAX_STEP:.3e}",
         ".control",
         "save v(ref) v(div) v(up) v(dn) i(vhold)",
         "run",
@@ -152,10 +252,40 @@ def deck_text(header, netlists, os_code, raw, gear=False):
 
 
 def simulate(header, netlists, workdir, os_code=OS_CODE, gear=False):
-    """Run the PFD and offset deck; returns (waves, stop, time the offset turns on)."""
-    workdir = pathlib.Path(workdir).resolve()
+    """Run the PFD and offset deck; returns (waves, stop, time the offset turns on).
+
+    A run whose operating point source stepping alone does not find is run
+    again with gmin stepping first, and a windowed run that stalls is run
+    again with the step held to MAX_STEP throughout, each in a folder of its own.
+    """
+    # At tt and ss gmin stepping failed before source stepping found the
+    # operating point, and took four fifths of its 7 CPU-s. At ff source
+    # stepping alone fails and gmin stepping succeeds.
+    # Note that the bounded run is no exact stand-in at ff. There its offset
+    # charge still moved by 1.3% from the second to the third offset cycle,
+    # and its tos came out 2.3% above the windowed run's, which matched the
+    # earlier runs from rest within 0.01% (schematic).
+    folder = pathlib.Path(workdir).resolve()
+    windowed, gmin_stepping = True, False
+    while True:
+        try:
+            return simulate_once(header, netlists, folder, os_code, gear, windowed, gmin_stepping)
+        except BlockError:
+            log = folder / "blocks.log"
+            text = log.read_text(errors="replace") if log.is_file() else ""
+            if "operating point could not be simulated" in text:
+                if gmin_stepping:
+                    raise
+                gmin_stepping, folder = True, folder / "gmin"
+            elif windowed and "Timestep too small" in text:
+                windowed, folder = False, folder / "bounded"
+            else:
+                raise
+
+
+def simulate_once(header, netlists, workdir, os_code, gear, windowed, gmin_stepping):
     workdir.mkdir(parents=True, exist_ok=True)
-    text, stop, ofs_on = deck_text(header, netlists, os_code, "blocks.raw", gear)
+    text, stop, ofs_on = deck_text(header, netlists, os_code, "blocks.raw", gear, windowed, gmin_stepping)
     raw = workdir / "blocks.raw"
     if raw.exists():
         raw.unlink()
@@ -164,6 +294,15 @@ def simulate(header, netlists, workdir, os_code=OS_CODE, gear=False):
     if waves["time"][-1] < stop * (1 - 1e-6):
         raise BlockError(f"transient stopped at {waves['time'][-1]:.4g} s")
     return waves, stop, ofs_on
+
+
+def cycle_starts(time, ref, level, ofs_on):
+    """Starts of the compared cycles without and with the offset, each just before a reference edge."""
+    tref = 1 / behavioural.FREF
+    starts = waveforms.rising_edges(time, ref, level) - 0.5e-9
+    before = starts[(starts > SETTLE) & (starts < ofs_on - 0.5e-9)]
+    after = starts[starts > ofs_on + 1e-9 + OFFSET_WARMUP * tref]
+    return before, after
 
 
 def pfd_and_offset(header, netlists, workdir, idn, os_code=OS_CODE, gear=False):
@@ -177,30 +316,83 @@ def pfd_and_offset(header, netlists, workdir, idn, os_code=OS_CODE, gear=False):
     level = vdd / 2
     treset = reset_delay(time, waves["v(up)"], waves["v(dn)"], level, SETTLE)
 
-    # a cycle runs from just before one reference edge to just before the next
-    edges = waveforms.rising_edges(time, waves["v(ref)"], level)
-    starts = edges[edges > SETTLE] - 0.5e-9
-    before = starts[starts < ofs_on - 0.5e-9]
-    after = starts[starts > ofs_on + 1e-9]
+    before, after = cycle_starts(time, waves["v(ref)"], level, ofs_on)
+    if len(before) != CYCLES or len(after) != OFFSET_CYCLES + 1:
+        raise BlockError(f"{len(before)} and {len(after)} cycle starts without and with the offset, "
+                         f"expected {CYCLES} and {OFFSET_CYCLES + 1}")
     # the pump's current into vctrl enters vhold at its positive node
     charges_off = cycle_charges(time, waves["i(vhold)"], before)
     charges_on = cycle_charges(time, waves["i(vhold)"], after)
     return treset, offset_width(charges_off, charges_on, idn)
 
 
+def pump_deck(header, netlists, vctrls):
+    """DC sweeps of vctrl with UP and then DN held on, normal and in gear, the bias cell enabled.
+
+    vctrl follows an index source through a table, so one sweep takes any
+    set of points and each point starts from the one before.
+    """
+    import pump_dc
+
+    vdd = behavioural.header_vdd(header)
+    table = ", ".join(f"{index}, {vctrl:.6g}" for index, vctrl in enumerate(vctrls))
+    bias_nodes = behavioural.map_nodes(behavioural.subckt_ports(netlists, "bias"),
+                                       {"vss": "0", "en": "vdd", "preset": "0", "psel_lo": "0", "psel_hi": "0"})
+    cp_nodes = behavioural.map_nodes(behavioural.subckt_ports(netlists, "cp"),
+                                     {"vss": "0", "vbn": "vbn_cp", "vbp": "vbp_cp"})
+    lines = ["pump DC currents, written by model/blocks.py"] + include_lines(header, netlists)
+    lines += ["vsupply vdd 0 {vdd}", "vindex index 0 0", f"bset vset 0 v = pwl(v(index), {table})",
+              "vpump vctrl vset 0", "", "* bias cell, enabled, preset off", f"xbias {' '.join(bias_nodes)} bias",
+              "cbn_ring vbn_ring 0 2f", "cbp_ring vbp_ring 0 2f", ""]
+    lines += pump_dc.driver_lines(up="0", dn="0")
+    lines += ["", "* control bits: enabled, offset off",
+              "* Both offset code bits are held high. A released code section floats,",
+              "* which leaves the operating point singular at ff.",
+              "ven en 0 {vdd}", "vgear gear 0 0", "vofs ofs 0 0", "vos0 os0 0 {vdd}", "vos1 os1 0 {vdd}",
+              f"xcp {' '.join(cp_nodes)} cp", "",
+              "* The operating point in gear was lost at ff with the long pump sources",
+              "* until every node got a shunt. 1 Tohm draws under 1 pA against 40 uA.",
+              ".options rshunt=1e12", ".control"]
+    for gear in (False, True):
+        for state, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
+            lines += [f"alter vgear dc={gear * vdd:g}",
+                      f"alter vup_n dc={vdd - up * vdd:g}", f"alter vup_p dc={up * vdd:g}",
+                      f"alter vdn_n dc={vdd - dn * vdd:g}", f"alter vdn_p dc={dn * vdd:g}",
+                      f"dc vindex 0 {len(vctrls) - 1} 1",
+                      f"wrdata {pump_file(gear, state)} vpump#branch"]
+    lines += ["echo TUPELO_PUMP_DONE", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_file(gear, state):
+    return f"pump_{'gear' if gear else 'normal'}_{state}.txt"
+
+
 def pump_tables(header, netlists, workdir, vctrls=PUMP_VCTRLS):
     """UP and DN currents (A, positive) over vctrls, normal and in gear."""
     import pump_dc
 
+    vctrls = [float(vctrl) for vctrl in vctrls]
+    if len(vctrls) < 3:
+        raise BlockError("the pump tables need three vctrl points or more")
+    workdir = pathlib.Path(workdir)
+    for gear in (False, True):
+        for state in ("up", "dn"):
+            (workdir / pump_file(gear, state)).unlink(missing_ok=True)
+    spice.run(workdir, "pump", pump_deck(header, netlists, vctrls), "TUPELO_PUMP_DONE", BlockError)
     tables = {}
     for gear in (False, True):
-        up, dn = pump_dc.pump_currents(header, netlists, pathlib.Path(workdir) / ("gear" if gear else "normal"),
-                                       list(vctrls), gear=gear)
-        up, dn = np.asarray(up, dtype=float), np.asarray(dn, dtype=float)
-        if len(up) != len(vctrls) or len(dn) != len(vctrls):
-            raise BlockError("pump table length differs from the vctrl points")
-        if not (np.all(np.isfinite(up)) and np.all(np.isfinite(dn)) and np.all(up > 0) and np.all(dn > 0)):
-            raise BlockError("pump table holds a zero, negative or non-finite current")
+        branches = []
+        for state in ("up", "dn"):
+            data = read_columns(workdir / pump_file(gear, state), 2)
+            if len(data) != len(vctrls) or np.any(data[:, 0] != np.arange(len(vctrls))):
+                raise BlockError(f"{pump_file(gear, state)} does not hold the {len(vctrls)} vctrl points")
+            branches.append(data[:, 1])
+        # ngspice gives the branch current as flowing into vpump's positive node, from the pump
+        try:
+            up, dn = pump_dc.currents_from_branch(*branches)
+        except pump_dc.PumpError as error:
+            raise BlockError(f"pump table{' in gear' if gear else ''}: {error}") from error
         tables[gear] = (tuple(map(float, up)), tuple(map(float, dn)))
     return tables
 
@@ -264,17 +456,21 @@ BIAS_OUTPUTS = ("vbn_cp", "vbp_cp", "vbn_ring", "vbp_ring")
 TAPS = {"mid": (0, 0), "low": (1, 0), "high": (0, 1)}
 DRIVE_STEP = 5e-3
 ENABLE_AT = 2e-9
-STARTUP_STOP = 22e-9
+# The outputs settled 0.75 ns after the enable at tt and 0.77 ns at ss
+# (schematic), and startup_delay wants them held for 5 ns after that.
+STARTUP_STOP = 10e-9
 STARTUP_TOLERANCE = 2e-3
 TAP_TOLERANCE = 2e-3
 # The bias cell's start-up stalled the time step (time step too small) at a
 # 50 ps bound, and at 20 ps at ff with doubled wire loads. It passes at 5 ps.
 STARTUP_STEP = 5e-12
-# settling spans: preset from rest, then the high tap, then the low tap
+# Settling spans: preset from rest, then the high tap, then the low tap. Each
+# takes up to 72 ns at ss and must hold for 100 ns. A 0.5 ns step bound moved
+# the settling times by under 0.2% against 0.1 ns (tt and ss, schematic).
 HIGH_AT = 200e-9
 LOW_AT = 400e-9
 SETTLE_STOP = 600e-9
-SETTLE_STEP = 0.1e-9
+SETTLE_STEP = 0.5e-9
 # The stand-in's settling may differ from the cell's by this share before we
 # call it a different model.
 SETTLE_AGREEMENT = 0.1

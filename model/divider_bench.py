@@ -13,16 +13,29 @@ import spice
 # Top band at vctrl 0.5 V, the highest clock that band search can visit.
 BAND_SEARCH_TOP_GHZ = {"tt": 7.0, "ss": 5.0, "ff": 9.6}
 
-# Crosses 7/8 and 15/16 both ways, jumps across both at once and covers 7 to 24.
-SEQUENCE = [15, 16, 15, 16, 12, 19, 16, 7, 8, 7, 24, 23, 8, 15, 16, 17, 18, 20, 21, 22,
-            9, 24, 7, 16]
+# Crosses 7/8 and 15/16 both ways, jumps across both at once both ways, reaches
+# 7 and 24, and steps P inside 8 to 15 and inside 16 to 24. Cell 4 sits out
+# single periods (15, 8) and two in a row (9, 10). 9 and 10 set the low three
+# P bits apart, so two swapped P inputs miscount too.
+SEQUENCE = [16, 15, 16, 7, 8, 7, 24, 16, 9, 10, 16]
 
 # The divider starts from rest: every node at 0 and its supply ramping up, as
 # in the loop. The first output period runs on whatever P the latch held
-# during the ramp, and a cell that powered up bypassed and stopped reaches its
-# held state only at its first clock edge, so two periods go unchecked.
-SETTLE_PERIODS = 2
+# during the ramp and goes unchecked. P is 16 during the ramp, so no cell
+# powers up bypassed and the next period is already checked.
+SETTLE_PERIODS = 1
 SUPPLY_RAMP = "1n"
+
+# Power-up puts 14 to 17 clock periods ahead of the sequence. The margin covers
+# that and ends the run before the period after the sequence can finish.
+MARGIN_PERIODS = 24
+
+# Step bound in absolute time, because the clock edges keep their speed at
+# every clock. Out edges moved by less than 1 ps against a 2 ps run. At ff a
+# 4 ps step spanned a whole clock edge and the run stopped with too small a
+# time step, and 8 ps at tt stopped it in the supply ramp.
+MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 3e-12}
+STEPS_PER_PERIOD = 25
 
 # The late case steps P this many clock periods after out, at the top clock.
 LATE_PERIODS = 3.0
@@ -75,6 +88,27 @@ def check_periods(ck_edges, out_edges, p_in_force, skip=0):
         checked += 1
         if counts[index] != expected:
             miscounts += 1
+    return miscounts, checked
+
+
+def check_sequence(ck_edges, out_edges, p_in_force, sequence, name):
+    """Return (miscounts, periods checked) over the periods of the sequence.
+
+    A period that has not ended when the run does counts as miscounted once an
+    earlier one has. Without a miscount, a short run or P pins that did not
+    follow the sequence leave the check undone and raise.
+    """
+    length = len(sequence)
+    finished = min(out_edges.size - 1, length)
+    miscounts, checked = check_periods(ck_edges, out_edges[:finished + 1], p_in_force[:finished],
+                                       skip=SETTLE_PERIODS)
+    if finished < length:
+        if not miscounts:
+            raise BenchError(f"{name}: {finished} of {length} output periods ended before the run did")
+        return miscounts + length - finished, checked + length - finished
+    if list(p_in_force[SETTLE_PERIODS:length]) != list(sequence[SETTLE_PERIODS:]):
+        raise BenchError(f"{name}: P on the pins did not follow the sequence "
+                         f"({miscounts} of {checked} periods miscounted)")
     return miscounts, checked
 
 
@@ -218,10 +252,10 @@ def run_case(args, header, netlist, f_ghz, sequence, tag, p_delay_ps=None):
         p_delay_ps = args.p_delay_ps
     workdir = pathlib.Path(args.workdir)
     f_hz = f_ghz * 1e9
-    cycles = sum(sequence) + 2 * max(sequence) + 20
-    t_stop = cycles / f_hz
-    t_power = (sum(sequence[:SETTLE_PERIODS]) + 2 * max(sequence)) / f_hz
-    step = min(2e-12, 1 / (50 * f_hz))
+    t_stop = (sum(sequence) + MARGIN_PERIODS) / f_hz
+    t_power = (sum(sequence[:SETTLE_PERIODS]) + MARGIN_PERIODS) / f_hz
+    bound = MAX_STEP.get(args.corner, min(MAX_STEP.values()))
+    step = min(bound, 1 / (STEPS_PER_PERIOD * f_hz))
     wave = f"wave_{tag}.txt"
     (workdir / "sequence.txt").write_text(state_file(sequence))
     (workdir / wave).unlink(missing_ok=True)
@@ -235,11 +269,8 @@ def run_case(args, header, netlist, f_ghz, sequence, tag, p_delay_ps=None):
     level = 0.5 * vdd
     ck_edges = rising_edges(time, columns["ck"], level)
     out_edges = rising_edges(time, columns["out"], level)
-    expected_periods = len(sequence) - SETTLE_PERIODS
-    if out_edges.size - 1 - SETTLE_PERIODS < expected_periods // 2:
-        raise BenchError(f"{wave}: only {out_edges.size} output edges")
     p_in_force = p_from_pins(time, [columns[f"p{bit}"] for bit in range(5)], level, out_edges)
-    miscounts, checked = check_periods(ck_edges, out_edges, p_in_force, skip=SETTLE_PERIODS)
+    miscounts, checked = check_sequence(ck_edges, out_edges, p_in_force, sequence, wave)
 
     match = re.search(r"^idiv\s*=\s*([-+0-9.eE]+)\s", output, re.M)
     if not match:

@@ -34,9 +34,12 @@ SPICE_SLOTS = 3
 CURVE_STEPS = tuple(step * 1e-12 for step in (25, 60, 110, 180, 270, 380, 500, 620))
 CURVE_LIMIT = 1.45e-9
 SCAN_PHASES = (0.2e-9, 0.5e-9, 0.8e-9, 1.1e-9, 1.4e-9)
+# The offset's crossing lies between 0.5 and 0.8 ns at tt and ff, doubled wires too
+# (schematic), so the scan stops after its first three points unless it lies beyond them.
+SCAN_FIRST = 3
 # The device noise runs (ring, pump, filter, edges, PFD) and the integer-mode
-# curve take the bench from about 3 to about 5.5 CPU-minutes a corner, so they
-# run at the slow corner alone, where the rows read them.
+# curve take the bench from about 4 to about 9 CPU-minutes a corner (tt and ss,
+# loaded machine), so they run at the slow corner alone, where the rows read them.
 JITTER_CORNERS = ("ss",)
 
 
@@ -330,7 +333,7 @@ def reset_and_offset(s, idn):
     return blocks.pfd_and_offset(s.header, s.netlists, s.workdir / "pfd", idn, run.TOS_CODE)
 
 
-def curve_phases(centre):
+def curve_phases(centre, offset=False):
     """Divider lags (s) for the charge curve, dense where the modulation noise is most likely.
 
     The modulation noise spans about 2.4 VCO periods on either side of the
@@ -338,7 +341,12 @@ def curve_phases(centre):
     """
     steps = np.array(CURVE_STEPS)
     phases = centre + np.concatenate([-steps[::-1], [0.0], steps])
-    return phases[np.abs(phases) < CURVE_LIMIT]
+    phases = phases[np.abs(phases) < CURVE_LIMIT]
+    # Without the offset the lock lag sits within 3 ps of zero, and the fold reads the curve
+    # within 415 ps of it, so the last point is left out. Dropping it leaves the history of
+    # every other cycle alone, which matters because a cycle's charge depends on the phases
+    # before it by 0.01 to 0.1 fC (tt and ff, schematic).
+    return phases if offset else phases[:-1]
 
 
 def zero_crossing(phases, charges):
@@ -361,12 +369,24 @@ def charge_curve(s, vctrl, offset, pfd_job=None):
     if offset and pfd_job is not None:
         centre = pfd_job.result()[1]
     elif offset:
-        scan = pump_bench.charge_curve(s.header, s.netlists, s.workdir / "curve_scan", s.vdd, vctrl, True,
-                                       np.array(SCAN_PHASES))
-        centre = zero_crossing(SCAN_PHASES, scan)
-    phases = curve_phases(centre)
+        centre = offset_centre(s, vctrl)
+    phases = curve_phases(centre, offset)
     charges = pump_bench.charge_curve(s.header, s.netlists, s.workdir / name, s.vdd, vctrl, offset, phases)
     return phases, np.asarray(charges, dtype=float)
+
+
+def offset_centre(s, vctrl):
+    """Lag (s) where the offset's charge curve crosses zero, from the first SCAN_FIRST points of
+    the scan, or from all of them when the crossing lies beyond."""
+    first = SCAN_PHASES[:SCAN_FIRST]
+    charges = pump_bench.charge_curve(s.header, s.netlists, s.workdir / "curve_scan", s.vdd, vctrl, True,
+                                      np.array(first))
+    try:
+        return zero_crossing(first, charges)
+    except noise_budget.BudgetError:
+        charges = pump_bench.charge_curve(s.header, s.netlists, s.workdir / "curve_scan_wide", s.vdd, vctrl, True,
+                                          np.array(SCAN_PHASES))
+        return zero_crossing(SCAN_PHASES, charges)
 
 
 def filter_density(s):
@@ -472,7 +492,7 @@ def noise_report(point, results, missing, jitter=True):
             print(f"# not computed, {line}")
     if not jitter:
         print("# jitter_int_ps, jitter_frac_ps and the integer-mode curve are made at " + ", ".join(JITTER_CORNERS)
-              + " only, where the rows read them, because they take the bench to about 5.5 CPU-minutes a corner")
+              + " only, where the rows read them, because they take the bench to about 9 CPU-minutes a corner")
         return None
     if missing:
         print("# jitter_int_ps and jitter_frac_ps are left out because a noise run failed")

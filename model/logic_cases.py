@@ -38,7 +38,9 @@ ROUNDING_MARGIN = 1.5
 COLD_START_STOP = 5.0e-6
 LOCK_HOLD = 100 * TREF
 PULL = 0.98
-PULL_AFTER_LOCK = 2.0e-6
+# The pull case locks at 1.18 us from its preset band and vctrl, and the pull
+# must come at least LOCK_HOLD after LOCKED.
+PULL_AFTER_LOCK = 1.7e-6
 HOP_WAIT = 32
 
 # The logic sees the divider edge this much before or after the reference
@@ -47,9 +49,11 @@ HOP_WAIT = 32
 EDGE_SKEW = 30e-12
 EDGE_MARGIN = 10e-12
 SKEW_HOLD = 1e-6
-# The logic takes the skewed edges through an RC, where no step lands, so
-# those cases keep the 50 ps step bound that the skew was set with.
-SKEW_STEP = 50e-12
+# The logic's own input bridges delay the skewed edge, so it arrives exactly
+# EDGE_SKEW late with no short step bound, where an RC delay needed 50 ps
+# steps. A DAC copies the edges that the logic sees to ref_logic and
+# div_logic for the check. BRIDGE_DELAY is the deck's own bridge delay.
+BRIDGE_DELAY = 1e-12
 
 EXTRA_PROBES = ["v(psel_lo)", "v(psel_hi)", "v(enable)"]
 
@@ -331,7 +335,7 @@ def build_cases(fits, vmid):
     band, vctrl = lock_point(fits["tt"], 19 * FREF)
     for side, skew in (("early", -EDGE_SKEW), ("late", EDGE_SKEW)):
         cases.append(Case(f"integer_divider_{side}_tt", "tt", 19.0, kind="skew", fractional=False,
-                          band=band, start_vctrl=vctrl, skew=skew, stop=3.0e-6, max_step=SKEW_STEP))
+                          band=band, start_vctrl=vctrl, skew=skew, stop=3.0e-6))
     band = sequence.searched_band(fits["tt"], vmid["tt"], 19.25 * FREF)
     hop = sequence.choose_hop(fits["tt"][band], 19.25 * FREF)
     if hop.extra_hop:
@@ -380,6 +384,7 @@ def case_deck(case, header, fits, blocks, vdd):
     text = behavioural.deck(header, NETLISTS, fits, plusargs(case), case.stop, blocks=blocks,
                             vctrl=case.start_vctrl, offset=offset, max_step=case.max_step,
                             probes=probes, vdd=vdd)
+    text = sequence.direct_reference(text)
     extra = []
 
     # The pump's path opens as the ring is pulled, so that vctrl holds its
@@ -394,16 +399,17 @@ def case_deck(case, header, fits, blocks, vdd):
         extra += ["* loop opened at the pull",
                   f"vloop_closed loop_closed 0 pwl(0 1 {start:.6e} 1 {start + 1e-9:.6e} 0)"]
 
-    # An RC into the logic's input delays one edge; the PFD still sees both unchanged.
+    # The logic's bridge delays one edge; the PFD still sees both unchanged.
     if case.skew:
         delayed = "div" if case.skew > 0 else "ref"
-        resistance = abs(case.skew) / math.log(2) / 1e-15
-        text = sequence.replace_once(text, "aadc_in [ref_in div_out ",
-                                     "aadc_in [ref_logic div_logic ")
+        text = sequence.replace_once(text, "aadc_in [ref_in div_out rst_a strobe] [ref_d div_d ",
+                                     "aadc_in [rst_a strobe] [")
         for name, source in (("ref", "ref_in"), ("div", "div_out")):
-            value = f"{resistance:.4g}" if name == delayed else "1"
-            extra += [f"rskew_{name} {source} {name}_logic {value}",
-                      f"cskew_{name} {name}_logic 0 1f"]
+            delay = BRIDGE_DELAY + (abs(case.skew) if name == delayed else 0.0)
+            extra += [f".model skew_{name} adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} "
+                      f"rise_delay={delay:.4e} fall_delay={delay:.4e}",
+                      f"aadc_{name} [{source}] [{name}_d] skew_{name}"]
+        extra.append("aseen [ref_d div_d] [ref_logic div_logic] tupelo_dac")
 
     return sequence.edit_deck(text, stages(case, vdd / 2), extra, case.stop)
 
@@ -504,6 +510,10 @@ def check(case, waves, log):
         problems_before, summary = check_lock(case, Waves(
             {key: value[before] for key, value in waves.columns.items()}, 2 * waves.level))
         problems += [f"before the pull: {item}" for item in problems_before]
+        locked = first(waves.rises("locked"))
+        if locked is not None and locked > PULL_AFTER_LOCK - LOCK_HOLD:
+            problems.append(f"LOCKED held for only {(PULL_AFTER_LOCK - locked) * 1e9:.0f} ns "
+                            "before the pull")
         flagged = first(waves.rises("loss_of_lock"), PULL_AFTER_LOCK)
         if flagged is None:
             problems.append("loss of lock never flagged")

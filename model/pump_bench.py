@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Pump bench: UP/DN mismatch over fixed seeds, and the PFD and pump's charge against phase."""
+import math
 import os
 import pathlib
 import re
@@ -23,6 +24,7 @@ SEEDS = tuple(range(1, 31))
 SOLVERS = ("klu", "sparse")
 VCTRLS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
 VNOMINAL = 0.35
+STATES = {"up": (1, 0), "dn": (0, 1)}
 MARK = "TUPELO_PUMP_DONE"
 
 
@@ -61,12 +63,16 @@ def copy_lines(netlists, tag, bias_name, cp_name):
             ".ends"]
 
 
-def mismatch_deck(header, netlists, seeds, vctrls, solver="klu"):
+def mismatch_deck(header, netlists, seeds, vctrls, solver="klu", states=("up", "dn"), nodesets=(),
+                  record=False):
     """One pump a seed (None for nominal devices), all at one swept vctrl, each through its
     own ammeter.
 
-    The DC sweep runs once with UP held on and once with DN held on, and
-    writes the ammeter currents of each to up.txt and dn.txt.
+    The DC sweep runs once for each of states, "up" with UP held on and "dn"
+    with DN held on, and writes the ammeter currents to up.txt and dn.txt.
+    nodesets are cards added to the deck. With record the deck only writes
+    the operating point at the first vctrl of each state, to up_op.txt and
+    dn_op.txt.
     """
     step = vctrls[1] - vctrls[0]
     if len(vctrls) < 2 or not np.allclose(np.diff(vctrls), step):
@@ -104,6 +110,7 @@ def mismatch_deck(header, netlists, seeds, vctrls, solver="klu"):
         "vos0 os0 0 {vdd}",
         "vos1 os1 0 {vdd}",
     ]
+    lines += list(nodesets)
     for tag in tags:
         # the ammeter's branch current is what the pump drives into its vctrl node
         lines += [f"vm_{tag} vctrl_{tag} vsweep 0",
@@ -111,15 +118,46 @@ def mismatch_deck(header, netlists, seeds, vctrls, solver="klu"):
 
     vdd = behavioural.header_vdd(header)
     ammeters = " ".join(f"i(vm_{tag})" for tag in tags)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
-    for state, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
+    # A failed operating point went on to a transient operating point that ran
+    # 37000 iterations and failed too (ff, KLU), so that is switched off and
+    # the next solver is tried at once.
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "optran 1 1 1 0 10u 0"]
+    for state in states:
+        up, dn = STATES[state]
         lines += [f"alter vup_n dc={(1 - up) * vdd:g}", f"alter vup_p dc={up * vdd:g}",
-                  f"alter vdn_n dc={(1 - dn) * vdd:g}", f"alter vdn_p dc={dn * vdd:g}",
-                  f"dc vsweep {vctrls[0]:g} {vctrls[-1] + step / 4:g} {step:g}",
-                  f"wrdata {state}.txt {ammeters}",
-                  "destroy all"]
+                  f"alter vdn_n dc={(1 - dn) * vdd:g}", f"alter vdn_p dc={dn * vdd:g}"]
+        if record:
+            lines += [f"alter vsweep dc={vctrls[0]:g}", "op", f"wrnodev {state}_op.txt", "destroy all"]
+        else:
+            lines += [f"dc vsweep {vctrls[0]:g} {vctrls[-1] + step / 4:g} {step:g}",
+                      f"wrdata {state}.txt {ammeters}",
+                      "destroy all"]
     lines += [f"echo {MARK}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", tags
+
+
+def nodeset_lines(path, tag):
+    """.nodeset cards for copy tag from the nominal copy's operating point as wrnodev wrote it."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise PumpBenchError(f"{path}: no operating point file")
+    cards = []
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic\s+v\((\S+)\)\s*=\s*(\S+)", line.strip())
+        try:
+            value = float(match.group(2)) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise PumpBenchError(f"{path}: garbled line {line.strip()!r}")
+        node = re.sub(r"^xnominal\.", f"x{tag}.", match.group(1))
+        node = f"vctrl_{tag}" if node == "vctrl_nominal" else node
+        cards.append(f".nodeset v({node})={value:.9g}")
+    if not cards:
+        raise PumpBenchError(f"{path}: no node voltages")
+    return cards
 
 
 def read_sweep(path, tags, vctrls):
@@ -176,33 +214,46 @@ def worst_seed(seeds, values):
     return seeds[index], float(values[index])
 
 
+def solve(folder, name, outputs, build):
+    """Run the deck that build(solver) gives in folder on the first of SOLVERS that finds every
+    operating point, and return the number of solvers that failed before it."""
+    for attempt, solver in enumerate(SOLVERS):
+        for output in outputs:
+            (folder / output).unlink(missing_ok=True)
+        try:
+            spice.run(folder, f"{name}_{solver}", build(solver), end=MARK, error=PumpBenchError)
+        except PumpBenchError:
+            if attempt == len(SOLVERS) - 1:
+                raise
+            continue
+        return attempt
+
+
 def pump_mismatch(header, netlists, workdir, seeds=SEEDS, vctrls=VCTRLS):
     """UP and DN currents [copy, point] (A, positive), copy 0 nominal and then one a seed,
-    and the number of copies that needed the second solver.
+    and the number of decks that needed the second solver.
 
     Each copy gets a deck of its own, because at ff one copy whose operating
-    point is hard to find stalled the DC sweep of a shared deck.
+    point is hard to find stalled the DC sweep of a shared deck. From zero an
+    operating point takes gmin stepping, some 300 to 900 Newton iterations,
+    so one deck finds the nominal copy's, and every sweep starts from it as a
+    nodeset. That needs a deck for each of UP and DN, and takes about 30.
     """
     workdir = pathlib.Path(workdir).resolve()
-    up, dn = [], []
-    retries = 0
+    nominal = workdir / "nominal"
+    retries = solve(nominal, "operating_point", ["up_op.txt", "dn_op.txt"],
+                    lambda solver: mismatch_deck(header, netlists, [None], vctrls, solver, record=True)[0])
+    tables = {state: [] for state in STATES}
     for seed in (None,) + tuple(seeds):
-        folder = workdir / ("nominal" if seed is None else f"s{seed}")
-        for attempt, solver in enumerate(SOLVERS):
-            for name in ("up.txt", "dn.txt"):
-                (folder / name).unlink(missing_ok=True)
-            text, tags = mismatch_deck(header, netlists, [seed], vctrls, solver)
-            try:
-                spice.run(folder, f"mismatch_{solver}", text, end=MARK, error=PumpBenchError)
-            except PumpBenchError:
-                if attempt == len(SOLVERS) - 1:
-                    raise
-                continue
-            retries += attempt
-            break
-        up.append(read_sweep(folder / "up.txt", tags, vctrls)[0])
-        dn.append(read_sweep(folder / "dn.txt", tags, vctrls)[0])
-    iup, idn = branch_currents(np.array(up), np.array(dn))
+        tag = "nominal" if seed is None else f"s{seed}"
+        folder = workdir / tag
+        for state in STATES:
+            cards = nodeset_lines(nominal / f"{state}_op.txt", tag)
+            retries += solve(folder, f"mismatch_{state}", [f"{state}.txt"],
+                             lambda solver: mismatch_deck(header, netlists, [seed], vctrls, solver, (state,),
+                                                          cards)[0])
+            tables[state].append(read_sweep(folder / f"{state}.txt", [tag], vctrls)[0])
+    iup, idn = branch_currents(np.array(tables["up"]), np.array(tables["dn"]))
     return iup, idn, retries
 
 

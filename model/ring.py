@@ -27,17 +27,50 @@ WORKERS = 3
 
 # bench runs
 START_S = 0.2e-9
-STEPS_PER_PERIOD = 45
-BENCH_MAX_STEP_S = 9e-12
+STEPS_PER_PERIOD = 32
+BENCH_MAX_STEP_S = 8e-12
 SIZING_MAX_STEP_S = 8e-12
 SETTLE_S = 0.8e-9
+WARM_UP_S = 1.6e-9
+RESETTLE_S = 0.6e-9
+LONGEST_RUN_S = 12e-9
+RESETTLE_STEP_V = 0.05
+SLOW_BELOW_V = 0.25
 MEASURED_PERIODS = 4
+FINE_PERIODS = 2
+FINE_STEPS = 48
 SETTLE_TOLERANCE = 0.003
 GUESS_MARGIN = 0.95
+SEARCH_MARGIN = 0.85
+RAMP_S = 20e-12
+TRAP_ERROR = 3.2
+STALL_STEP = 0.7
+STALL = re.compile(r"^.*(Timestep too small|simulation\(s\) aborted).*$", re.M)
 
 
 class RingError(RuntimeError):
     pass
+
+
+class Segment(typing.NamedTuple):
+    """One vctrl point of a band run: vctrl steps there at start (s) and holds until stop."""
+    vctrl: float
+    start: float
+    stop: float
+    skip: int
+    periods: int = MEASURED_PERIODS
+    settle: float = SETTLE_TOLERANCE
+
+
+class BandRun(typing.NamedTuple):
+    """One transient of one band through its segments, with its step bound (s)."""
+    band: int
+    step: float
+    segments: tuple
+
+    @property
+    def stop(self):
+        return self.segments[-1].stop
 
 
 class Plan(typing.NamedTuple):
@@ -157,6 +190,38 @@ def measure_point(path, plan):
     return frequency, average_power(time, current, supply, edges), duty
 
 
+def trap_corrected(frequency, step):
+    """Frequency with the trap rule's lag taken out.
+
+    Under trap integration the ring runs slow by about TRAP_ERROR/n^2 at n
+    steps a period. Runs of bands 8, 13, 14 and 15 at tt and ff with 32 to
+    90 steps a period gave 2.7 to 3.6 against the sine's (2 pi)^2/12.
+    """
+    lag = TRAP_ERROR * (frequency * step) ** 2
+    if not 0 <= lag < 0.05:
+        raise RingError(f"{1 / (frequency * step):.3g} steps a period is too coarse")
+    return frequency / (1 - lag)
+
+
+def measure_band_run(path, run):
+    """{(band, vctrl): (hz, watts, duty)} of every segment in one wrdata file of a band run."""
+    time, ckp, ckn, current, vdd = read_wrdata(path, 5).T
+    if time[-1] < run.stop * 0.999:
+        raise RingError(f"{path}: transient ended at {time[-1]:.4g} s, expected {run.stop:.4g} s")
+    supply = float(np.median(vdd))
+    results = {}
+    for segment in run.segments:
+        inside = (time >= segment.start) & (time <= segment.stop)
+        try:
+            frequency, edges, duty = oscillation(time[inside], ckp[inside], ckn[inside], 0.5 * supply,
+                                                 segment.skip, segment.periods, segment.settle)
+        except RingError as error:
+            raise RingError(f"vctrl {segment.vctrl}: {error}") from error
+        watts = average_power(time, current, supply, edges)
+        results[(run.band, segment.vctrl)] = (trap_corrected(frequency, run.step), watts, duty)
+    return results
+
+
 # band tables
 
 def band_edges(table, window=WINDOW):
@@ -229,24 +294,50 @@ def sizing_plan(band):
     return Plan(min(1 / (40 * 1.5 * expected), SIZING_MAX_STEP_S), START_S + 4.5 / (0.5 * expected), skip=1, periods=2)
 
 
-def bench_plan(band, vctrl, guess, top_vctrl=WINDOW[1]):
-    """Plan for one bench point from guessed frequencies {(band, vctrl): hz}.
+def band_plan(band, vctrls, guess, top_hz=None, margin=GUESS_MARGIN):
+    """One run of a band through vctrls in rising order, timed from guessed frequencies
+    {(band, vctrl): hz}.
 
-    The step gives STEPS_PER_PERIOD steps a period at the point's own
-    frequency, so trap's error in f (about -3e6/n^2 ppm at n steps a period,
-    -0.15% at 45) is about the same at every point and drops out of Kvco/f
-    and of the overlap. Steps beyond about 12 ps stall at ff, hence the cap.
-    Every point of a band skips as many edges as the band makes at its top
-    frequency in SETTLE_S, two at least, so the slow drift of the
-    switched-off bank nodes after start-up (about 0.1% at 0.8 ns, tens of ns
-    long) weighs about the same along the band. The upper bands alternate
-    long and short periods, so an even count is measured, and four periods
-    hold the step-dependent scatter of f to about 50 ppm.
+    The ring starts once, at the lowest vctrl, and skips as many edges as it
+    makes at top_hz (the band's top) in WARM_UP_S, or SETTLE_S for a run of
+    one point, two at least. The switched-off bank nodes pull the frequency
+    down by about 0.05% between 1 and 2 ns after the start and by 0.02%
+    more up to 7 ns, so the first point is taken late enough that its drift
+    differs little from that of the later ones.
+
+    Each later point steps vctrl and skips the edges of RESETTLE_S, two at
+    least, and one more for each doubling of the step beyond
+    RESETTLE_STEP_V. The tuning node settles with a time constant of about
+    0.1 ns, slower near 0.2 V, so a step from below SLOW_BELOW_V waits
+    twice as long. Band 11 at ff two periods after a step from 0.2 to
+    0.25 V, and band 12 at ss with doubled wires after 0.6 ns, were still
+    0.3% slow.
+
+    An even count of periods is measured, since the upper bands alternate
+    long and short ones. That is MEASURED_PERIODS, or FINE_PERIODS where the
+    step gives FINE_STEPS or more a period and the step scatter of f stays
+    below about 50 ppm. The step gives STEPS_PER_PERIOD steps a period at
+    the band's fastest point, and trap_corrected() takes out the lag, so the
+    slower points read the same. Steps of 9 ps stalled band runs at ff
+    ("timestep too small") far more often than 8 ps, hence the cap.
     """
-    hz = guess[(band, vctrl)]
-    skip = max(2, math.ceil(guess[(band, top_vctrl)] * SETTLE_S))
-    stop = START_S + (skip + MEASURED_PERIODS + 1) / (GUESS_MARGIN * hz)
-    return Plan(min(1 / (STEPS_PER_PERIOD * hz), BENCH_MAX_STEP_S), stop, skip, MEASURED_PERIODS, SETTLE_TOLERANCE)
+    vctrls = sorted(vctrls)
+    fastest = max(guess[(band, v)] for v in vctrls)
+    step = min(1 / (STEPS_PER_PERIOD * fastest), BENCH_MAX_STEP_S)
+    skip = max(2, math.ceil((top_hz or fastest) * (WARM_UP_S if len(vctrls) > 1 else SETTLE_S)))
+    segments = []
+    start, stop = 0.0, START_S
+    for index, vctrl in enumerate(vctrls):
+        hz = guess[(band, vctrl)]
+        if index:
+            rise = max(1.0, (vctrl - vctrls[index - 1]) / RESETTLE_STEP_V)
+            settle = RESETTLE_S * (2 if vctrls[index - 1] < SLOW_BELOW_V else 1)
+            skip = max(2, math.ceil(hz * settle)) + math.ceil(math.log2(rise) - 1e-9)
+        periods = FINE_PERIODS if hz * step * FINE_STEPS <= 1 else MEASURED_PERIODS
+        stop += (skip + periods + 1) / (margin * hz)
+        segments.append(Segment(vctrl, start, stop, skip, periods))
+        start = stop
+    return BandRun(band, step, tuple(segments))
 
 
 def guess_table(found, vctrls, bands=range(BANDS)):
@@ -274,8 +365,8 @@ def guess_table(found, vctrls, bands=range(BANDS)):
     return guess
 
 
-def deck_text(header, netlists, points, workdir, plans, hold_edge=False):
-    """One deck that runs a transient for each (band, vctrl) point as plans says.
+def deck_head(header, netlists, hold_edge, vctrl_lines=("vctl vctrl 0 dc 0.35",)):
+    """Lines of a ring deck up to its first analysis.
 
     hold_edge adds corners to the enable ramp that keep the step short while
     it switches, which plans with steps above MAX_STEP_S need. Every deck of
@@ -292,7 +383,7 @@ def deck_text(header, netlists, points, workdir, plans, hold_edge=False):
         "vsup vdd 0 {vdd}",
         "vload vddl 0 {vdd}",
         "* vctrl and the band bits are set with alter, which saves a reload of the models for every point",
-        "vctl vctrl 0 dc 0.35",
+        *vctrl_lines,
         *[f"vs{k} s{k} 0 dc 0\neb{k} b{k} 0 s{k} 0 {{vdd}}" for k in range(4)],
         "* en with real edges: a pulse through 2 kohm and two kit inverters, the second sized for the ring's",
         "* enable input. Sharper edges made the step collapse at the edge in some points. Steps above 4 ps",
@@ -332,6 +423,12 @@ def deck_text(header, netlists, points, workdir, plans, hold_edge=False):
         "set wr_vecnames",
         "option numdgt=9",
     ]
+    return lines
+
+
+def deck_text(header, netlists, points, workdir, plans, hold_edge=False):
+    """One deck that runs a transient for each (band, vctrl) point as plans says."""
+    lines = deck_head(header, netlists, hold_edge)
     for index, (band, vctrl) in enumerate(points):
         plan = plans[(band, vctrl)]
         lines += [
@@ -340,6 +437,41 @@ def deck_text(header, netlists, points, workdir, plans, hold_edge=False):
             "tran {0:.4g} {1:.4g} 0 {0:.4g}".format(plan.step, plan.stop),
             f"wrdata {workdir}/point{index}.txt v(ckp) v(ckn) i(vsup) v(vdd)",
             f"echo RING_POINT_DONE {index}",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def vctrl_steps(run):
+    """(start, rise) of each step of a band run's vctrl after its first segment."""
+    return [(after.start, after.vctrl - before.vctrl) for before, after in zip(run.segments[:-1], run.segments[1:])]
+
+
+def band_deck_text(header, netlists, runs, workdir):
+    """One deck that runs a transient for each BandRun, vctrl stepping through its segments.
+
+    vctrl is a sum of tanh steps, each about RAMP_S wide, from a B source
+    whose start, times and heights are DC sources set with alter. We use it
+    in place of a PWL source because two band runs at ff that stalled with
+    PWL corners ("timestep too small" at node enraw) ran through with it.
+    """
+    count = max(len(run.segments) for run in runs) - 1
+    width = RAMP_S / 4
+    terms = "".join(f" + v(rise{k}) * (1 + tanh((time - v(at{k}) * 1e-9) / {width:.3g}))" for k in range(count))
+    sources = ["vfirst first 0 dc 0.35"]
+    sources += [f"vrise{k} rise{k} 0 dc 0\nvat{k} at{k} 0 dc 1" for k in range(count)]
+    lines = deck_head(header, netlists, True, (*sources, "bvctl vctrl 0 v = v(first)" + terms))
+    for index, run in enumerate(runs):
+        steps = vctrl_steps(run) + [(run.stop, 0.0)] * (count + 1 - len(run.segments))
+        lines.append(f"alter vfirst dc = {run.segments[0].vctrl:.6g}")
+        for k, (start, rise) in enumerate(steps):
+            lines += [f"alter vrise{k} dc = {rise / 2:.6g}", f"alter vat{k} dc = {(start + RAMP_S / 2) * 1e9:.6g}"]
+        lines += [
+            *[f"alter vs{k} dc = {bit}" for k, bit in enumerate(bits(run.band))],
+            "tran {0:.4g} {1:.4g} 0 {0:.4g}".format(run.step, run.stop),
+            f"wrdata {workdir}/run{index}.txt v(ckp) v(ckn) i(vsup) v(vdd)",
+            f"echo RING_RUN_DONE {index}",
             "destroy all",
         ]
     lines += ["quit", ".endc", ".end"]
@@ -417,14 +549,96 @@ def run_points(header, netlists, points, workdir, workers=1, plans=None):
     return results
 
 
+def simulate_band_runs(header, netlists, runs, workdir, tag, retry=True):
+    """Run one deck over BandRuns and return {(band, vctrl): (hz, watts, duty)}.
+
+    A run that stalls ("timestep too small") is run again once in a deck of
+    its own with the step cut by STALL_STEP, which went through wherever it
+    was tried, and a second stall fails. trap_corrected() makes the shorter
+    step read the same.
+    """
+    require_cells(netlists)
+    run_dir = pathlib.Path(workdir).resolve() / tag
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for old in run_dir.glob("run*.txt"):
+        old.unlink()
+    text = band_deck_text(pathlib.Path(header).resolve(), [pathlib.Path(n).resolve() for n in netlists],
+                          runs, run_dir)
+    log = run_dir / "ring.log"
+    try:
+        text = spice.run(run_dir, "ring", text, error=RingError)
+        stalled = False
+    except RingError:
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        if not retry or not STALL.search(text):
+            raise
+        spice.check(STALL.sub("", text), log, error=RingError)
+        stalled = True
+    results = {}
+    again = []
+    for index, run in enumerate(runs):
+        if f"RING_RUN_DONE {index}" not in text:
+            raise RingError(f"band run {index} (band {run.band}) did not finish, see {log}")
+        path = run_dir / f"run{index}.txt"
+        if stalled and transient_end(path) < run.stop * 0.999:
+            again.append(run._replace(step=run.step * STALL_STEP))
+            continue
+        try:
+            results.update(measure_band_run(path, run))
+        except RingError as error:
+            raise RingError(f"band {run.band}: {error}") from error
+    if again:
+        results.update(simulate_band_runs(header, netlists, again, workdir, tag + "_again", retry=False))
+    return results
+
+
+def transient_end(path):
+    """Last time in a wrdata file, 0 for a file without data."""
+    try:
+        return float(read_wrdata(path, 5)[-1, 0])
+    except RingError:
+        return 0.0
+
+
+def run_bands(header, netlists, runs, workdir, workers=1):
+    """{(band, vctrl): (hz, watts, duty)} over BandRuns, dealt by their count of steps to
+    up to workers ngspice runs side by side."""
+    shares = [[] for _ in range(workers)]
+    load = [0.0] * workers
+    for run in sorted(runs, key=lambda r: -r.stop / r.step):
+        least = load.index(min(load))
+        shares[least].append(run)
+        load[least] += run.stop / run.step
+    shares = [share for share in shares if share]
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(len(shares)) as pool:
+        jobs = [pool.submit(simulate_band_runs, header, netlists, share, workdir, f"bands{index}")
+                for index, share in enumerate(shares)]
+        for job in jobs:
+            results.update(job.result())
+    return results
+
+
 def sweep(header, netlists, workdir, bands=range(BANDS), vctrls=(0.2, 0.35, 0.5), workers=1):
     """f(band, vctrl) in Hz as {(band, vctrl): hz}.
 
-    With workers above 1 the points are dealt out to that many ngspice runs
-    side by side, each in its own folder.
+    Short runs of each band at the lowest and highest vctrl size one run a
+    band through every vctrl. With workers above 1 the runs are dealt out to
+    that many ngspice runs side by side, each in its own folder.
     """
-    points = [(band, vctrl) for band in bands for vctrl in vctrls]
-    return {key: value[0] for key, value in run_points(header, netlists, points, workdir, workers).items()}
+    workdir = pathlib.Path(workdir)
+    vctrls = sorted(vctrls)
+    ends = (vctrls[0], vctrls[-1])
+    sizing = {(band, v): sizing_plan(band) for band in bands for v in ends}
+    found = run_points(header, netlists, list(sizing), workdir / "sizing", workers, sizing)
+    guess = {}
+    for band in bands:
+        low, high = found[(band, ends[0])][0], found[(band, ends[1])][0]
+        for v in vctrls:
+            share = (v - ends[0]) / (ends[1] - ends[0]) if ends[1] > ends[0] else 0.0
+            guess[(band, v)] = low * (high / low) ** share
+    runs = [run for band in bands for run in band_runs(band, vctrls, guess)]
+    return {key: value[0] for key, value in run_bands(header, netlists, runs, workdir, workers).items()}
 
 
 def window_sweep(header, netlists, workdir, vctrls=BENCH_VCTRLS, workers=WORKERS, frange=RANGE_HZ):
@@ -479,11 +693,31 @@ def spread_points(full_bands, vctrls):
             if band in full_bands or v in (vctrls[0], middle, vctrls[-1])]
 
 
+def band_runs(band, vctrls, guess, top_hz=None):
+    """BandRuns of one band through vctrls, cut into equal shares so that none is planned
+    longer than LONGEST_RUN_S.
+
+    At ff, band runs of 14 to 23 ns stalled ("timestep too small" at node
+    enraw) in about one run in six at 9 ps steps, mostly past 14 ns, and one
+    of 19 ns stalled at 7.7 ps, where runs of a few ns had not. The slow
+    bands lose little by the cut, since their start-up costs about as much
+    as a step of vctrl.
+    """
+    vctrls = sorted(vctrls)
+    whole = band_plan(band, vctrls, guess, top_hz)
+    parts = min(len(vctrls), math.ceil(whole.stop / LONGEST_RUN_S))
+    if parts <= 1:
+        return [whole]
+    size = math.ceil(len(vctrls) / parts)
+    return [band_plan(band, vctrls[index:index + size], guess, top_hz) for index in range(0, len(vctrls), size)]
+
+
 def planned_sweep(header, netlists, workdir, points, guess, workers):
-    """{(band, vctrl): hz} over points, each run sized from the guessed frequencies."""
+    """{(band, vctrl): hz} over points, a run or two a band, timed from the guessed frequencies."""
     top = max(v for _, v in guess)
-    plans = {point: bench_plan(*point, guess, top) for point in points}
-    return {key: value[0] for key, value in run_points(header, netlists, points, workdir, workers, plans).items()}
+    runs = [run for band in sorted({band for band, _ in points})
+            for run in band_runs(band, [v for b, v in points if b == band], guess, guess[(band, top)])]
+    return {key: value[0] for key, value in run_bands(header, netlists, runs, workdir, workers).items()}
 
 
 # tuning slope
@@ -597,16 +831,24 @@ def search_band(target_hz, header, netlists, workdir):
     """Band that the logic's search settles on for target_hz.
 
     Four successive-approximation runs at the middle of the window, then the
-    nearer in ratio of the final band and the one above it.
+    nearer in ratio of the final band and the one above it. A short run sizes
+    the first band, and each later one is timed from the nearest band seen,
+    scaled as expected_hz() says, with a wider margin.
     """
     middle = 0.5 * (WINDOW[0] + WINDOW[1])
     seen = {}
 
     def midpoint(band):
         if band not in seen:
-            tag = f"search{len(seen)}"
-            seen[band] = sweep(header, netlists, pathlib.Path(workdir) / tag,
-                               bands=[band], vctrls=[middle])[(band, middle)]
+            folder = pathlib.Path(workdir) / f"search{len(seen)}"
+            point = (band, middle)
+            if seen:
+                nearest = min(seen, key=lambda b: (abs(b - band), b))
+                guess = expected_hz(band) * seen[nearest] / expected_hz(nearest)
+            else:
+                guess = run_points(header, netlists, [point], folder, 1, {point: sizing_plan(band)})[point][0]
+            run = band_plan(band, [middle], {point: guess}, margin=SEARCH_MARGIN)
+            seen[band] = simulate_band_runs(header, netlists, [run], folder, "band")[point][0]
         return seen[band]
 
     band = 0

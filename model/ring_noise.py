@@ -36,6 +36,8 @@ BIAS_NODES = ("vbn", "vbp", "tune_n", "tune_p")
 HELD_INPUTS = ("p0", "n0", "ckp", "ckn")
 OUTPUT_KICKS = 20
 RAIL_KICKS = 10
+OUTPUT_STRIDE = 6
+RAIL_STRIDE = 7
 STAGE_CHARGE = 0.2e-15
 # p1's ISF peaks about 0.06 of a cycle before p1 - n1 rises (tt, schematic, kicks of this module)
 PEAK_OFFSET = -0.06
@@ -280,10 +282,15 @@ def kick_plan(output_phase):
     peak = output_phase + PEAK_OFFSET
     plan = [("p1", peak, 1.0), ("p1", peak, 2.0), ("n1", peak + 0.5, 1.0)]
     plan += [(node, offset, 1.0) for node in ("p0", "ckp") for offset in (PEAK_OFFSET, PEAK_OFFSET + 0.5)]
-    plan += [("p1", (k + 0.5) / (OUTPUT_KICKS - 1), 1.0) for k in range(OUTPUT_KICKS - 1)]
-    for k in range(RAIL_KICKS):
-        plan.append(("foot1", (k + 0.25) / RAIL_KICKS, 1.0))
-        plan.append(("head1", (k + 0.75) / RAIL_KICKS, 1.0))
+    # The sweeps step their phase by about 0.3 of a cycle from kick to kick, so each kick
+    # follows the one before it after STAGE_GAP plus that step. In steps of a twentieth
+    # the kicks came 3.05 periods apart, and the transient ran 21% longer (ss, schematic).
+    outputs = OUTPUT_KICKS - 1
+    plan += [("p1", ((OUTPUT_STRIDE * k) % outputs + 0.5) / outputs, 1.0) for k in range(outputs)]
+    rails = 2 * RAIL_KICKS
+    for k in range(rails):
+        slot = (RAIL_STRIDE * k) % rails
+        plan.append(("foot1" if slot % 2 == 0 else "head1", (slot + 0.5) / rails, 1.0))
     kicks, count, first = [], {}, {}
     for node, phase, size in plan:
         first.setdefault(node, len(first) % 2)

@@ -2,8 +2,10 @@
 import concurrent.futures
 import dataclasses
 import math
+import os
 import pathlib
 import re
+import subprocess
 
 import numpy as np
 
@@ -291,6 +293,58 @@ def staged_run(stages, stop, earliest=EARLIEST_STAGE):
     return lines
 
 
+# The reference's kit inverters took about a third of these runs' CPU time,
+# in transistor steps at both of its edges every cycle, while only bridges
+# read ref_in here. These runs therefore drive ref_in from a PWL source that
+# steps up at the start of each of its periods, where it repeats, so that a
+# rising edge costs one breakpoint and the bridges see it at that time point.
+# The falling edge, which times the register writes and the PFD's release,
+# stays the pulse's own. The mark ahead of each rising edge must stay:
+# without it ngspice missed the source's corners in some cycles and the
+# bridges saw the edge up to 60 ps late. The mark ahead of the falling edge
+# goes. The source is high before its first period, so its first rising edge
+# comes one period after the pulse's, while the logic is still in reset.
+REFERENCE_CHAIN = ("rref ref_src ref_a ", "xref1 ref_a ref_b ", "xref2 ref_b ref_in ",
+                   "cref_b ref_b 0 ", "cref_in ref_in 0 ")
+
+
+def direct_reference(text):
+    """A deck whose reference drives ref_in itself, without the source resistance and inverters.
+
+    The reference keeps the pulse's delay, period and falling edge and rises
+    in one step where the pulse starts to rise. The mark before each offset
+    pulse's end moves with the earlier rise.
+    """
+    number = r"([-+0-9.eE]+)"
+    pulse = re.findall(rf"^vref ref_src 0 pulse\(0 \{{vdd\}} {' '.join([number] * 5)}\)$", text, re.M)
+    marks = re.findall(rf"^vmarks marks 0 pwl\({' '.join([number] * 8)}\) r=0 td={number}$", text, re.M)
+    if len(pulse) != 1 or len(marks) != 1 or "\nvref_late " in text or "\nvmarks_late " in text:
+        raise SequenceError("the deck has no single plain reference pulse and marks")
+    delay, rise, fall, width, period = (float(value) for value in pulse[0])
+    if not rise + width + fall < period:
+        raise SequenceError("the reference pulse does not fit in its period")
+    corners = [(0.0, "{vdd}"), (rise + width, "{vdd}"), (rise + width + fall, "0"), (period, "0")]
+    points = " ".join(f"{time:.6e} {value}" for time, value in corners)
+    old = f"vref ref_src 0 pulse(0 {{vdd}} {' '.join(pulse[0])})"
+    text = replace_once(text, f"\n{old}\n", f"\nvref ref_in 0 pwl({points}) r=0 td={delay:.6e}\n")
+
+    # marks ahead of each rising edge and offset end
+    times = [float(value) for value in marks[0][0:8:2]]
+    if times[0] != 0 or abs(times[2] - period / 2) > 1e-15 or abs(times[3] - period) > 1e-15:
+        raise SequenceError("the marks do not follow the reference's edges")
+    old = "vmarks marks 0 pwl({}) r=0 td={}".format(" ".join(marks[0][:8]), marks[0][8])
+    new = (f"vmarks marks 0 pwl(0 0 {times[1] - rise:.6e} 1 {period:.6e} 0) r=0 "
+           f"td={float(marks[0][8]):.6e}")
+    text = replace_once(text, f"\n{old}\n", f"\n{new}\n")
+
+    for start in REFERENCE_CHAIN:
+        lines = re.findall(rf"^{re.escape(start)}.*\n", text, re.M)
+        if len(lines) != 1:
+            raise SequenceError(f"deck line {start.strip()!r} found {len(lines)} times")
+        text = text.replace(lines[0], "")
+    return text
+
+
 def edit_deck(text, stages=(), extra=(), stop=None):
     """A deck from model/behavioural.py with extra bench lines and a staged run."""
     if extra:
@@ -298,6 +352,32 @@ def edit_deck(text, stages=(), extra=(), stop=None):
     if stages:
         text = replace_once(text, "\nrun\n", "\n" + "\n".join(staged_run(stages, stop)) + "\n")
     return text
+
+
+def run_ngspice(folder, text, name="model"):
+    """Run NAME.sp in folder as spice.run() does; returns (log text, CPU seconds of that ngspice).
+
+    ngspice's own rusage reports wall time, which runs side by side stretch,
+    so the CPU time comes from wait4 on the process.
+    """
+    folder = pathlib.Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    try:
+        variables = spice.environment()
+    except spice.SpiceError as problem:
+        raise SequenceError(str(problem)) from problem
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT, env=variables)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    output = log.read_text(errors="replace")
+    if process.returncode != 0:
+        raise SequenceError(f"ngspice exit {process.returncode}, see {log}")
+    spice.check(output, log, "TUPELO_MODEL_DONE", SequenceError)
+    spice.statistics(output, SequenceError)
+    return output, usage.ru_utime + usage.ru_stime
 
 
 def run_deck(folder, text, osdi, vvp):
@@ -318,8 +398,7 @@ def run_deck(folder, text, osdi, vvp):
     raw = folder / "model.raw"
     if raw.exists():
         raw.unlink()
-    output = spice.run(folder, "model", text, end="TUPELO_MODEL_DONE", error=SequenceError)
-    _, cpu = spice.statistics(output, SequenceError)
+    output, cpu = run_ngspice(folder, text)
     try:
         waves = measure.read_raw(raw)
     except measure.MeasureError as error:
@@ -417,8 +496,8 @@ def cold_start_and_hop(s, fits, measured, folder):
     plusargs = sequence_plusargs(RATIO, hop.end if in_cold_start else None)
     text = behavioural.deck(s.header, s.netlists, fits, plusargs, stop, blocks=measured,
                             probes=PROBES, max_step=MAX_STEP, vdd=s.vdd)
-    text = edit_deck(text, [("when", f"v(locked) > {level:g}"), ("after", after_lock)],
-                     stop=stop)
+    text = edit_deck(direct_reference(text), [("when", f"v(locked) > {level:g}"),
+                                              ("after", after_lock)], stop=stop)
     waves, log, _ = run_deck(folder, text, behavioural.VCO_OSDI, behavioural.MODEL_VVP)
     figures, traces = measure_cold_start(waves, log, level, HOP_WAIT if in_cold_start else None)
     if hop is None:
@@ -440,8 +519,8 @@ def cold_start_and_hop(s, fits, measured, folder):
     start_vctrl = behavioural.vctrl_for(fits, band, hop.start * FREF)
     text = behavioural.deck(s.header, s.netlists, fits, plusargs, stop, blocks=measured,
                             vctrl=start_vctrl, probes=PROBES, max_step=MAX_STEP, vdd=s.vdd)
-    text = edit_deck(text, [("when", f"v(locked) > {level:g}"), ("after", after_lock)],
-                     stop=stop)
+    text = edit_deck(direct_reference(text), [("when", f"v(locked) > {level:g}"),
+                                              ("after", after_lock)], stop=stop)
     waves, log, _ = run_deck(pathlib.Path(folder) / "hop", text, behavioural.VCO_OSDI,
                              behavioural.MODEL_VVP)
     locked = rising_edges(waves["time"], waves["v(locked)"], level)

@@ -7,6 +7,7 @@ import os
 import pathlib
 import re
 import sys
+import threading
 
 import numpy as np
 
@@ -225,6 +226,7 @@ class Copy:
     def __init__(self, seed=None):
         self.seed = seed
         self.solvers = ("klu", "")
+        self.nodesets = None
 
     def cell(self, name):
         if self.seed is None or name not in DRAWN:
@@ -332,8 +334,29 @@ def offset_line(mode):
     return f"vofs ofs 0 pwl(0 0 {OFFSET_ON:.6e} 0 {OFFSET_ON + EDGE:.6e} {{vdd}})"
 
 
-def deck_text(bench, copy, lags, name, solver="klu"):
-    """One transient of one copy; lags[n] is the divider lag at compared edge n."""
+def nodeset_cards(waves, held=("vctrl", "vc1")):
+    """.nodeset cards at the first point of every node voltage in waves, but the nodes held
+    by .ic and the device-internal nodes."""
+    cards = []
+    for name, wave in waves.items():
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if node == "time" or "#" in node or node in held or name.startswith("i("):
+            continue
+        value = float(np.asarray(wave, dtype=float)[0])
+        if not math.isfinite(value):
+            raise SpurError(f"operating point of {node} is not finite")
+        cards.append(f".nodeset v({node})={value:.9g}")
+    if not cards:
+        raise SpurError("no node voltages for the operating point")
+    return cards
+
+
+def deck_text(bench, copy, lags, name, solver="klu", nodesets=(), record=False):
+    """One transient of one copy; lags[n] is the divider lag at compared edge n.
+
+    nodesets are cards added to the deck. With record every vector is
+    written to op.raw too, whose first point is the operating point.
+    """
     cycles = len(lags)
     edges = edge_times(cycles)[:-1]
     stop = edge_times(cycles)[-1] - QUIET + 0.05e-9
@@ -380,11 +403,16 @@ def deck_text(bench, copy, lags, name, solver="klu"):
               ""]
     lines += block_lines(copy, bench.ports) + [""]
     lines += ["* step bound near the edges"] + tick_lines(edges, min(lags), max(lags), bench.mode) + [""]
+    lines += list(nodesets)
     lines.append(f".ic v(vctrl)={bench.vctrl:.6f} v(vc1)={bench.vctrl:.6f}")
     saved = "v(vctrl) v(vc1) v(ref) v(div) v(up) v(dn) v(xcp.osp)"
+    # optran is switched off, so that a lost operating point goes on to the
+    # next try at once rather than through a transient one that has never
+    # found it here
     lines += [f".tran {GRID_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
               ".control",
-              f"save {saved}",
+              "optran 1 1 1 0 10u 0",
+              "save all" if record else f"save {saved}",
               "run",
               f"echo {END}",
               "let c1 = @c.xlf.c1[capacitance]",
@@ -393,6 +421,7 @@ def deck_text(bench, copy, lags, name, solver="klu"):
               "echo FILTER c2 $&c2",
               "rusage all",
               f"write {name}.raw {saved}",
+              *(["write op.raw"] if record else []),
               "quit",
               ".endc",
               ".end"]
@@ -416,9 +445,18 @@ class Bench:
             library.update(subcircuits(path.read_text()))
         self.library = library
         self.ports = ports_of(library)
+        self.nominal_ready = threading.Event()
+        self.nominal_cards = None
         self.drawn = self.workdir / "drawn_cells.spice"
         self.drawn.parent.mkdir(parents=True, exist_ok=True)
         self.drawn.write_text(drawn_cells(library, SEEDS))
+
+
+def nominal_nodesets(bench):
+    bench.nominal_ready.wait()
+    if bench.nominal_cards is None:
+        raise SpurError("the nominal copy has no operating point to start a seed from")
+    return bench.nominal_cards
 
 
 def filter_capacitors(log):
@@ -440,27 +478,50 @@ def simulate(bench, copy, lags, name):
 
     Some seeds at ff find no operating point under KLU, which the default
     sparse solver finds, so such a run is repeated with it, and so are the
-    copy's later runs.
+    copy's later runs. From zero the operating point takes gmin stepping,
+    150 to 2300 Newton iterations, against under 50 from the copy's own
+    operating point as a nodeset, so the first run records it for the others.
+    Seed 4 at ff with doubled wires found its operating point with neither
+    solver, but at once from the nominal copy's, so a seed's first run tries
+    that last.
     """
     folder = bench.workdir / copy.folder / name
     raw = folder / f"{name}.raw"
-    for solver in copy.solvers:
-        text, stop = deck_text(bench, copy, lags, name, solver)
-        raw.unlink(missing_ok=True)
-        try:
-            log = spice.run(folder, name, text, end=END, error=SpurError)
-            break
-        except SpurError:
-            output = (folder / f"{name}.log").read_text(errors="replace")
-            if not solver or "operating point could not be simulated" not in output:
-                raise
-            copy.solvers = ("",)
+    record = copy.nodesets is None
+    tries = [(solver, copy.nodesets or ()) for solver in copy.solvers]
+    if record and copy.seed is not None:
+        tries += [(solver, None) for solver in copy.solvers]
     try:
-        waves = measure.read_raw(raw)
-    except measure.MeasureError as error:
-        raise SpurError(f"{copy.label}: {error}") from error
-    if waves["time"][-1] < stop * (1 - 1e-9):
-        raise SpurError(f"{copy.label}, {name}: transient stopped at {waves['time'][-1]:.4g} s")
+        for index, (solver, nodesets) in enumerate(tries):
+            if nodesets is None:
+                nodesets = nominal_nodesets(bench)
+            text, stop = deck_text(bench, copy, lags, name, solver, nodesets, record)
+            raw.unlink(missing_ok=True)
+            try:
+                log = spice.run(folder, name, text, end=END, error=SpurError)
+                break
+            except SpurError:
+                output = (folder / f"{name}.log").read_text(errors="replace")
+                if index == len(tries) - 1 or "operating point could not be simulated" not in output:
+                    raise
+        copy.solvers = copy.solvers[copy.solvers.index(solver):]
+        try:
+            waves = measure.read_raw(raw)
+        except measure.MeasureError as error:
+            raise SpurError(f"{copy.label}: {error}") from error
+        if waves["time"][-1] < stop * (1 - 1e-9):
+            raise SpurError(f"{copy.label}, {name}: transient stopped at {waves['time'][-1]:.4g} s")
+        if record:
+            try:
+                copy.nodesets = nodeset_cards(measure.read_raw(folder / "op.raw"))
+            except measure.MeasureError as error:
+                raise SpurError(f"{copy.label}: {error}") from error
+            # every vector of the run, some 3 MB, of which only the first point is used
+            (folder / "op.raw").unlink()
+    finally:
+        if record and copy.seed is None:
+            bench.nominal_cards = copy.nodesets
+            bench.nominal_ready.set()
     capacitors = filter_capacitors(log)
     steps, cpu = spice.statistics(log, SpurError)
     return {"waves": waves, "c1": capacitors["c1"], "c2": capacitors["c2"], "steps": steps,

@@ -168,3 +168,93 @@ def test_deck_ramps_the_divider_supply_from_zero():
     assert "Vdiv vdiv 0 PWL(0 0 1n {vdd})" in deck
     assert re.search(r"^\.tran .* uic$", deck, re.M)
     assert "clk_delay=30p" in deck
+
+
+def test_check_sequence_stops_at_the_end_of_the_sequence():
+    ratios = [16, 15, 8, 7, 24]
+    ck, out = edge_lists(ratios + [4, 4])
+    assert bench.check_sequence(ck, out, ratios + [15, 16], ratios, "wave") == (0, 4)
+    ck, out = edge_lists(ratios + [15, 16])
+    assert bench.check_sequence(ck, out, ratios + [4, 4], ratios, "wave") == (0, 4)
+
+
+def test_check_sequence_counts_a_wrong_period():
+    ratios = [16, 15, 8, 7, 24]
+    ck, out = edge_lists([16, 15, 16, 7, 24])
+    assert bench.check_sequence(ck, out, ratios, ratios, "wave") == (1, 4)
+    ck, out = edge_lists([16, 15, 8, 7, 16])
+    assert bench.check_sequence(ck, out, ratios, ratios, "wave") == (1, 4)
+
+
+def test_check_sequence_raises_when_the_run_ends_first():
+    ratios = [16, 15, 8, 7, 24]
+    ck, out = edge_lists(ratios)
+    with pytest.raises(bench.BenchError, match="4 of 5"):
+        bench.check_sequence(ck, out[:-1], ratios, ratios, "wave")
+
+
+def test_check_sequence_counts_unfinished_periods_after_a_miscount():
+    ratios = [16, 15, 8, 7, 24]
+    ck, out = edge_lists([16, 23, 8, 7, 24])
+    assert bench.check_sequence(ck, out[:-2], ratios, ratios, "wave") == (3, 4)
+    ck, out = edge_lists([16, 15, 8, 14, 24])
+    assert bench.check_sequence(ck, out[:-1], ratios, ratios, "wave") == (2, 4)
+
+
+def test_check_sequence_raises_when_p_leaves_the_sequence():
+    ratios = [16, 15, 8, 7, 24]
+    ck, out = edge_lists([16, 15, 7, 8, 24])
+    with pytest.raises(bench.BenchError, match="did not follow"):
+        bench.check_sequence(ck, out, [16, 15, 7, 8, 24], ratios, "wave")
+
+
+def cells(ratio):
+    return 2 if ratio < 8 else 3 if ratio < 16 else 4
+
+
+def test_sequence_covers_every_kind_of_step():
+    checked = bench.SEQUENCE[bench.SETTLE_PERIODS - 1:]
+    steps = list(zip(checked[:-1], checked[1:]))
+    for step in [(15, 16), (16, 15), (7, 8), (8, 7)]:
+        assert step in steps
+    assert any(old == 7 and new >= 16 for old, new in steps)
+    assert any(old >= 16 and new == 7 for old, new in steps)
+    assert {7, 24} <= set(checked[1:])
+    kinds = {(cells(old), cells(new)) for old, new in steps}
+    assert kinds == {(a, b) for a in (2, 3, 4) for b in (2, 3, 4)} - {(2, 2)}
+
+
+def test_sequence_bypasses_cell_4_for_odd_and_even_stretches():
+    runs = []
+    length = 0
+    for ratio in bench.SEQUENCE[bench.SETTLE_PERIODS:]:
+        if cells(ratio) == 3:
+            length += 1
+        elif length:
+            runs.append(length)
+            length = 0
+    assert {run % 2 for run in runs} == {0, 1}
+
+
+def test_sequence_moves_every_p_bit_both_ways_and_apart():
+    checked = bench.SEQUENCE[bench.SETTLE_PERIODS - 1:]
+    for bit in range(5):
+        levels = [ratio >> bit & 1 for ratio in checked]
+        moves = set(zip(levels[:-1], levels[1:]))
+        assert {(0, 1), (1, 0)} <= moves
+        for other in range(bit):
+            assert any((ratio >> bit & 1) != (ratio >> other & 1) for ratio in checked[1:])
+
+
+def test_power_up_p_bypasses_no_cell():
+    assert bench.SEQUENCE[0] >= 16
+
+
+def test_margin_ends_the_run_inside_the_period_after_the_sequence():
+    assert 17 < bench.MARGIN_PERIODS < 14 + bench.SEQUENCE[0]
+
+
+def test_step_bound_is_absolute_and_tighter_at_ff():
+    assert set(bench.MAX_STEP) == set(bench.BAND_SEARCH_TOP_GHZ)
+    assert bench.MAX_STEP["ff"] < 3.5e-12
+    assert max(bench.MAX_STEP.values()) <= 4e-12

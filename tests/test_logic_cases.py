@@ -1,10 +1,12 @@
 import math
+import re
 
 import numpy as np
 import pytest
 
 import behavioural
 import logic_cases
+import sequence
 
 VDD = 0.7
 
@@ -246,6 +248,46 @@ def test_edge_order_ignores_a_reference_edge_at_the_end_of_the_run():
     cut = logic_cases.Waves({name: waves.columns[name][keep] for name in names}, VDD)
     case = logic_cases.Case("skew", "tt", 19.0, kind="skew", skew=30e-12)
     assert logic_cases.skew_problems(case, cut) == []
+
+
+def skew_deck(tmp_path, skew):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    fits = behavioural.fit(synthetic_table())
+    case = logic_cases.Case("skew", "tt", 19.0, kind="skew", fractional=False, band=9,
+                            start_vctrl=0.35, skew=skew, stop=3e-6)
+    return case, logic_cases.case_deck(case, header, fits, logic_cases.nominal_blocks(), VDD)
+
+
+@pytest.mark.parametrize("skew", [30e-12, -30e-12])
+def test_skew_delays_one_edge_in_the_logic_bridges_alone(tmp_path, skew):
+    case, text = skew_deck(tmp_path, skew)
+    delays = {name: float(value) for name, value in
+              re.findall(r"^\.model skew_(ref|div) adc_bridge .*rise_delay=(\S+) ", text, re.M)}
+    late, early = ("div", "ref") if skew > 0 else ("ref", "div")
+    assert delays[late] - delays[early] == pytest.approx(30e-12, abs=1e-16)
+    assert delays[early] == pytest.approx(1e-12)
+    assert re.search(r"^\.model tupelo_adc adc_bridge .* rise_delay=1p fall_delay=1p$", text, re.M)
+    assert re.search(rf"^aadc_{late} \[{'div_out' if late == 'div' else 'ref_in'}\] \[{late}_d\] ",
+                     text, re.M)
+    assert "\naadc_in [rst_a strobe] [rst_d strobe_d] tupelo_adc\n" in text
+    assert "\naseen [ref_d div_d] [ref_logic div_logic] tupelo_dac\n" in text
+    # the PFD still takes ref_in and div_out, and the step bound is the bench's own
+    assert re.search(r"^xpfd ref_in div_out ", text, re.M)
+    assert re.search(rf"^\.tran \S+ \S+ 0 {sequence.MAX_STEP:.3e} uic", text, re.M)
+
+
+def test_pull_needs_a_lock_held_before_the_pull():
+    case = logic_cases.Case("pull", "tt", 19.25, kind="pull")
+    pull = logic_cases.PULL_AFTER_LOCK
+    early = lock_waves(locked_rise=1.18e-6, locked_fall=pull + 0.5e-6, loss=(pull + 0.4e-6,),
+                       pump=(0.1e-6,))
+    passed, detail = logic_cases.check(case, early, "")
+    assert passed, detail
+    late = lock_waves(locked_rise=pull - 0.2e-6, locked_fall=pull + 0.5e-6,
+                      loss=(pull + 0.4e-6,), pump=(0.1e-6,))
+    passed, detail = logic_cases.check(case, late, "")
+    assert not passed and "held for only 200 ns" in detail
 
 
 def test_register_range_of_a_target():

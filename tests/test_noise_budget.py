@@ -498,30 +498,67 @@ def test_report_rejects_a_curve_in_the_wrong_units():
 def test_curve_phases_centre_on_the_lock_lag():
     import linear_bench
     plain = linear_bench.curve_phases(0.0)
-    assert 0.0 in plain and plain.min() < -0.55e-9 and plain.max() > 0.55e-9
-    offset = linear_bench.curve_phases(1.0e-9)
-    assert offset.max() < linear_bench.CURVE_LIMIT
-    assert np.sum(np.abs(offset - 1.0e-9) < 0.2e-9) >= 7
+    assert 0.0 in plain and plain.min() == pytest.approx(-0.62e-9) and plain.max() == pytest.approx(0.5e-9)
+    offset = linear_bench.curve_phases(0.7e-9, offset=True)
+    assert offset.min() == pytest.approx(0.08e-9) and offset.max() == pytest.approx(1.32e-9)
+    assert np.sum(np.abs(offset - 0.7e-9) < 0.2e-9) >= 7
+    high = linear_bench.curve_phases(1.0e-9, offset=True)
+    assert high.max() < linear_bench.CURVE_LIMIT and high.max() == pytest.approx(1.38e-9)
 
 
-@pytest.mark.parametrize("charges,lag", [
-    ((-20e-15, -10e-15, 2e-15, 12e-15, 22e-15), 0.8e-9 - 0.3e-9 * 2 / 12),
-    ((-40e-15, -30e-15, -20e-15, -5e-15, 5e-15), 1.25e-9),
+@pytest.mark.parametrize("offset,shift,reached", [
+    (False, -60e-12, True), (False, 60e-12, True), (True, -150e-12, True), (True, 150e-12, True),
+    (False, 150e-12, False),
 ])
-def test_zero_crossing_of_the_scan(charges, lag):
+def test_curve_phases_reach_the_modulation_noise(offset, shift, reached):
+    # the fold needs the curve across 415 ps on either side of the lock lag
     import linear_bench
-    assert linear_bench.zero_crossing(linear_bench.SCAN_PHASES, charges) == pytest.approx(lag, rel=1e-9)
+    values = logic_bench.mash_model(19, 16384, 1 << 15)
+    mean = 19 + 16384.5 / 65536
+    centre = 0.7e-9 if offset else 0.0
+    phase = linear_bench.curve_phases(centre, offset)
+    charge = 40e-6 * (phase - centre - shift)
+    if reached:
+        folding = nb.fold(phase, charge, values, FREF, 19.25 * FREF, mean)
+        assert folding.lag == pytest.approx(centre + shift, abs=1e-12)
+    else:
+        with pytest.raises(nb.BudgetError):
+            nb.fold(phase, charge, values, FREF, 19.25 * FREF, mean)
 
 
-@pytest.mark.parametrize("charges", [
-    (1e-15, 2e-15, 3e-15, 4e-15, 5e-15),
-    (-5e-15, -4e-15, -3e-15, -2e-15, -1e-15),
-    (-5e-15, 4e-15, -3e-15, 2e-15, 5e-15),
-])
-def test_scan_without_a_rising_crossing_fails(charges):
+@pytest.mark.parametrize("first,runs", [((-19e-15, -6e-15, 5e-15), 1), ((-5e-15, 2e-15, 9e-15), 1),
+                                        ((-30e-15, -20e-15, -9e-15), 2), ((2e-15, 5e-15, 9e-15), 2)])
+def test_offset_centre_scans_wide_only_when_needed(monkeypatch, tmp_path, first, runs):
+    import types
     import linear_bench
+    import pump_bench
+    calls = []
+
+    def charge_curve(header, netlists, workdir, vdd, vctrl, offset, phases):
+        calls.append((offset, tuple(phases)))
+        if len(calls) == 1:
+            return np.array(first)
+        return 40e-6 * (np.asarray(phases) - 1.25e-9)
+
+    monkeypatch.setattr(pump_bench, "charge_curve", charge_curve)
+    setup = types.SimpleNamespace(header="h", netlists=[], workdir=tmp_path, vdd=0.7)
+    centre = linear_bench.offset_centre(setup, 0.35)
+    assert len(calls) == runs and calls[0] == (True, linear_bench.SCAN_PHASES[:3])
+    if runs == 2:
+        assert calls[1] == (True, linear_bench.SCAN_PHASES)
+        assert centre == pytest.approx(1.25e-9, rel=1e-9)
+    else:
+        assert centre == pytest.approx(np.interp(0.0, first, linear_bench.SCAN_PHASES[:3]), rel=1e-9)
+
+
+def test_offset_centre_fails_without_a_crossing(monkeypatch, tmp_path):
+    import types
+    import linear_bench
+    import pump_bench
+    monkeypatch.setattr(pump_bench, "charge_curve", lambda *args: np.full(len(args[-1]), 3e-15))
+    setup = types.SimpleNamespace(header="h", netlists=[], workdir=tmp_path, vdd=0.7)
     with pytest.raises(nb.BudgetError):
-        linear_bench.zero_crossing(linear_bench.SCAN_PHASES, charges)
+        linear_bench.offset_centre(setup, 0.35)
 
 
 def test_sparse_curve_folds_like_a_dense_one():

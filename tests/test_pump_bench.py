@@ -106,6 +106,14 @@ def test_every_seed_copy_gets_its_own_mismatch(tmp_path):
     assert len(set(values)) == 6
     assert "dc vsweep 0.2 0.5375 0.15" in text
     assert "xnominal vdd vctrl_nominal" in text and "pump_s2\n" in text
+    assert text.count("\ndc vsweep") == 2 and "wrnodev" not in text
+
+    text, _ = pump_bench.mismatch_deck(header, [netlist], (None,), VCTRLS, record=True)
+    assert "\nop\nwrnodev up_op.txt\n" in text and "\nop\nwrnodev dn_op.txt\n" in text
+    assert "dc vsweep" not in text
+    text, _ = pump_bench.mismatch_deck(header, [netlist], (3,), VCTRLS, "sparse", ("dn",), [".nodeset v(up)=0"])
+    assert text.count("\ndc vsweep") == 1 and "wrdata dn.txt" in text and "wrdata up.txt" not in text
+    assert "\n.nodeset v(up)=0\n" in text and "klu" not in text
 
 
 # charge against phase
@@ -228,30 +236,79 @@ def test_charge_curve_on_transistors(tmp_path):
     assert charges[0] == pytest.approx(-4e-15, rel=0.25)
 
 
-def fake_sweeps(folder, fails):
-    """A spice.run stand-in that fails the solvers in fails and otherwise writes both sweeps."""
+OPERATING_POINT = ("* Intermediate Transient Solution\n* Recorded at simulation time: 0\n"
+                   ".ic v(up) = 0.699999\n.ic v(vctrl_nominal) = 0.2\n.ic v(xnominal.xcp.n12) = 0.412\n")
+
+
+def fake_sweeps(folder, fails, decks=None):
+    """A spice.run stand-in that fails the solvers in fails and otherwise writes the sweeps
+    the deck asks for, and the nominal copy's operating points."""
     def run(where, name, text, end=None, error=RuntimeError):
+        where = pathlib.Path(where)
         solver = name.split("_")[-1]
-        if (pathlib.Path(where).name, solver) in fails:
+        if decks is not None:
+            decks.append((where.name, name))
+        if (where.name, solver) in fails:
             raise error(f"no operating point with {solver}")
-        tag = pathlib.Path(where).name
-        pathlib.Path(where).mkdir(parents=True, exist_ok=True)
-        for sweep, current in (("up.txt", 40e-6), ("dn.txt", -39e-6)):
-            rows = [f"vsweep i(vm_{tag})"] + [f"{v} {current}" for v in pump_bench.VCTRLS]
-            (pathlib.Path(where) / sweep).write_text("\n".join(rows) + "\n")
+        tag = where.name
+        where.mkdir(parents=True, exist_ok=True)
+        for state, current in (("up", 40e-6), ("dn", -39e-6)):
+            if state in text and "record" in text:
+                (where / f"{state}_op.txt").write_text(OPERATING_POINT)
+            elif state in text:
+                rows = [f"vsweep i(vm_{tag})"] + [f"{v} {current}" for v in pump_bench.VCTRLS]
+                (where / f"{state}.txt").write_text("\n".join(rows) + "\n")
         return end
     return run
 
 
-def deck_tags(header, netlists, seeds, vctrls, solver):
-    return "deck", ["nominal" if seeds[0] is None else f"s{seeds[0]}"]
+def deck_tags(header, netlists, seeds, vctrls, solver, states=("up", "dn"), nodesets=(), record=False):
+    return " ".join(states) + (" record" if record else ""), ["nominal" if seeds[0] is None else f"s{seeds[0]}"]
+
+
+def test_seeds_run_from_the_nominal_operating_point(tmp_path, monkeypatch):
+    decks = []
+    seen = []
+
+    def deck(header, netlists, seeds, vctrls, solver, states=("up", "dn"), nodesets=(), record=False):
+        seen.append((seeds[0], states, list(nodesets), record))
+        return deck_tags(header, netlists, seeds, vctrls, solver, states, nodesets, record)
+
+    monkeypatch.setattr(pump_bench, "mismatch_deck", deck)
+    monkeypatch.setattr(pump_bench.spice, "run", fake_sweeps(tmp_path, set(), decks))
+    pump_bench.pump_mismatch("h", ["n"], tmp_path, seeds=(1, 2))
+    assert decks == [("nominal", "operating_point_klu"), ("nominal", "mismatch_up_klu"),
+                     ("nominal", "mismatch_dn_klu"), ("s1", "mismatch_up_klu"), ("s1", "mismatch_dn_klu"),
+                     ("s2", "mismatch_up_klu"), ("s2", "mismatch_dn_klu")]
+    assert seen[0] == (None, ("up", "dn"), [], True)
+    assert seen[1][:2] == (None, ("up",)) and ".nodeset v(xnominal.xcp.n12)=0.412" in seen[1][2]
+    assert seen[4][:2] == (1, ("dn",))
+    assert ".nodeset v(xs1.xcp.n12)=0.412" in seen[4][2]
+    assert ".nodeset v(vctrl_s1)=0.2" in seen[4][2]
+
+
+def test_nodesets_are_renamed_to_the_seed(tmp_path):
+    path = tmp_path / "up_op.txt"
+    path.write_text(OPERATING_POINT)
+    assert pump_bench.nodeset_lines(path, "s7") == [".nodeset v(up)=0.699999", ".nodeset v(vctrl_s7)=0.2",
+                                                    ".nodeset v(xs7.xcp.n12)=0.412"]
+
+
+@pytest.mark.parametrize("text", [None, "* nothing\n", OPERATING_POINT + ".ic v(up) = 0.7x\n",
+                                  OPERATING_POINT + "v(up) 0.7\n", OPERATING_POINT + ".ic v(up) = nan\n"])
+def test_missing_or_garbled_operating_point_fails(tmp_path, text):
+    path = tmp_path / "up_op.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(pump_bench.PumpBenchError):
+        pump_bench.nodeset_lines(path, "s1")
 
 
 def test_a_seed_lost_by_one_solver_runs_on_the_next(tmp_path, monkeypatch):
     monkeypatch.setattr(pump_bench, "mismatch_deck", deck_tags)
     monkeypatch.setattr(pump_bench.spice, "run", fake_sweeps(tmp_path, {("s2", "klu")}))
     iup, idn, retries = pump_bench.pump_mismatch("h", ["n"], tmp_path, seeds=(1, 2, 3))
-    assert retries == 1
+    assert retries == 2
     assert iup.shape == (4, len(pump_bench.VCTRLS))
     assert iup[2] == pytest.approx(40e-6) and idn[2] == pytest.approx(39e-6)
 
@@ -261,3 +318,4 @@ def test_a_seed_lost_by_every_solver_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(pump_bench.spice, "run", fake_sweeps(tmp_path, {("s2", "klu"), ("s2", "sparse")}))
     with pytest.raises(pump_bench.PumpBenchError):
         pump_bench.pump_mismatch("h", ["n"], tmp_path, seeds=(1, 2, 3))
+

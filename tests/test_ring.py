@@ -161,6 +161,58 @@ def test_header_only_raises(tmp_path):
         ring.measure_point(path, ring.Plan(1e-12, 4e-9))
 
 
+def two_tones(first_hz, second_hz, change_s, stop=5e-9, step=1e-12):
+    """Outputs at first_hz up to change_s and second_hz after it, in one waveform."""
+    time = np.arange(0.0, stop, step)
+    hz = np.where(time < change_s, first_hz, second_hz)
+    phase = 2 * math.pi * np.cumsum(hz) * step
+    ckp = VDD / 2 * (1 + np.tanh(8 * np.sin(phase)))
+    return time, ckp, VDD - ckp
+
+
+def two_segments(change_s, stop, step=1e-12):
+    return ring.BandRun(7, step, (ring.Segment(0.2, 0.0, change_s, 2, 4),
+                                  ring.Segment(0.3, change_s, stop, 2, 4)))
+
+
+@pytest.mark.parametrize("first, second", [(4.0e9, 5.0e9), (5.0e9, 4.0e9)])
+def test_band_run_measures_each_segment(tmp_path, first, second):
+    time, ckp, ckn = two_tones(first, second, 2.5e-9)
+    path = tmp_path / "run0.txt"
+    write_point(path, time, ckp, ckn)
+    results = ring.measure_band_run(path, two_segments(2.5e-9, time[-1]))
+    assert sorted(results) == [(7, 0.2), (7, 0.3)]
+    assert results[(7, 0.2)][0] == pytest.approx(ring.trap_corrected(first, 1e-12), rel=1e-3)
+    assert results[(7, 0.3)][0] == pytest.approx(ring.trap_corrected(second, 1e-12), rel=1e-3)
+
+
+def test_band_run_cut_short_fails(tmp_path):
+    time, ckp, ckn = two_tones(4.0e9, 5.0e9, 2.5e-9)
+    path = tmp_path / "run0.txt"
+    write_point(path, time, ckp, ckn, rows=len(time) // 2)
+    with pytest.raises(ring.RingError):
+        ring.measure_band_run(path, two_segments(2.5e-9, time[-1]))
+    with pytest.raises(ring.RingError):
+        ring.measure_band_run(tmp_path / "missing.txt", two_segments(2.5e-9, time[-1]))
+
+
+def test_segment_without_its_edges_fails(tmp_path):
+    time, ckp, ckn = two_tones(4.0e9, 5.0e9, 2.5e-9)
+    path = tmp_path / "run0.txt"
+    write_point(path, time, ckp, ckn)
+    run = two_segments(4.2e-9, time[-1])
+    with pytest.raises(ring.RingError, match="vctrl 0.3"):
+        ring.measure_band_run(path, run)
+
+
+def test_trap_correction():
+    # 32 steps a period lag f by TRAP_ERROR / 1024
+    assert ring.trap_corrected(4e9, 1 / (32 * 4e9)) == pytest.approx(4e9 / (1 - ring.TRAP_ERROR / 1024), rel=1e-12)
+    assert ring.trap_corrected(4e9, 1 / (64 * 4e9)) / 4e9 - 1 == pytest.approx(ring.TRAP_ERROR / 4096, rel=1e-3)
+    with pytest.raises(ring.RingError):
+        ring.trap_corrected(4e9, 1 / (6 * 4e9))
+
+
 # band overlap
 
 def table_from(edges):
@@ -389,17 +441,65 @@ def test_guess_table_needs_both_ends_and_positive_frequencies():
         ring.guess_table(found, WINDOW_POINTS)
 
 
-def test_bench_plan():
-    guess = {(9, 0.2): 4.0e9, (9, 0.5): 5.0e9, (0, 0.2): 1.0e9, (0, 0.5): 1.3e9}
-    plan = ring.bench_plan(9, 0.2, guess)
-    assert plan.step == pytest.approx(1 / (45 * 4.0e9), rel=1e-6, abs=0)
-    assert plan.skip == 4 and plan.periods == 4 and plan.settle == 0.003
-    assert plan.stop == pytest.approx(0.2e-9 + 9 / (0.95 * 4.0e9), rel=1e-6, abs=0)
-    top = ring.bench_plan(9, 0.5, guess)
-    assert top.skip == plan.skip
-    assert top.step == pytest.approx(0.8 * plan.step, rel=1e-6, abs=0)
-    low = ring.bench_plan(0, 0.2, guess)
-    assert low.step == ring.BENCH_MAX_STEP_S and low.skip == 2
+def test_band_plan():
+    guess = {(9, v): 4.0e9 * (1 + v - 0.2) for v in WINDOW_POINTS}
+    run = ring.band_plan(9, WINDOW_POINTS[::-1], guess, top_hz=guess[(9, 0.5)])
+    assert [segment.vctrl for segment in run.segments] == list(WINDOW_POINTS)
+    assert run.step == pytest.approx(1 / (32 * guess[(9, 0.5)]), rel=1e-9)
+    first = run.segments[0]
+    assert first.start == 0 and first.skip == math.ceil(5.2e9 * 1.6e-9) and first.periods == 4
+    assert first.stop == pytest.approx(0.2e-9 + (9 + 4 + 1) / (0.95 * 4.0e9), rel=1e-9)
+    for before, after in zip(run.segments[:-1], run.segments[1:]):
+        assert after.start == before.stop
+        settle = 1.2e-9 if before.vctrl < 0.25 else 0.6e-9
+        assert after.skip == max(2, math.ceil(guess[(9, after.vctrl)] * settle))
+        assert after.stop - after.start == pytest.approx((after.skip + 5) / (0.95 * guess[(9, after.vctrl)]), rel=1e-9)
+    assert run.stop == run.segments[-1].stop
+
+
+def test_wide_vctrl_steps_settle_longer():
+    guess = {(9, v): 4.0e9 for v in (0.2, 0.35, 0.5)}
+    run = ring.band_plan(9, (0.2, 0.35, 0.5), guess)
+    # 0.15 V is two doublings of 50 mV, and the step from 0.2 V waits twice as long
+    assert [segment.skip for segment in run.segments] == [math.ceil(4e9 * 1.6e-9), 5 + 2, 3 + 2]
+
+
+def test_slow_bands_take_the_step_cap_and_fewer_periods():
+    guess = {(0, 0.2): 1.0e9, (0, 0.5): 1.1e9}
+    run = ring.band_plan(0, (0.2, 0.5), guess)
+    assert run.step == ring.BENCH_MAX_STEP_S
+    assert [segment.periods for segment in run.segments] == [2, 2]
+    assert [segment.skip for segment in run.segments] == [2, 5]
+    alone = ring.band_plan(0, (0.2,), {(0, 0.2): 4.0e9})
+    assert alone.segments[0].skip == math.ceil(4e9 * 0.8e-9) and alone.segments[0].periods == 4
+
+
+def test_long_band_runs_are_cut():
+    guess = {(2, v): 1.5e9 for v in WINDOW_POINTS}
+    runs = ring.band_runs(2, WINDOW_POINTS, guess)
+    assert len(runs) >= 2
+    assert sorted(s.vctrl for run in runs for s in run.segments) == list(WINDOW_POINTS)
+    assert all(run.stop <= ring.LONGEST_RUN_S for run in runs)
+    fast = {(13, v): 5.0e9 for v in (0.2, 0.35, 0.5)}
+    assert len(ring.band_runs(13, (0.2, 0.35, 0.5), fast)) == 1
+
+
+def test_band_deck_steps_vctrl_with_alter(tmp_path):
+    guess = {(6, v): 3.0e9 for v in (0.2, 0.35, 0.5)}
+    guess[(15, 0.5)] = 7e9
+    runs = [ring.band_plan(6, (0.2, 0.35, 0.5), guess), ring.band_plan(15, (0.5,), guess)]
+    text = ring.band_deck_text("h.spice", ["ring.spice"], runs, tmp_path)
+    assert "pwl(0 0 100p 0 150p {vdd} 160p {vdd}" in text
+    assert "+ v(rise1) * (1 + tanh((time - v(at1) * 1e-9) / 5e-12))" in text and "rise2" not in text
+    first = text[text.index("alter vfirst dc = 0.2"):text.index("RING_RUN_DONE 0")]
+    start = runs[0].segments[1].start
+    assert f"alter vrise0 dc = 0.075\nalter vat0 dc = {(start + 10e-12) * 1e9:.6g}" in first
+    assert [line for line in first.splitlines() if line.startswith("alter vs")] == [
+        "alter vs0 dc = 0", "alter vs1 dc = 1", "alter vs2 dc = 1", "alter vs3 dc = 0"]
+    second = text[text.index("RING_RUN_DONE 0"):]
+    assert "alter vfirst dc = 0.5" in second and "alter vrise0 dc = 0\n" in second
+    assert f"alter vat1 dc = {(runs[1].stop + 10e-12) * 1e9:.6g}" in second
+    assert "@vctl" not in text and "pwl(0 0.35" not in text
 
 
 def test_long_steps_hold_the_enable_edge_short(tmp_path):
@@ -434,7 +534,13 @@ def fake_runs(monkeypatch, sizing_scale=1.0):
         scale = sizing_scale if pathlib.Path(workdir).name == "sizing" else 1.0
         return {(band, v): (bank(band, v) * (scale if band == 0 else 1.0), 1e-4, 0.5) for band, v in points}
 
+    def run_bands(header, netlists, runs, workdir, workers=1):
+        points = [(run.band, segment.vctrl) for run in runs for segment in run.segments]
+        calls.append((pathlib.Path(workdir).name, points, runs))
+        return {(band, v): (bank(band, v), 1e-4, 0.5) for band, v in points}
+
     monkeypatch.setattr(ring, "run_points", run_points)
+    monkeypatch.setattr(ring, "run_bands", run_bands)
     return calls
 
 
@@ -448,7 +554,7 @@ def test_window_sweep_runs_the_bands_in_range_at_every_point(monkeypatch, tmp_pa
     for band in range(16):
         swept = sorted(v for b, v in table if b == band)
         assert swept == (list(WINDOW_POINTS) if band in inside else [0.2, 0.35, 0.5])
-    assert all(plan.periods == 4 for plan in calls[1][2].values())
+    assert all(segment.periods in (2, 4) for run in calls[1][2] for segment in run.segments)
     assert table[(9, 0.3)] == pytest.approx(bank(9, 0.3))
 
 
@@ -457,7 +563,79 @@ def test_band_missed_by_the_sizing_gets_a_last_run(monkeypatch, tmp_path):
     table = ring.window_sweep("h", ["n"], tmp_path)
     assert [name for name, _, _ in calls] == ["sizing", "sweep", "late"]
     assert sorted(calls[2][1]) == [(band, v) for band in (5, 6) for v in (0.25, 0.3, 0.4, 0.45)]
+    assert sorted({run.band for run in calls[2][2]}) == [5, 6]
     assert ring.kvco_ratio(table, WINDOW_POINTS)[0] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_sweep_sizes_each_band_at_its_ends(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch)
+    table = ring.sweep("h", ["n"], tmp_path, bands=[11], vctrls=(0.5, 0.2, 0.35), workers=2)
+    assert [name for name, _, _ in calls] == ["sizing", tmp_path.name]
+    assert sorted(calls[0][1]) == [(11, 0.2), (11, 0.5)]
+    assert [segment.vctrl for run in calls[1][2] for segment in run.segments] == [0.2, 0.35, 0.5]
+    assert table[(11, 0.35)] == pytest.approx(bank(11, 0.35))
+
+
+def test_search_band_follows_the_logic(monkeypatch, tmp_path):
+    seen = []
+
+    def run_points(header, netlists, points, workdir, workers=1, plans=None):
+        return {point: (0.9 * bank(*point), 1e-4, 0.5) for point in points}
+
+    def simulate_band_runs(header, netlists, runs, workdir, tag, retry=True):
+        (run,) = runs
+        seen.append(run)
+        return {(run.band, 0.35): (bank(run.band, 0.35), 1e-4, 0.5)}
+
+    monkeypatch.setattr(ring, "run_points", run_points)
+    monkeypatch.setattr(ring, "simulate_band_runs", simulate_band_runs)
+    target = bank(12, 0.35) * 1.01
+    assert ring.search_band(target, "h", ["n"], tmp_path) == 12
+    assert [run.band for run in seen] == [8, 12, 14, 13]
+    # later runs are timed from the band seen nearest, here band 12 for band 13
+    scale = bank(12, 0.35) / ring.expected_hz(12)
+    assert seen[3].step == pytest.approx(1 / (32 * scale * ring.expected_hz(13)), rel=1e-9)
+    assert ring.search_band(bank(13, 0.35) * 0.99, "h", ["n"], tmp_path) == 13
+
+
+def test_stalled_band_run_is_run_again_with_a_shorter_step(monkeypatch, tmp_path):
+    time, ckp, ckn = two_tones(4.0e9, 5.0e9, 2.5e-9)
+    run = two_segments(2.5e-9, time[-1])
+    decks = []
+
+    def fake_spice(folder, name, text, end=None, error=None):
+        decks.append(text)
+        folder = pathlib.Path(folder)
+        stalled = len(decks) == 1
+        write_point(folder / "run0.txt", time, ckp, ckn, rows=len(time) // 2 if stalled else None)
+        log = "RING_RUN_DONE 0\n" + ("doAnalyses: TRAN:  Timestep too small; time = 2e-09\n" if stalled else "")
+        (folder / "ring.log").write_text(log)
+        if stalled:
+            raise error("aborted")
+        return log
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ring a\n.ends\n.subckt bias a\n.ends\n")
+    monkeypatch.setattr(ring.spice, "run", fake_spice)
+    results = ring.simulate_band_runs("h.spice", [netlist], [run], tmp_path, "bands0")
+    assert len(decks) == 2
+    assert "tran 7e-13" in decks[1]
+    assert results[(7, 0.3)][0] == pytest.approx(ring.trap_corrected(5.0e9, 0.7e-12), rel=1e-3)
+    decks.clear()
+    with pytest.raises(ring.RingError):
+        ring.simulate_band_runs("h.spice", [netlist], [run], tmp_path, "bands1", retry=False)
+
+
+def test_other_ngspice_errors_are_not_run_again(monkeypatch, tmp_path):
+    def fake_spice(folder, name, text, end=None, error=None):
+        (pathlib.Path(folder) / "ring.log").write_text("Error: unknown model\nRING_RUN_DONE 0\n")
+        raise error("error")
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ring a\n.ends\n.subckt bias a\n.ends\n")
+    monkeypatch.setattr(ring.spice, "run", fake_spice)
+    with pytest.raises(ring.RingError):
+        ring.simulate_band_runs("h.spice", [netlist], [two_segments(2.5e-9, 5e-9)], tmp_path, "bands0")
 
 
 # sweep tables for the plot

@@ -225,6 +225,19 @@ def test_kicks_keep_their_gaps():
     assert np.max(wrapped) < 1e-6
 
 
+def test_kick_sweeps_keep_their_phases_and_wait_little():
+    kicks = ring_noise.kick_plan(0.62)
+    for node, offset in (("foot1", 0.25), ("head1", 0.75)):
+        phases = sorted(k.phase for k in kicks if k.node == node)
+        assert phases == pytest.approx((np.arange(ring_noise.RAIL_KICKS) + offset) / ring_noise.RAIL_KICKS)
+    p1 = sorted(k.phase for k in kicks[7:] if k.node == "p1")
+    assert p1 == pytest.approx((np.arange(ring_noise.OUTPUT_KICKS - 1) + 0.5) / (ring_noise.OUTPUT_KICKS - 1))
+    times = ring_noise.place_kicks(kicks, 1e-9, PERIOD, 4e-9)
+    gaps = np.diff(times[7:]) / PERIOD
+    assert np.all(gaps < ring_noise.STAGE_GAP + 0.4)
+    assert np.mean(gaps) < ring_noise.STAGE_GAP + 0.15
+
+
 RING = """.subckt ring vdd vss a b
 N1 p1 a foot1 vss nmos_lvt l=40n nfin=4 nf=12
 N2 p1 a head1 vdd pmos_lvt l=40n nfin=4 nf=12

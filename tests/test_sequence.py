@@ -399,6 +399,38 @@ def test_deck_marks_every_reference_edge_and_offset_end_just_before_it(tmp_path)
     assert list(mark_corners(edited, expected[-1])) == list(mark_corners(text, expected[-1]))
 
 
+def test_direct_reference_steps_up_where_the_pulse_rose_and_keeps_the_marks(tmp_path):
+    text = model_deck(tmp_path, blocks=PARTS)
+    direct = sequence.direct_reference(text)
+    source = re.findall(r"^vref ref_in 0 pwl\(([^)]*)\) r=0 td=(\S+)$", direct, re.M)
+    assert len(source) == 1 and float(source[0][1]) == pytest.approx(0.5e-9, abs=1e-18)
+    words = source[0][0].split()
+    corners = [float(time) for time in words[::2]]
+    assert words[1::2] == ["{vdd}", "{vdd}", "0", "0"]
+    assert corners == pytest.approx([0.0, 2.0e-9, 2.02e-9, 4e-9], rel=0, abs=1e-18)
+    assert not re.search(r"^(rref|xref1|xref2|cref_b|cref_in) ", direct, re.M)
+    assert "ref_src" not in direct and "ref_a" not in direct
+    # a mark ahead of every rising edge and offset end, which comes 20 ps
+    # earlier with the step, and none at the falling edge
+    rising = 0.5e-9 + 4e-9 * np.arange(10)
+    expected = np.sort(np.concatenate([rising, rising + behavioural.OFFSET_END + PARTS.tos])
+                       - behavioural.REF_EDGE_LEAD)
+    assert mark_corners(direct, expected[-1]) == pytest.approx(expected, rel=0, abs=1e-15)
+    assert model_card(direct) == model_card(text)
+
+
+def test_direct_reference_needs_a_plain_pulse_and_its_chain(tmp_path):
+    stepped = model_deck(tmp_path, blocks=PARTS,
+                         reference=behavioural.Reference(step=0.1e-9, step_cycle=40))
+    with pytest.raises(sequence.SequenceError):
+        sequence.direct_reference(stepped)
+    text = model_deck(tmp_path, blocks=PARTS)
+    with pytest.raises(sequence.SequenceError):
+        sequence.direct_reference(re.sub(r"^xref2 .*\n", "", text, flags=re.M))
+    with pytest.raises(sequence.SequenceError):
+        sequence.direct_reference(sequence.direct_reference(text))
+
+
 def test_deck_marks_follow_a_stepped_reference(tmp_path):
     reference = behavioural.Reference(delay=0.7e-9, step=0.1e-9, step_cycle=40)
     text = model_deck(tmp_path, blocks=PARTS, reference=reference)
@@ -468,3 +500,27 @@ def test_hop_time_takes_the_reading_next_to_the_lock():
 def test_missing_or_misplaced_hop_raises(log):
     with pytest.raises(sequence.SequenceError):
         sequence.hop_time(log, 2.956536e-6)
+
+
+def test_hop_run_shows_a_settling_time_up_to_the_limit():
+    shown = sequence.HOP_RUN - sequence.SETTLED_TAIL - sequence.WINDOW_CYCLES / sequence.FREF / 2
+    assert shown >= 1.0e-6
+
+
+RUN_DECK = ("small run\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nc1 b 0 1p\n.tran 10p 20n\n.control\nrun\n"
+            "rusage all\necho TUPELO_MODEL_DONE\nquit\n.endc\n.end\n")
+
+
+def test_ngspice_run_returns_its_log_and_own_cpu(tmp_path):
+    output, cpu = sequence.run_ngspice(tmp_path, RUN_DECK)
+    assert "TUPELO_MODEL_DONE" in output and (tmp_path / "model.log").read_text() == output
+    assert 0 < cpu < 10
+
+
+@pytest.mark.parametrize("damage", ["no end mark", "no rusage", "error"])
+def test_unfinished_or_failed_ngspice_run_raises(tmp_path, damage):
+    text = {"no end mark": RUN_DECK.replace("echo TUPELO_MODEL_DONE\n", ""),
+            "no rusage": RUN_DECK.replace("rusage all\n", ""),
+            "error": RUN_DECK.replace("c1 b 0 1p", "x1 b 0 no_such_cell")}[damage]
+    with pytest.raises(sequence.SequenceError):
+        sequence.run_ngspice(tmp_path, text)

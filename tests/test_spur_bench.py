@@ -1,4 +1,5 @@
 import math
+import pathlib
 import re
 
 import numpy as np
@@ -278,3 +279,66 @@ def test_copy_figures_of_a_synthetic_lock_run():
     assert figures["dn"] == pytest.approx(83e-12, abs=1e-12)
     assert figures["spurs"][0] == pytest.approx(20 * math.log10(5e9 * 40e-6 / 500e6), abs=0.05)
     assert figures["ripple"] == pytest.approx(80e-6, rel=0.01)
+
+
+def test_nodesets_from_the_first_point_leave_out_held_and_internal_nodes():
+    waves = {"time": np.array([0.0, 1e-12]), "v(vctrl)": np.array([0.33, 0.34]), "vc1": np.array([0.33, 0.3]),
+             "xcp.n12": np.array([0.412, 0.5]), "v(ref)": np.array([0.7, 0.0]),
+             "xcp.n39#t": np.array([0.0, 0.0]), "vsupply#branch": np.array([-1e-5, -1e-5]),
+             "i(vhold)": np.array([1e-6, 0.0])}
+    assert sb.nodeset_cards(waves) == [".nodeset v(xcp.n12)=0.412", ".nodeset v(ref)=0.7"]
+    with pytest.raises(sb.SpurError):
+        sb.nodeset_cards({"time": np.array([0.0]), "v(vctrl)": np.array([0.33])})
+    with pytest.raises(sb.SpurError):
+        sb.nodeset_cards({"time": np.array([0.0]), "ref": np.array([np.nan])})
+
+
+def test_a_seed_lost_by_both_solvers_starts_from_the_nominal_operating_point(tmp_path, monkeypatch):
+    import threading
+    import types
+
+    bench = types.SimpleNamespace(workdir=tmp_path, nominal_ready=threading.Event(), nominal_cards=None)
+    asked = []
+
+    def deck(bench, copy, lags, name, solver="klu", nodesets=(), record=False):
+        return f"{solver or 'sparse'} {' '.join(nodesets)} {'record' if record else ''}", 1e-9
+
+    def run(folder, name, text, end=None, error=RuntimeError):
+        asked.append((pathlib.Path(folder).parent.name, text.strip()))
+        folder = pathlib.Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        if folder.parent.name.startswith("seed") and ".nodeset" not in text:
+            (folder / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.\n")
+            raise error("no operating point")
+        log = ("FILTER c1 3e-11\nFILTER c2 1.5e-12\nTransient timepoints = 10\n"
+               "Transient analysis time = 1.0\n")
+        (folder / f"{name}.log").write_text(log)
+        (folder / "op.raw").write_text("")
+        return log
+
+    def read_raw(path):
+        value = "from_nominal" if pathlib.Path(path).parent.parent.name == "nominal" else "own"
+        return {"time": np.array([0.0, 1e-9]), value: np.array([0.3, 0.3])}
+
+    monkeypatch.setattr(sb, "deck_text", deck)
+    monkeypatch.setattr(sb.spice, "run", run)
+    monkeypatch.setattr(sb.measure, "read_raw", read_raw)
+    nominal, seed = sb.Copy(), sb.Copy(4)
+    sb.simulate(bench, nominal, [0.0], "search")
+    assert bench.nominal_ready.is_set() and bench.nominal_cards == [".nodeset v(from_nominal)=0.3"]
+    sb.simulate(bench, seed, [0.0], "search")
+    assert [text.split()[0] for folder, text in asked[1:]] == ["klu", "sparse", "klu"]
+    assert "from_nominal" in asked[-1][1] and seed.solvers == ("klu", "")
+    assert seed.nodesets == [".nodeset v(own)=0.3"]
+    sb.simulate(bench, seed, [0.0], "lock1")
+    assert asked[-1][1].startswith("klu .nodeset v(own)=0.3") and "record" not in asked[-1][1]
+
+
+def test_a_seed_waits_in_vain_for_a_failed_nominal_copy(tmp_path):
+    import threading
+    import types
+
+    bench = types.SimpleNamespace(workdir=tmp_path, nominal_ready=threading.Event(), nominal_cards=None)
+    bench.nominal_ready.set()
+    with pytest.raises(sb.SpurError):
+        sb.nominal_nodesets(bench)
