@@ -398,10 +398,15 @@ exists in the project today.
        ``runs/model_cpu.txt``). The loop bench sweeps its lock band once, its
        transistor runs start near lock and run 10 cycles, and its runs that
        do not depend on each other run side by side. The sequence bench
-       sweeps only the points its model needs. ``make test`` prints every
-       bench run's CPU time and the totals.
-     - CI's printed CPU table; ``runs/attempts/ci_time.md``
-     - partly: the CPU is still over its aim (``signoff/pending``, row
+       sweeps only the points its model needs. Every other bench was then
+       cut inside itself (divider, block measures, ring sweeps, logic,
+       sequence, pump, spur and model), and the clean-clone run of commit
+       4553c57 took 62 minutes and 385 CPU-minutes, where attempt 1 took 79
+       and 495. ``make test`` prints every bench run's CPU time and the
+       totals.
+     - CI's printed CPU table; ``runs/attempts/ci_time.md`` (two attempts)
+     - partly: the CPU is still over its aim, and the loop bench's
+       transistor runs are over half of it (``signoff/pending``, row
        ``ci_time``)
    * - 29
      - On the override path START goes to RUN without the modulator
