@@ -148,13 +148,7 @@ def edge_windows(ofs_on, stop):
 
 def tick_lines(windows):
     """Dummy sources whose sine, on only inside windows, bounds the step there."""
-    bumps = [f"exp(-pow((time-{(low + high) / 2:.6e})/{(high - low) / 2:.4e},8))" for low, high in windows]
-    window = "(" + "+".join(bumps) + ")"
-    phase = f"6.2831853*time/{TICK_PERIOD:.4e}"
-    return [f"btick_sin tick_sin 0 v = sin({phase})*{window}",
-            f"btick_cos tick_cos 0 v = cos({phase})*{window}",
-            f"ctick_sin tick_sin 0 {TICK_CAPACITANCE:.3e}",
-            f"ctick_cos tick_cos 0 {TICK_CAPACITANCE:.3e}"]
+    return spice.step_ticks(windows, TICK_PERIOD, TICK_CAPACITANCE)
 
 
 def released_sections(netlists, os_code):

@@ -431,16 +431,19 @@ def deck_text(header, netlists, points, workdir, plans, hold_edge=False):
     lines = deck_head(header, netlists, hold_edge)
     for index, (band, vctrl) in enumerate(points):
         plan = plans[(band, vctrl)]
-        lines += [
-            f"alter vctl dc = {vctrl:.6g}",
-            *[f"alter vs{k} dc = {bit}" for k, bit in enumerate(bits(band))],
-            "tran {0:.4g} {1:.4g} 0 {0:.4g}".format(plan.step, plan.stop),
-            f"wrdata {workdir}/point{index}.txt v(ckp) v(ckn) i(vsup) v(vdd)",
-            f"echo RING_POINT_DONE {index}",
-            "destroy all",
-        ]
+        lines.append(f"alter vctl dc = {vctrl:.6g}")
+        lines += run_lines(band, plan.step, plan.stop, f"{workdir}/point{index}.txt", f"RING_POINT_DONE {index}")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def run_lines(band, step, stop, path, mark):
+    """Control lines of one transient in a band: the bank bits, the run, its waveforms and its mark."""
+    return [*[f"alter vs{k} dc = {bit}" for k, bit in enumerate(bits(band))],
+            "tran {0:.4g} {1:.4g} 0 {0:.4g}".format(step, stop),
+            f"wrdata {path} v(ckp) v(ckn) i(vsup) v(vdd)",
+            f"echo {mark}",
+            "destroy all"]
 
 
 def vctrl_steps(run):
@@ -467,13 +470,7 @@ def band_deck_text(header, netlists, runs, workdir):
         lines.append(f"alter vfirst dc = {run.segments[0].vctrl:.6g}")
         for k, (start, rise) in enumerate(steps):
             lines += [f"alter vrise{k} dc = {rise / 2:.6g}", f"alter vat{k} dc = {(start + RAMP_S / 2) * 1e9:.6g}"]
-        lines += [
-            *[f"alter vs{k} dc = {bit}" for k, bit in enumerate(bits(run.band))],
-            "tran {0:.4g} {1:.4g} 0 {0:.4g}".format(run.step, run.stop),
-            f"wrdata {workdir}/run{index}.txt v(ckp) v(ckn) i(vsup) v(vdd)",
-            f"echo RING_RUN_DONE {index}",
-            "destroy all",
-        ]
+        lines += run_lines(run.band, run.step, run.stop, f"{workdir}/run{index}.txt", f"RING_RUN_DONE {index}")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -90,3 +90,19 @@ def process_cpu():
     """children_cpu() and this process's own CPU seconds."""
     usage = resource.getrusage(resource.RUSAGE_SELF)
     return children_cpu() + usage.ru_utime + usage.ru_stime
+
+
+def step_ticks(windows, period, capacitance):
+    """Dummy sources whose sine, on only inside each (start, stop) window, bounds the time step there.
+
+    The truncation error control of the two capacitors holds the step near a
+    fixed fraction of period inside a window, and lets it grow between them.
+    """
+    bumps = [f"exp(-pow((time-{(low + high) / 2:.6e})/{(high - low) / 2:.4e},8))" for low, high in windows]
+    window = "(" + "+".join(bumps) + ")"
+    phase = f"6.2831853*time/{period:.4e}"
+    return [f"btick_sin tick_sin 0 v = sin({phase})*{window}",
+            f"btick_cos tick_cos 0 v = cos({phase})*{window}",
+            f"ctick_sin tick_sin 0 {capacitance:.3e}",
+            f"ctick_cos tick_cos 0 {capacitance:.3e}"]
+

@@ -277,17 +277,8 @@ def tick_lines(edges, shortest, longest, mode):
     windows = [(RELEASE, START_WINDOW[mode])]
     for edge in edges:
         windows += [(edge, rise), (edge + TREF / 2, FALLING_WINDOW)]
-    bumps = []
-    for centre, (low, high) in windows:
-        middle = centre + (low + high) / 2
-        half = (high - low) / 2
-        bumps.append(f"exp(-pow((time-{middle:.6e})/{half:.4e},8))")
-    window = "(" + "+".join(bumps) + ")"
-    phase = f"6.2831853*time/{TICK_PERIOD:.4e}"
-    return [f"btick_sin tick_sin 0 v = sin({phase})*{window}",
-            f"btick_cos tick_cos 0 v = cos({phase})*{window}",
-            f"ctick_sin tick_sin 0 {TICK_CAPACITANCE:.3e}",
-            f"ctick_cos tick_cos 0 {TICK_CAPACITANCE:.3e}"]
+    spans = [(centre + low, centre + high) for centre, (low, high) in windows]
+    return spice.step_ticks(spans, TICK_PERIOD, TICK_CAPACITANCE)
 
 
 def block_lines(copy, ports):
