@@ -336,17 +336,10 @@ def pump_deck(header, netlists, vctrls):
                                      {"vss": "0", "vbn": "vbn_cp", "vbp": "vbp_cp"})
     lines = ["pump DC currents, written by model/blocks.py"] + include_lines(header, netlists)
     lines += ["vsupply vdd 0 {vdd}", "vindex index 0 0", f"bset vset 0 v = pwl(v(index), {table})",
-              "vpump vctrl vset 0", "", "* bias cell, enabled, preset off", f"xbias {' '.join(bias_nodes)} bias",
-              "cbn_ring vbn_ring 0 2f", "cbp_ring vbp_ring 0 2f", ""]
-    lines += pump_dc.driver_lines(up="0", dn="0")
-    lines += ["", "* control bits: enabled, offset off",
-              "* Both offset code bits are held high. A released code section floats,",
-              "* which leaves the operating point singular at ff.",
-              "ven en 0 {vdd}", "vgear gear 0 0", "vofs ofs 0 0", "vos0 os0 0 {vdd}", "vos1 os1 0 {vdd}",
-              f"xcp {' '.join(cp_nodes)} cp", "",
-              "* The operating point in gear was lost at ff with the long pump sources",
-              "* until every node got a shunt. 1 Tohm draws under 1 pA against 40 uA.",
-              ".options rshunt=1e12", ".control"]
+              "vpump vctrl vset 0", ""]
+    lines += pump_dc.cell_lines(f"xbias {' '.join(bias_nodes)} bias", f"xcp {' '.join(cp_nodes)} cp",
+                                up="0", dn="0")
+    lines.append(".control")
     for gear in (False, True):
         for state, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
             lines += [f"alter vgear dc={gear * vdd:g}",

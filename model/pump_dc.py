@@ -34,6 +34,32 @@ def driver_lines(up="{up_on*vdd}", dn="{dn_on*vdd}"):
     ]
 
 
+def cell_lines(xbias, xcp, gear="0", up="{up_on*vdd}", dn="{dn_on*vdd}"):
+    """The bias cell, the switch drivers and the cp cell, enabled with the offset off."""
+    return [
+        "* bias cell, enabled, preset off",
+        xbias,
+        "cbn_ring vbn_ring 0 2f",
+        "cbp_ring vbp_ring 0 2f",
+        "",
+        *driver_lines(up, dn),
+        "",
+        "* control bits: enabled, offset off",
+        "* Both offset code bits are held high. A released code section floats,",
+        "* which leaves the operating point singular at ff.",
+        "ven en 0 {vdd}",
+        f"vgear gear 0 {gear}",
+        "vofs ofs 0 0",
+        "vos0 os0 0 {vdd}",
+        "vos1 os1 0 {vdd}",
+        xcp,
+        "",
+        "* The operating point in gear was lost at ff with the long pump sources",
+        "* until every node got a shunt. 1 Tohm draws under 1 pA against 40 uA.",
+        ".options rshunt=1e12",
+    ]
+
+
 def deck_text(header, netlists, vctrls, gear):
     """One deck that holds UP on, then DN on, and solves the operating point at each vctrl."""
     lines = ["* pump DC currents", f".include {header}"]
@@ -43,28 +69,11 @@ def deck_text(header, netlists, vctrls, gear):
         "vsup vdd 0 {vdd}",
         "vctl vctrl 0 0.35",
         "",
-        "* bias cell, enabled, preset off",
-        "xbias vdd 0 vdd 0 0 0 vbn_cp vbp_cp vbn_ring vbp_ring vmid bias",
-        "cbn_ring vbn_ring 0 2f",
-        "cbp_ring vbp_ring 0 2f",
-        "",
     ]
-    lines += driver_lines()
+    lines += cell_lines("xbias vdd 0 vdd 0 0 0 vbn_cp vbp_cp vbn_ring vbp_ring vmid bias",
+                        "xcp vdd 0 up upb dn dnb en gear ofs os0 os1 vbn_cp vbp_cp vctrl cp",
+                        "{vdd}" if gear else "0")
     lines += [
-        "",
-        "* control bits: enabled, offset off",
-        "* Both offset code bits are held high. A released code section floats,",
-        "* which leaves the operating point singular at ff.",
-        "ven en 0 {vdd}",
-        f"vgear gear 0 {'{vdd}' if gear else '0'}",
-        "vofs ofs 0 0",
-        "vos0 os0 0 {vdd}",
-        "vos1 os1 0 {vdd}",
-        "xcp vdd 0 up upb dn dnb en gear ofs os0 os1 vbn_cp vbp_cp vctrl cp",
-        "",
-        "* The operating point in gear was lost at ff with the long pump sources",
-        "* until every node got a shunt. 1 Tohm draws under 1 pA against 40 uA.",
-        ".options rshunt=1e12",
         ".control",
     ]
     for state, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
