@@ -1,7 +1,6 @@
 """Loop bench: the transistor run with its twin, the settling run and the model's replay."""
 import concurrent.futures
 import multiprocessing
-import os
 import pathlib
 import queue
 import shutil
@@ -256,20 +255,9 @@ def start(s, name, text, links=None):
             "probes": saved.split()[1:]}
 
 
-def reap(process):
-    """Wait for a child process; return its exit status and the CPU seconds it used.
-
-    ngspice's own rusage gives the analysis's elapsed time, which a loaded
-    machine stretches, so the CPU time comes from the kernel.
-    """
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, usage.ru_utime + usage.ru_stime
-
-
 def finish(job, stop, end=TRANSISTOR_END):
     """Wait for one job; return its waveforms, log, time steps and CPU seconds."""
-    status, cpu = reap(job["process"])
+    status, cpu = spice.reap(job["process"])
     job["log"].close()
     path = job["folder"] / "loop.log"
     log = path.read_text(errors="replace")
@@ -461,7 +449,7 @@ class HaltedRun:
         stop = self.stop
         self.wait_for(TRANSISTOR_END)
         self.reader.join()
-        status, cpu = reap(self.process)
+        status, cpu = spice.reap(self.process)
         self.close()
         path = self.folder / "loop.log"
         log = path.read_text(errors="replace")

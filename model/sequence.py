@@ -2,10 +2,8 @@
 import concurrent.futures
 import dataclasses
 import math
-import os
 import pathlib
 import re
-import subprocess
 
 import numpy as np
 
@@ -360,24 +358,9 @@ def run_ngspice(folder, text, name="model"):
     ngspice's own rusage reports wall time, which runs side by side stretch,
     so the CPU time comes from wait4 on the process.
     """
-    folder = pathlib.Path(folder)
-    (folder / f"{name}.sp").write_text(text)
-    log = folder / f"{name}.log"
-    try:
-        variables = spice.environment()
-    except spice.SpiceError as problem:
-        raise SequenceError(str(problem)) from problem
-    with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
-                                   stderr=subprocess.STDOUT, env=variables)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    output = log.read_text(errors="replace")
-    if process.returncode != 0:
-        raise SequenceError(f"ngspice exit {process.returncode}, see {log}")
-    spice.check(output, log, "TUPELO_MODEL_DONE", SequenceError)
+    output, cpu = spice.run_measured(folder, name, text, "TUPELO_MODEL_DONE", SequenceError)
     spice.statistics(output, SequenceError)
-    return output, usage.ru_utime + usage.ru_stime
+    return output, cpu
 
 
 def run_deck(folder, text, osdi, vvp):

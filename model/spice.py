@@ -47,11 +47,19 @@ def check(output, log, end=None, error=SpiceError):
         raise error(f"divider bookkeeping: {fault.group(0)} (see {log})")
 
 
-def run(folder, name, text, end=None, error=SpiceError):
-    """Write NAME.sp into folder, run it in batch there and return the text of NAME.log.
+def reap(process):
+    """Wait for a child process; return its exit status and the CPU seconds it used.
 
-    ngspice can stop an analysis and still exit 0, so the log is checked too.
+    ngspice's own rusage gives the analysis's elapsed time, which a loaded
+    machine stretches, so the CPU time comes from the kernel.
     """
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def run_measured(folder, name, text, end=None, error=SpiceError):
+    """As run(), and also the CPU seconds of that ngspice process."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -62,13 +70,22 @@ def run(folder, name, text, end=None, error=SpiceError):
     except SpiceError as problem:
         raise error(str(problem)) from problem
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, env=variables, check=False)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT, env=variables)
+        status, cpu = reap(process)
     output = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise error(f"ngspice exit {result.returncode}, see {log}")
+    if status != 0:
+        raise error(f"ngspice exit {status}, see {log}")
     check(output, log, end, error)
-    return output
+    return output, cpu
+
+
+def run(folder, name, text, end=None, error=SpiceError):
+    """Write NAME.sp into folder, run it in batch there and return the text of NAME.log.
+
+    ngspice can stop an analysis and still exit 0, so the log is checked too.
+    """
+    return run_measured(folder, name, text, end, error)[0]
 
 
 def statistics(output, error=SpiceError):
