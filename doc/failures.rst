@@ -63,17 +63,18 @@ stage 1.
 
 **Reference edges stepped over.** With ``ref_in`` driven straight from a
 pulse source and no time point just ahead of its rising edge, ngspice stepped
-over the source's corner in 158 of 1145 cycles of ``hop_tt``, and the bridges
+over the source's corner in 158 of 1145 cycles of ``hop_tt`` (logic bench, model), and the bridges
 saw the edge up to 90 ps late. A point 8 ps ahead of each edge stays. Leads of
 40 and 80 ps let the step land 3 to 6 ps late in 45 of 486 cycles.
 
 **A slow reference fall moved the start-up.** A reference that fell over 1 ns
 moved the PFD's release at pump enable by up to 0.6 ns and changed which
 pulse came first, so vctrl read 0.394 V instead of 0.379 V sixteen cycles
-later. The fall stays at the pulse's 20 ps.
+later (logic bench start-up, model). The fall stays at the pulse's 20 ps.
 
 **Skew through an RC was loose.** Under a 50 ps step bound the logic saw the
-divider edge delayed by an RC 30 to 80 ps late instead of 30 ps. The skew
+divider edge delayed by an RC 30 to 80 ps late instead of 30 ps (logic bench
+skew cases, model). The skew
 cases delay the edge in the logic's own input bridge.
 
 Loop simulation
@@ -345,7 +346,8 @@ noise.
 **Kicks that waited for each other.** Consecutive charge kicks of the ring's
 impulse-sensitivity run were a twentieth of a cycle apart in phase, so each
 waited 3.05 periods for its phase where 2.25 would do, about a quarter of the
-kick transient. The kicks now step by about a third of a cycle, with the same
+kick transient (model bench at ss, ring schematic). The kicks now step by about
+a third of a cycle, with the same
 phases, charges and time step.
 
 Ring
@@ -440,7 +442,7 @@ the row stays open (``runs/attempts/jitter_int.md``). A first filter of
 which put 11.7 mV on the filtered vbp and moved the ring by 3% at ss.
 
 **Ring sweep stalls at ff.** With steps of 8 to 9 ps BSIM-CMG stopped about
-one band run in six at ff with "timestep too small" at node enraw, mostly past
+one band run in six at ff (ring bench runs, schematic) with "timestep too small" at node enraw, mostly past
 14 ns and once at 0.3 ns, repeatably for a given deck. A 20 fF enable
 capacitor and a smooth vctrl source did not cure it. The sweep caps the step
 at 8 ps, runs at most 12 ns, and reruns a stalled run once at 0.7 times the
@@ -448,7 +450,8 @@ step, which has always gone through.
 
 **vctrl settles slowly from 0.2 V.** With one transient a band and vctrl
 stepped through its points, the settling check tripped on the 0.25 V point at
-ff (band 11) and at ss with doubled wires (band 12). The wait after a step
+ff (band 11) and at ss with doubled wires (band 12), ring bench on the schematic.
+The wait after a step
 from 0.2 V is twice the others.
 
 Divider
@@ -486,7 +489,7 @@ input inverter was a single fin. The keepers are 20 nm, the input inverters
 stopped with "timestep too small" at 3.86 ns, where the bench clock's inverter
 crossed half the supply within one step, and an 8 ps bound at tt stopped in
 the supply ramp. The bound is 3 ps at ff and 4 ps elsewhere, and the out edges
-moved by less than 1.3 ps against 2 ps runs.
+moved by less than 1.3 ps against 2 ps runs (divider bench, schematic).
 
 Pump and PFD
 ------------
@@ -601,14 +604,16 @@ that keep the pump off its kink at 4.8125 GHz.
 the PFD and pump from rest, and the replica loop and dummy node needed more
 than 20 ns (tt) and 25 ns (ss) to settle, so the cycles without the offset
 were taken too early. tos read 3% low at tt and 10.6% low at ss (660 and 691 ps
-against 681 and 764 ps). The measure starts from the operating point, and the
+against 681 and 764 ps, block measure on the schematic). The measure starts from
+the operating point, and the
 loop bench's settled-lag estimate at ss moved from 0.690 to 0.762 ns against
 the transistor settling run's 0.753 ns.
 
 **Floating offset code section.** A section of the offset delay line that the
 code switches off floats, so the offset depends on its history. From the
 operating point it sits near vdd, where the first offset cycle carries 20%
-more charge and the settled offset is 1.2% higher than from rest (tt). The
+more charge and the settled offset is 1.2% higher than from rest (tt, block
+measure on the schematic). The
 block measure holds it at 0 V for the operating point, as after power-up. The
 cell itself still lets it float.
 
@@ -616,19 +621,20 @@ cell itself still lets it float.
 the phases before it by 0.01 to 0.1 fC through the offset delay line.
 Changing the warm-up of the charge-against-phase grid moved ``ibs_dbc`` by
 0.4 dB at tt and 0.7 dB at ff, and dropping one inner grid point moved it by
-3 to 9 dB at ff, where the margin is 1.2 dB. The grid keeps every cycle's
+3 to 9 dB at ff, where the margin is 1.2 dB (model bench, with the curve
+measured on the pump schematic). The grid keeps every cycle's
 history. A fitted or repeated curve would remove the sensitivity.
 
 **Mismatch seeds lost at ff cost a minute each.** Under KLU seeds 3 and 4 of
-the pump bench failed gmin and source stepping, then spent about 37,000
+the pump bench (schematic) failed gmin and source stepping, then spent about 37,000
 iterations in ngspice's transient operating point, which failed too, before
 the other solver was tried. That fallback is off, and every seed's sweep
 starts from the nominal pump's operating point as a nodeset, so each seed
 converges in about 30 iterations.
 
 **Spur seed lost with doubled wires.** When the ring's lock vctrl moved by
-1 mV (0.3694 to 0.3684 V), seed 4 of the spur bench found no operating point at
-ff with either solver. A seed whose first run fails retries from the nominal
+1 mV (0.3694 to 0.3684 V), seed 4 of the spur bench (schematic) found no
+operating point at ff with doubled wires with either solver. A seed whose first run fails retries from the nominal
 copy's operating point.
 
 **Step windows that fade in.** Holding the step short only near the PFD's
