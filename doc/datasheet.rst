@@ -80,7 +80,8 @@ synchronous port (``addr``, ``wdata``, ``write``).
      - [15:0] fraction
    * - 3
      - BAND
-     - [3:0] override value, [4] override enable
+     - [3:0] override value, [4] override enable (needs vctrl already
+       inside 0.2 to 0.5 V, see Start-up)
    * - 4
      - OFFSET
      - [1:0] pump offset code
@@ -124,7 +125,12 @@ effect at the next divider cycle with gear for 128 cycles and no new search.
 
 With the band override the sequencer skips the preset and the search and
 enables the pump after the bias wait, with the modulator already on the full
-N, because the host has preset the loop.
+N. The override needs vctrl already inside the 0.2 to 0.5 V window, as after
+an earlier lock (a restart keeps the filter's charge). From an uncharged
+filter, as after power-up, the override flow fails to start. The pump's UP
+source is then off, because the replica amplifier that biases it has its NMOS
+input at vctrl, which is near 0 V. The default flow, with its preset and
+search, is not affected.
 
 Offset width
 ------------

@@ -7,7 +7,8 @@ cases R1 to R5. Rows 10 to 19 came from reading and rerunning the first loop
 and from a review of the changed plan. Rows P1 to P4 came from the project's
 own runs (the hop runs of the model, the noise budget and the pump bench).
 Rows 20 to 34 came from a review of the loop over its corners, made by
-rerunning it from a clean clone and reading its netlists, logic and benches.
+rerunning it from a clean clone and reading its netlists, logic and benches,
+and row 35 from runs of what three statements of the documents describe.
 Every row below names its failing case, how serious it is, the fix, and the
 test or run that covers it. The last column says whether that test or run
 exists in the project today.
@@ -468,3 +469,11 @@ exists in the project today.
        ``tests/test_loop_bench.py`` (settling check)
      - partly: the offset width that holds without a code chosen by the
        host is open
+   * - 35
+     - The documents let the band override start from an uncharged filter
+       (UP source off), called the pump's miss at ss -40 °C a solver
+       failure, and left the hop's measure unstated.
+     - minor
+     - Datasheet, pending row ``crossings`` and README corrected.
+     - the documents
+     - yes

@@ -75,6 +75,16 @@ corner, and the doubled-wire column names its corner.
 | cycles whose differenced pump charge or vctrl has the wrong sign for the phase step | at most 0 cycles | 0 | 0 | 0 |  | `loop`, schematic (transistor run and twin) |
 | achieved phase step, within 20% of 0.1 ns | at least 0.08, at most 0.12 ns | 0.1001 | 0.09997 | 0.09994 |  | `loop`, schematic (transistor run and twin) |
 
+The hop row (row 3 of the specification) is measured on a 10% step between two
+divide values of the lock band, both with vctrl at least 20 mV inside the 0.2
+to 0.5 V window, in fractional mode with dither, timed from the register
+write. Its frequency is weighted by a triangle over 64 reference cycles (the
+mean phase over the second half of the window less that over the first, over
+half the window), and it has settled once it stays within 100 ppm of the new
+target to the end of the run, for at least 128 ns. The modulator moves the VCO
+phase at every reference edge, so a frequency read over a short flat window
+wanders by more than 100 ppm in a settled loop and does not measure this row.
+
 The margin is the distance from a row's worst figure to its nearer limit, in
 the row's unit, and it is negative where the row is missed.
 
@@ -264,7 +274,9 @@ writes `runs/loop_tt.txt` and `doc/plots/lock_tt.png` and gates nothing),
 ss and ff, about 25 CPU-minutes a corner, recorded in `runs/spur_frac.txt`),
 `make crossings` (each block's shortest bench at ss and -40 °C, ff at 125 °C
 and 0.665 V, and each process corner with the passives moved the other way,
-recorded in `runs/crossings.txt`, not run yet),
+recorded in `runs/crossings.txt` and not run as a whole yet, though the pump
+bench is already seen to miss its row at ss -40 °C with mismatch near vctrl
+0.2 V, a case seen failing and listed in `signoff/pending` as `crossings`),
 `make netlist` (xschem leaf cells to `build/netlist/`, with the estimated wire
 load on every local net), `make rtl` (Icarus builds of the logic for
 `d_cosim`), `make va` (the model's Verilog-A VCO), `make schematics`
