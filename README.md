@@ -83,7 +83,7 @@ mean phase over the second half of the window less that over the first, over
 half the window), and it has settled once it stays within 100 ppm of the new
 target to the end of the run, for at least 128 ns. The modulator moves the VCO
 phase at every reference edge, so a frequency read over a short flat window
-wanders by more than 100 ppm in a settled loop and does not measure this row.
+can stray past 100 ppm in a settled loop and does not measure this row.
 
 The margin is the distance from a row's worst figure to its nearer limit, in
 the row's unit, and it is negative where the row is missed.
